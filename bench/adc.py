@@ -107,7 +107,7 @@ def deck(header, netlist, root, vvp, t_end):
 .include {netlist}
 .include {os.path.join(root, 'analog/sar_analog.spice')}
 .include {stdcell}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 
 * supplies and references from the bench
 Vavdd avdd 0 {{vdd}}
@@ -183,6 +183,9 @@ def figures(vals, inputs, vref, t_rel):
         cyc.append(am.cycles_between(t0, am.need(vals, f"tcal{n}"), T))
         trim = am.code_from_bits([0] * 5 + [am.need(vals, f"tr{n}b{b}") for b in range(4, -1, -1)], 1.0)
         out[f"trim_cal{n}"] = trim
+    # the second calibration follows a one-cycle reset during a 2.4 V conversion: a vmid disturbed by the inmux's
+    # switching would be trimmed in as a different code
+    out["trim_shift_codes"] = out["trim_cal2"] - out["trim_cal1"]
     out["cal_cycles"] = max(cyc)
     out["cal_cycles_after_short_reset"] = cyc[1]
     out["iavdd_ma"] = abs(am.mean_current_ma(am.need(vals, "qdd"), am.need(vals, "tv1"), am.need(vals, "tv5")))

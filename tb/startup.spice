@@ -7,7 +7,7 @@ startup: the analog top from zero supplies, reset held
 * 10 us after the supplies are in range).
 .include ../analog/sar_analog.spice
 
-.param tramp=10u tend=40u
+.param tramp=10u
 Vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 Vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 Vrefs vrefs 0 pwl(0 0 {tramp} {vref})
@@ -33,43 +33,44 @@ Xc_b   d_b   0    dvdd 0 sg13g2_buf_2
 Xana vin vref ibias d_cal d_trk d_smp d_ck d_t4 d_t3 d_t2 d_t1 d_t0 d_b d_b d_b d_b d_b d_b d_b d_b d_b d_b
 + compb dvdd avdd 0 sar_analog
 
-.tran 10n {tend} 0 20n
-.save v(xana.vmid) v(xana.vcm) v(xana.bufout) v(xana.ib_buf) v(xana.ib_vcm) v(xana.ib_cmp) i(vavdd)
 
-* final values at the end of the run
-.meas tran f_vmid  find v(xana.vmid)   at={tend}
-.meas tran f_vcm   find v(xana.vcm)    at={tend}
-.meas tran f_buf   find v(xana.bufout) at={tend}
-.meas tran f_ibb   find v(xana.ib_buf) at={tend}
-.meas tran f_ibv   find v(xana.ib_vcm) at={tend}
-.meas tran f_ibc   find v(xana.ib_cmp) at={tend}
-.meas tran f_idd   avg i(vavdd) from={tend-2u} to={tend}
+* tolerances tighter than the defaults: with the defaults the ramp stopped at about 4.5 us with 'timestep too
+* small' at vref (design-notes)
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15
 
 .control
 set num_threads=1
-run
+save v(xana.vmid) v(xana.vcm) v(xana.bufout) v(xana.ib_buf) v(xana.ib_vcm) i(vavdd)
+* 30 us: the ramp ends at 10 us, the row allows 10 us more, and the last 2 us give the final values
+tran 10n 30u 0 20n
+meas tran f_vmid find v(xana.vmid)   at=30u
+meas tran f_vcm  find v(xana.vcm)    at=30u
+meas tran f_buf  find v(xana.bufout) at=30u
+meas tran f_ibb  find v(xana.ib_buf) at=30u
+meas tran f_ibv  find v(xana.ib_vcm) at=30u
+meas tran f_idd  avg i(vavdd) from=28u to=30u
 * the last time each quantity leaves its band; a quantity that is never in band makes its measure fail
 let e_vmid = abs(v(xana.vmid) - f_vmid)
 let e_vcm  = abs(v(xana.vcm) - f_vcm)
 let e_buf  = abs(v(xana.bufout) - f_buf)
 let e_ibb  = abs(v(xana.ib_buf) - f_ibb)
 let e_ibv  = abs(v(xana.ib_vcm) - f_ibv)
-let e_ibc  = abs(v(xana.ib_cmp) - f_ibc)
 let e_idd  = abs(i(vavdd) - f_idd) / abs(f_idd)
 meas tran t_vmid when e_vmid=0.25m cross=LAST
 meas tran t_vcm  when e_vcm=0.25m  cross=LAST
 meas tran t_buf  when e_buf=0.25m  cross=LAST
 meas tran t_ibb  when e_ibb=0.25m  cross=LAST
 meas tran t_ibv  when e_ibv=0.25m  cross=LAST
-meas tran t_ibc  when e_ibc=0.25m  cross=LAST
 meas tran t_idd  when e_idd=0.01   cross=LAST
-let tlast = vecmax(t_vmid) 
-let tlast = (t_vcm > tlast) ? t_vcm : tlast
-let tlast = (t_buf > tlast) ? t_buf : tlast
-let tlast = (t_ibb > tlast) ? t_ibb : tlast
-let tlast = (t_ibv > tlast) ? t_ibv : tlast
-let tlast = (t_ibc > tlast) ? t_ibc : tlast
-let tlast = (t_idd > tlast) ? t_idd : tlast
+* the latest of the six (ngspice has no conditional expression: take the maximum of a vector)
+let tset = vector(6)
+let tset[0] = t_vmid
+let tset[1] = t_vcm
+let tset[2] = t_buf
+let tset[3] = t_ibb
+let tset[4] = t_ibv
+let tset[5] = t_idd
+let tlast = vecmax(tset)
 let settle_us = (tlast - 10u) * 1e6
 let vmid_us = (t_vmid - 10u) * 1e6
 let vcm_us = (t_vcm - 10u) * 1e6

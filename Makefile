@@ -1,0 +1,37 @@
+# nukrail_sar10: build and check. `make adc` is the main job, `make test` the whole test (CI calls it).
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+BENCH   ?= adc
+
+.PHONY: all adc sim test unit signoff lock plots clean
+
+all: test
+
+# The main job: the whole converter with its sequencer at the typical corner; prints each input, its code and
+# its code error (conv*_vin_v, conv*_code, conv*_err_lsb) and the adc figures of the specification.
+adc:
+	signoff sim signoff/sar10.toml adc --corner tt
+
+# One bench at one corner while designing: make sim BENCH=buf_ac CORNER=slow
+sim:
+	signoff sim signoff/sar10.toml $(BENCH) --corner $(CORNER)
+
+# The project's own tests (measurement code), then every configuration through the sign-off.
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+lock:
+	signoff lock
+
+# Datasheet plots from the last sign-off sims (build/signoff/*/spec/values.csv)
+plots:
+	$(PYTHON) docs/plots.py
+
+clean:
+	rm -rf build
