@@ -8,7 +8,8 @@ bridges set from {dvdd}; every sequencer output through the kit's sg13g2_buf_2 (
 analog inputs; the comparator's result through the kit's sg13g2_inv_1 into the sequencer. vin is driven through
 1 kOhm with 20 ns edges, vref through 1 Ohm.
 
-Run, from the operating point: reset held 4 cycles, calibration, conversions of 0.1, 1.25, 2.4, 0.6, 1.9 V; then
+Run: supplies, vref and ibias ramp from zero over 2 us (ngspice finds no DC operating point for the macro, so the
+ramp stands in for it), reset held 4 cycles after, calibration, conversions of 0.1, 1.25, 2.4, 0.6, 1.9 V; then
 one conversion at 2.4 V cut by a one-cycle reset, a second calibration with the input at 2.4 V, and conversions
 of 2.4 and 0.1 V. Prints each conversion's input, code and code error, and the lock's figures.
 With --deck-only it writes the deck and stops (for inspection).
@@ -22,7 +23,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import adcmeas as am  # noqa: E402
 
 T = 250e-9                      # clk period (4 MHz)
-T_RST = 4 * T + 60e-9           # rst_n rises 60 ns after the 4th rising edge: reset held 4 cycles
+N_RAMP = 8                      # supplies, vref and ibias ramp from 0 over the first 8 cycles (2 us)
+T_RAMP = N_RAMP * T
+T_RST = T_RAMP + 4 * T + 60e-9  # rst_n rises 60 ns after the 4th rising edge past the ramp: reset held 4 cycles
 CONV = 16 * T
 SYNC = 2                        # release synchroniser (cycles)
 CAL_CYCLES = 46                 # sequencer: CAL_TRACK (40) + sample + settle + 5 decisions
@@ -40,7 +43,7 @@ def schedule():
     """Input steps and the reset pulse, from the sequencer's fixed timing.
 
     Returns (pwl points of vin, pwl points of rst_n, list of inputs in conversion order, t_end)."""
-    k_rel = 5                                   # first rising edge after rst_n rises
+    k_rel = N_RAMP + 5                          # first rising edge after rst_n rises
     k_cal = k_rel + SYNC - 1 + CAL_CYCLES       # edge at which cal_done rises and conversion cycle 15 starts
     # conversion j (0-based) of the first run starts at edge k_cal + 16 j; its valid rises at k_cal + 16 (j + 1)
     inputs = list(FIRST_INPUTS)
@@ -110,12 +113,15 @@ def deck(header, netlist, root, vvp, t_end):
 .option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 
 * supplies and references from the bench
-Vavdd avdd 0 {{vdd}}
-Vdvdd dvdd 0 {{dvdd}}
-Vrefs vrefs 0 {{vref}}
+* supplies, vref and ibias ramp up together over {T_RAMP * 1e6:.3g} us from 0: ngspice finds no DC operating point for
+* the macro (Newton, gmin and source stepping fail; the transient operating point fails with d_cosim in the deck),
+* so the run starts from zero and the ramp stands in for it
+Vavdd avdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})
+Vdvdd dvdd 0 pwl(0 0 {T_RAMP:.6g} {{dvdd}})
+Vrefs vrefs 0 pwl(0 0 {T_RAMP:.6g} {{vref}})
 Rref vrefs vref 1
-Vib ibs 0 {{vdd}}
-Iib ibs ibias 10u
+Vib ibs 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})
+Iib ibs ibias pwl(0 0 {T_RAMP:.6g} 10u)
 * input: steps with 20 ns edges through 1 kOhm
 Vins vins 0 pwl({pwl(vin_steps, 1.0, 20e-9)})
 Rin vins vin 1k
@@ -147,7 +153,7 @@ amo [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid dcald dt4 dt3 dt2 dt1 dt0] [
 set num_threads=1
 save v(vin) v(vref) i(vavdd) v(mvalid) v(mcald) v(mc9) v(mc8) v(mc7) v(mc6) v(mc5) v(mc4) v(mc3) v(mc2)
 + v(mc1) v(mc0) v(mt4) v(mt3) v(mt2) v(mt1) v(mt0) v(rst_n)
-tran 1n {t_end:.9g} 0 2n
+tran 1n {t_end:.9g} 0 5n uic
 {chr(10).join(meas)}
 {chr(10).join('print ' + p for p in prints)}
 .endc
