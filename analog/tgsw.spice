@@ -3,21 +3,24 @@
 * about 6.9 pF; the target is tau <= 1.5 ns with a change <= 0.4 ns over 0..2.5 V at every corner. The binding case
 * is ss, -40 C, AVDD 2.7 V, where the nmos stops conducting above about 1.6 V and the hv pmos gives only about
 * 150 uS/um at 2.5 V: pmos:nmos = 4:1 flattens Ron best per unit of gate (worst about 4.0 kOhm.um of nmos width,
-* best 1.3 kOhm.um), so 110 um nmos bounds this switch's Ron to 37 Ohm worst, with a 25 Ohm change.
+* best 1.3 kOhm.um), so 154 um nmos bounds this switch's Ron to 26 Ohm worst, with an 18 Ohm change (x 7.5 pF of
+* array and bus: 0.13 ns); the bus switches take the other half of the 0.4 ns. Simulated with the bus switches and
+* the array (tb/blk_track.spice, top plate to an ideal vcm): tau 1.27 ns worst and a 0.33 ns change over
+* 0.1..2.4 V at slow; 0.63 / 0.11 ns at tt; 0.62 / 0.09 ns at fast.
 .subckt tgsw a b trk dvdd avdd avss
 xlv trk t tb dvdd avdd avss lvlup
-* gate drivers: lvlup out (1 um pmos) -> 4x -> 24x; edges about 0.5 ns into 0.15 / 0.5 pF of switch gate
-xp1 t1  tb avdd avdd sg13_hv_pmos w=4u  l=0.40u ng=1  ; t1 = trk
-xn1 t1  tb avss avss sg13_hv_nmos w=2u  l=0.45u ng=1
-xp2 gn  t1 avdd avdd sg13_hv_pmos w=16u l=0.40u ng=2  ; gn = trk, nmos gate (110 um x 0.45 um)
-xn2 gn  t1 avss avss sg13_hv_nmos w=8u  l=0.45u ng=1
-xp3 t2  t  avdd avdd sg13_hv_pmos w=4u  l=0.40u ng=1  ; t2 = not trk
-xn3 t2  t  avss avss sg13_hv_nmos w=2u  l=0.45u ng=1
-xp4 gp  t2 avdd avdd sg13_hv_pmos w=24u l=0.40u ng=3  ; gp = not trk, pmos gate (440 um x 0.4 um)
-xn4 gp  t2 avss avss sg13_hv_nmos w=16u l=0.45u ng=2  ; pulls the large pmos gate down fast
-* the switch: minimum L for the least Ron per gate area; 10 um fingers
-xsn a gn b avss sg13_hv_nmos w=110u l=0.45u ng=11  ; conducts 0 .. 1.5 V at slow
-xsp a gp b avdd sg13_hv_pmos w=440u l=0.40u ng=44  ; 4x nmos: conducts 1.2 .. 2.5 V at slow
+* gate drivers: lvlup out (1 um pmos) -> 4x -> 22x / 32x into the switch gates
+xp1 t1  t  avdd avdd sg13_hv_pmos w=4u  l=0.40u ng=1  ; t1 = not trk
+xn1 t1  t  avss avss sg13_hv_nmos w=2u  l=0.45u ng=1
+xp2 gn  t1 avdd avdd sg13_hv_pmos w=22u l=0.40u ng=3  ; gn = trk, nmos gate (154 um x 0.45 um)
+xn2 gn  t1 avss avss sg13_hv_nmos w=11u l=0.45u ng=2
+xp3 t2  tb avdd avdd sg13_hv_pmos w=4u  l=0.40u ng=1  ; t2 = trk
+xn3 t2  tb avss avss sg13_hv_nmos w=2u  l=0.45u ng=1
+xp4 gp  t2 avdd avdd sg13_hv_pmos w=32u l=0.40u ng=4  ; gp = not trk, pmos gate (616 um x 0.4 um)
+xn4 gp  t2 avss avss sg13_hv_nmos w=22u l=0.45u ng=3  ; pulls the large pmos gate down fast
+* the switch: minimum L for the least Ron per gate area; 9.6 um fingers
+xsn a gn b avss sg13_hv_nmos w=154u l=0.45u ng=16  ; conducts 0 .. 1.5 V at slow
+xsp a gp b avdd sg13_hv_pmos w=616u l=0.40u ng=64  ; 4x nmos: conducts 1.2 .. 2.5 V at slow
 * wire: rrbuf output to the switch (a) and the switch to the bus trunk (b)
 cwa a avss 20f
 * wire

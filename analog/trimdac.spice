@@ -1,14 +1,14 @@
 * trimdac: 5-bit offset trim of sacomp, a resistor string from the comparator's reference (inn = vcm) to avss.
-* 33 taps T0 (= ref) .. T32, one unit segment apart (dV = V(ref) * r / Rtotal, about 1.45 mV). Code k selects
-* va = T(k) and vb = T(32-k); sacomp's auxiliary pair (half the main pair's width, same L) sees va - vb =
-* -(2k - 32) dV and moves the threshold by +(2k - 32) * dV * Waux / Wmain: a 1.4 mV step, zero at 10000,
-* +15 steps at 11111 and -16 at 00000. The step is a resistor ratio times vcm (VREF/2): it does not follow
-* the rppd corner, temperature or AVDD. Binary tree muxes keep the code monotonic by construction.
-* va and vb move oppositely about T16, so the auxiliary pair's common mode (and its gm) does not change with code.
-* The string draws V(ref) / Rtotal = 2 uA from vcm (a constant load). No bias current: sacomp's ib is unused.
-* Ports: ref (vcm), va vb (to the auxiliary gates), s4..s0 and s4b..s0b (the code and its complement, AVDD level).
+* 33 taps T0 (= ref) .. T32, one unit segment apart (dV = V(ref) * r / Rtotal: 1.37 mV at tt, simulated).
+* Code k selects va = T(k) and vb = T(32-k); sacomp's trim pair (gm half the main pair's) sees va - vb =
+* -(2k - 32) dV and moves the threshold by +(k - 16) dV: zero at 10000, +15 steps at 11111, -16 at 00000.
+* The step is a resistor ratio times V(vcm): it does not follow the rppd corner or temperature, only vcm
+* (1.10..1.17 V over the corners; simulated steps 1.31..1.41 mV). Binary tree muxes keep the code monotonic by
+* construction. va and vb move oppositely about T16, so the trim pair's common mode (and its gm) does not change
+* with code. The string draws V(ref) / Rtotal = 2 uA from vcm (a constant load); no bias current of its own.
+* Ports: ref (vcm), va vb (to the trim pair's gates), s4..s0 and s4b..s0b (the code and its complement, AVDD).
 
-* 2:1 select: s = 0 passes i0, s = 1 passes i1. nmos only: the taps sit at ~1.23 V, so Vgs >= 1.45 V at
+* 2:1 select: s = 0 passes i0, s = 1 passes i1. nmos only: the taps sit at 1.05..1.17 V, so Vgs >= 1.5 V at
 * AVDD 2.7 V (Vth ~1.0 V with body effect at -40 C, ss); carries no DC current, so Ron only sets settling.
 .subckt trm2 i0 i1 y s sb avss
 XN0 i0 sb y avss sg13_hv_nmos w=1u l=0.45u
@@ -91,7 +91,7 @@ XMA ref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 * vb = T(32-k)
 XMB t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17
 + t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vb s4 s3 s2 s1 s0 s4b s3b s2b s1b s0b avss trm32
-* hold va and vb against the auxiliary pair's kickback: 20 x 20 um cmim (~0.6 pF) each; with the tap
+* hold va and vb against the trim pair's kickback: 20 x 20 um cmim (~0.6 pF) each; with the tap
 * impedance (<= 23 kOhm) and the mux (5 switches) they settle a code change well inside one 250 ns cycle
 XCA va avss cap_cmim w=20u l=20u
 XCB vb avss cap_cmim w=20u l=20u

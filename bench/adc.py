@@ -104,7 +104,7 @@ def deck(header, netlist, root, vvp, t_end):
     prints += ["tcal1 tcal2 qdd vrefm", " ".join(f"tr1b{b} tr2b{b}" for b in range(5))]
     stdcell = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     ctl = ["cal", "trk", "smp", "ck", "t4", "t3", "t2", "t1", "t0"] + [f"b{b}" for b in range(9, -1, -1)]
-    bufs = "\n".join(f"Xbf_{c} a_{c} d_{c} dvdd 0 sg13g2_buf_2" for c in ctl)
+    bufs = "\n".join(f"Xbf_{c} d_{c} a_{c} dvdd 0 sg13g2_buf_2" for c in ctl)   # kit order: X A VDD VSS
     return f"""adc bench: nukrail_sar10 on transistors with sar_seq in d_cosim
 .include {header}
 .include {netlist}
@@ -131,7 +131,9 @@ Vrst rst_n 0 pwl({rst_pwl})
 
 * the sequencer in Icarus, bridges from {{dvdd}} with the delays meant
 .model seq d_cosim simulation="ivlng" sim_args=["{vvp}"]
-.model a2d adc_bridge in_low={{0.3*dvdd}} in_high={{0.7*dvdd}} rise_delay=1p fall_delay=1p
+* one threshold at dvdd/2: with a band between in_low and in_high the bridge passes X on every edge, and Icarus
+* takes 0->X and X->1 as two rising edges (the sequencer ran at twice the clock)
+.model a2d adc_bridge in_low={{0.5*dvdd}} in_high={{0.5*dvdd}} rise_delay=1p fall_delay=1p
 .model d2a dac_bridge out_low=0 out_high={{dvdd}} out_undef={{0.5*dvdd}} t_rise=100p t_fall=100p
 .model d2m dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 aad [clk rst_n compq] [dclk drst dcomp] a2d

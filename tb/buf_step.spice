@@ -1,0 +1,127 @@
+buf_step: rrbuf follower with its track-phase load, small steps in every CM region, and vcm's recovery
+* The input comes from a source with 2 ns edges through 1 kOhm. Six CM levels: 0.2 V (P pair alone), 0.7 V
+* (the lower transition), 1.25 V (both pairs, zener regulating), 1.9 V, 2.4 V (the upper transition at 2.7 V)
+* and VDD-0.2 V (N pair alone at 3.3 and 3.6 V). At each level, after 0.5 us of settling: +20 mV, then 0.4 us
+* later -20 mV. overshoot_pct = the largest (peak - final) / 20 mV x 100 of v(out) over the twelve steps, with
+* final the mean over the last 40 ns before the next step (never below 0).
+* Then the large step in track: 0.1 V -> 2.4 V and back, 2 ns edges. The bus and the bottom plates follow and
+* kick the top plates, which topsw holds on vcm. vcm_overshoot_pct = the largest excursion of vcm beyond its
+* final value on the side opposite to its first peak, after that peak, as % of the first peak's excursion from
+* the final value (final = mean over the last 100 ns of the 1.5 us window); 0 when vcm does not cross back.
+.include trackload.spice
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vrefs vrefs 0 {vref}
+Rref  vrefs vref 1
+* ibias: 10 uA from avdd into the bias block's diode
+Iib   avdd ibias 10u
+Xvmid vref vmid 0 vmid
+* track: trk and smp held at dvdd
+Vtrk  trk 0 {dvdd}
+Vsmp  smp 0 {dvdd}
+
+* the input: blocks of 1.6 us (0.3 us ramp to the level, steps at 0.8 us and 1.2 us), then the large steps
+.param e=2n
+.param l5={vdd-0.2}
+Vsrc  src 0 pwl(
++ 0 0.2 0.8u 0.2 {0.8u+e} 0.22 1.2u 0.22 {1.2u+e} 0.2
++ 1.6u 0.2 1.9u 0.7 2.4u 0.7 {2.4u+e} 0.72 2.8u 0.72 {2.8u+e} 0.7
++ 3.2u 0.7 3.5u 1.25 4.0u 1.25 {4.0u+e} 1.27 4.4u 1.27 {4.4u+e} 1.25
++ 4.8u 1.25 5.1u 1.9 5.6u 1.9 {5.6u+e} 1.92 6.0u 1.92 {6.0u+e} 1.9
++ 6.4u 1.9 6.7u 2.4 7.2u 2.4 {7.2u+e} 2.42 7.6u 2.42 {7.6u+e} 2.4
++ 8.0u 2.4 8.3u {l5} 8.8u {l5} {8.8u+e} {l5+0.02} 9.2u {l5+0.02} {9.2u+e} {l5}
++ 9.6u {l5} 9.9u 0.1 11.0u 0.1 {11.0u+e} 2.4 12.5u 2.4 {12.5u+e} 0.1 14.0u 0.1)
+Rsrc  src inp 1k
+
+.nodeset v(out)=0.2 v(inp)=0.2 v(xload.bus)=0.2
+Xbuf  inp out out ib_buf avdd 0 rrbuf
+Xload out vmid vref ibias trk smp ib_buf top vcm dvdd avdd 0 trackload
+
+.tran 0.5n 14u 0 4n
+.save v(out) v(vcm) v(inp)
+
+.control
+set num_threads=1
+* solver aid for the initial operating point: 100 pS from every node to ground (see buf_ac)
+option rshunt=1e10
+run
+set osmax = 0
+* small steps: up at tu, down at tu + 0.4 us, one pair per 1.6 us block
+foreach blk 0 1 2 3 4 5
+  let tu = 0.8u + $blk*1.6u
+  let td = tu + 0.4u
+  let tue = td - 40n
+  let tdend = td + 0.36u
+  let tde = td + 0.4u
+  meas tran fu avg v(out) from=$&tue to=$&td
+  meas tran pu max v(out) from=$&tu to=$&td
+  meas tran fd avg v(out) from=$&tdend to=$&tde
+  meas tran pd min v(out) from=$&td to=$&tdend
+  let osu = (pu - fu)/0.02*100
+  let osd = (fd - pd)/0.02*100
+  echo "overshoot_up_pct_$blk = $&osu"
+  echo "overshoot_down_pct_$blk = $&osd"
+  if osu > $osmax
+    set osmax = "$&osu"
+  end
+  if osd > $osmax
+    set osmax = "$&osd"
+  end
+end
+echo "overshoot_pct = $osmax"
+* vcm after the large steps (up at 11.0 us, down at 12.5 us)
+meas tran vfu avg v(vcm) from=12.4u to=12.5u
+meas tran vmaxu max v(vcm) from=11.0u to=12.5u
+meas tran vminu min v(vcm) from=11.0u to=12.5u
+meas tran tmaxu max_at v(vcm) from=11.0u to=12.5u
+meas tran tminu min_at v(vcm) from=11.0u to=12.5u
+meas tran vfd avg v(vcm) from=13.9u to=14.0u
+meas tran vmaxd max v(vcm) from=12.5u to=14.0u
+meas tran vmind min v(vcm) from=12.5u to=14.0u
+meas tran tmaxd max_at v(vcm) from=12.5u to=14.0u
+meas tran tmind min_at v(vcm) from=12.5u to=14.0u
+* first peak = the larger excursion from the final value; its opposite extreme counts only if it comes later
+let eu_hi = vmaxu - vfu
+let eu_lo = vfu - vminu
+let ed_hi = vmaxd - vfd
+let ed_lo = vfd - vmind
+let osu = 0
+let osd = 0
+if eu_hi > eu_lo
+  if tminu > tmaxu
+    let osu = eu_lo/eu_hi*100
+  end
+else
+  if tmaxu > tminu
+    let osu = eu_hi/eu_lo*100
+  end
+end
+if ed_hi > ed_lo
+  if tmind > tmaxd
+    let osd = ed_lo/ed_hi*100
+  end
+else
+  if tmaxd > tmind
+    let osd = ed_hi/ed_lo*100
+  end
+end
+let kick_up_mv = 1000*eu_hi
+if eu_lo > eu_hi
+  let kick_up_mv = 1000*eu_lo
+end
+let kick_down_mv = 1000*ed_hi
+if ed_lo > ed_hi
+  let kick_down_mv = 1000*ed_lo
+end
+echo "vcm_kick_up_mv = $&kick_up_mv"
+echo "vcm_kick_down_mv = $&kick_down_mv"
+echo "vcm_overshoot_up_pct = $&osu"
+echo "vcm_overshoot_down_pct = $&osd"
+let vos = osu
+if osd > osu
+  let vos = osd
+end
+echo "vcm_overshoot_pct = $&vos"
+.endc
+.end
