@@ -30,12 +30,12 @@ through the searched codes).
 
 Figures: offset_mv = offset_fe - threshold(10000); step_mv and step_min_mv, the largest and smallest of the 31
 steps; offset_over_range = offset_mv / min(t(11111) - t(10000), t(10000) - t(00000)); pair_offset_p_mv,
-pair_offset_n_mv; offset_nom_mv (decks fe and cmp again without the mismatch libraries, code 10000 alone).
+pair_offset_n_mv. The offset without mismatch is this bench's offset_mv in its nominal run at each corner (the
+project's row trim_offset_nominal holds it to 3 mV).
 --full searches every code (32 searches: about 200 decisions against 36, some 5x the comparator deck's time;
 a make target, not the CI run).
 """
 import os
-import re
 import subprocess
 import sys
 import time
@@ -75,11 +75,6 @@ def plan_full():
     for k in range(15, -1, -1):
         p.append((k, f"c{k + 1} - s", 0.5e-3, 6, 0.15e-3))
     return p
-
-
-def nominal_header(text):
-    """The header without the mismatch libraries: each `_mismatch` section name becomes the plain one."""
-    return re.sub(r"(?im)^(\s*\.lib\s+\S+\s+\S+?)_mismatch\b", r"\1", text)
 
 
 def spiceinit(path):
@@ -460,17 +455,6 @@ def main(argv):
         ofe, w_fe = frontend(d, header, netlist, stdinc, dvdd, "fe")
         pp, pn, w_pair = pairs(d, header, netlist)
         thr, width, taps, w_cmp = comparator(d, header, netlist, stdinc, dvdd, plan, "cmp")
-        # the same offset without mismatch, at this corner
-        if nominal_header(htext) != htext:
-            hnom = os.path.join(d, "header_nominal.sp")
-            with open(hnom, "w") as f:
-                f.write(nominal_header(htext))
-            ofe_n, w_fen = frontend(d, hnom, netlist, stdinc, dvdd, "fe_nom")
-            thr_n, _, _, w_cmpn = comparator(d, hnom, netlist, stdinc, dvdd, PLAN_NOM, "cmp_nom")
-            off_nom = ofe_n - thr_n[ts.MID]
-        else:
-            off_nom = ofe - thr[ts.MID]
-            w_fen = w_cmpn = 0.0
         dif = ts.tap_differences(taps)
         g, _, resid = ts.fit_gain(thr, dif)
         t = ts.thresholds_all(thr, dif)
@@ -489,7 +473,6 @@ def main(argv):
         "offset_over_range": oor,
         "pair_offset_p_mv": 1e3 * pp,
         "pair_offset_n_mv": 1e3 * pn,
-        "offset_nom_mv": 1e3 * off_nom,
         "offset_fe_mv": 1e3 * ofe,
         "thr_mid_mv": 1e3 * thr[ts.MID],
         "trim_up_mv": 1e3 * (t[ts.NCODES - 1] - t[ts.MID]),
@@ -502,8 +485,7 @@ def main(argv):
     }
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
-    print(f"# wall time {time.time() - t_start:.0f} s: fe {w_fe:.0f}, pair {w_pair:.0f}, cmp {w_cmp:.0f}, "
-          f"fe_nom {w_fen:.0f}, cmp_nom {w_cmpn:.0f}")
+    print(f"# wall time {time.time() - t_start:.0f} s: fe {w_fe:.0f}, pair {w_pair:.0f}, cmp {w_cmp:.0f}")
     return 0
 
 

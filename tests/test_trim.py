@@ -128,14 +128,6 @@ def test_interpolation_and_gain():
         ts.thresholds_all(thr, dif)                            # no extrapolation past the searched codes
 
 
-def test_nominal_header():
-    h = read("trim_header_mismatch.sp")
-    n = trim.nominal_header(h)
-    assert not [l for l in n.splitlines() if l.lower().startswith(".lib") and "_mismatch" in l]
-    assert "cornerMOShv.lib mos_tt\n" in n and "cornerRES.lib res_typ\n" in n and "cap_typ\n" in n
-    assert ".option seed=7" in n and ".param vdd=3.3" in n
-
-
 def test_plan_cycles_and_deck():
     cyc = trim.cycles(trim.PLAN)
     assert len(cyc) == len(trim.PLAN) + sum(p[3] for p in trim.PLAN)
