@@ -110,7 +110,7 @@ def deck(header, netlist, root, vvp, t_end):
 .include {netlist}
 .include {os.path.join(root, 'analog/sar_analog.spice')}
 .include {stdcell}
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and references from the bench
 * supplies, vref and ibias ramp up together over {T_RAMP * 1e6:.3g} us from 0: ngspice finds no DC operating point for

@@ -32,9 +32,7 @@ Vac   acs 0 dc 0 ac 1
 
 .control
 set num_threads=1
-* solver aid: 100 pS from every node to ground (0.3 nA at 3 V) lets the operating point of the follower with
-* the whole array converge at every CM; it only lowers the gain nodes' resistance, so DC gain reads low if at all
-option rshunt=1e10
+* solver aid: the configuration's rshunt=1e12 (1 pS from every node to ground) with the nodesets above
 let vs = @vavdd[dc]
 * index of the mid-range point: CM = 0.1 (k + 1) at or just below VDD/2; last point at VDD-0.1
 let kmid = floor(vs/0.2 + 1e-6) - 1

@@ -43,8 +43,7 @@ Xload out vmid vref ibias trk smp ib_buf top vcm dvdd avdd 0 trackload
 
 .control
 set num_threads=1
-* solver aid for the initial operating point: 100 pS from every node to ground (see buf_ac)
-option rshunt=1e10
+* solver aid for the initial operating point: the configuration's rshunt=1e12 with the nodesets above
 run
 set osmax = 0
 * small steps: up at tu, down at tu + 0.4 us, one pair per 1.6 us block

@@ -14,3 +14,41 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
    `vecmax(tset)` takes the latest.
 3. **Corner parameters inside .control.** `{tend}` and `{vdd}` are not expanded inside .control. Fix: measures
    that need a parameter are `.meas` cards in the netlist, and .control reads supplies from vectors.
+4. **The whole converter has no DC operating point in ngspice.** Newton, gmin and source stepping fail on the
+   macro; ngspice's transient operating point then works for the analog half alone (about 2 minutes) but fails
+   with the sequencer's d_cosim in the deck. Cause: the dacdrv break-before-make NOR3 stacks (three pmos in
+   series, each off) leave nodes with almost no conductance, worst at -40 C. Fix: the adc bench starts from zero
+   and ramps avdd, dvdd, vref and ibias over 2 us (reset held), and every run carries `rshunt=1e12` (1 pA/V from
+   each node to ground), with which the track load's operating point converges in seconds at every corner. The
+   shunt drains about 1.2 nA from the top plates (1025 capacitor nodes at 1.2 V): 0.5 uV over a conversion.
+   At 1e10 it drained 115 nA and moved the comparator's input, so it is not lower.
+5. **The sequencer ran at twice the clock.** The first adc run gave cal_done 24 cycles after reset release
+   (48 expected) and a valid every 8 cycles. Cause: the adc_bridge passes X between in_low and in_high, and Icarus
+   takes 0->X and X->1 as two rising edges. Fix: one threshold, in_low = in_high = dvdd/2.
+6. **Every control sat at dvdd/2 and the macro drew 1.75 mA.** The sequencer's outputs were wired to the kit
+   buffers' output pins: sg13g2_buf_2's pin order is X A VDD VSS (output first). Fix: `Xbf d_x a_x dvdd 0
+   sg13g2_buf_2`. The supply current fell to about 0.4 mA.
+
+## Blocks
+
+7. **tgsw and topsw were open while their control was high.** The driver chain after the lvlup was one inverter
+   too long. Fix: the first driver stage takes the lvlup's other output. The open top plate had also made the
+   track load's operating point fail.
+8. **dacdrv's first cut overlapped avss and vref by 9 ps at fast (n = 1).** The NOR3 read a gate still near 0.9 V
+   as off. Fix: NOR3 pull-downs 0.5 -> 2 um, stack pmos 3 -> 2 um, so that its threshold sits near Vt; the gap is
+   now at least 58 ps (tb/blk_dacdrv.spice, fast).
+9. **The sampling path's delay changed 0.42 ns over 0.1..2.4 V at slow** (limit 0.4 ns) with tgsw 110/440 um and
+   bus switches of 0.125 um a unit. Fix: both 1.4x wider; 0.33 ns (tb/blk_track.spice, slow).
+10. **Comparator kickback put its threshold outside the trim range.** The first sacomp (StrongARM directly on the
+    floating top plate) dipped top by 71 mV against 9 mV on vcm: a +68 mV threshold at tt. Fix: a static pmos
+    preamplifier carries the main and trim pairs, with a pmos StrongARM behind it.
+11. **Duplicate instance names in sacomp** (XL1..XL4 both latch devices and trim level shifters): ngspice took it
+    silently. Fix: latch devices renamed XK*.
+12. **Latch memory and output load moved the threshold.** The SR latch on x/y moved the threshold by 1.3 mV toward
+    the other decision, and lvldn loading q alone shifted it by 5.5 mV. Fix: three inverters on each of x and y,
+    equal loads on both latch outputs.
+13. **Comparator offset 5.0 mV rms** (6 samples, tt) with diode preamp loads (gain 2.2) and small latch devices.
+    Fix: cross-coupled half-width loads (gain 5.4) and doubled latch devices: 1.7 mV rms (6 samples).
+14. **trim bench: ngspice stop and resume.** `stop when time = X` missed stops (fix: `>` and `delete all`); a dc
+    source altered mid-run is an ideal step and stopped the run with "timestep too small" (fix: the altered
+    sources are pulses with 2 ns ramps); stop messages cut into echoed result lines (fix: stderr to its own file).
