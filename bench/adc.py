@@ -110,7 +110,9 @@ def deck(header, netlist, root, vvp, t_end):
 .include {netlist}
 .include {os.path.join(root, 'analog/sar_analog.spice')}
 .include {stdcell}
-.option method=gear reltol=1e-4 rshunt=1e12
+* vntol and chgtol tighter than the defaults: with the defaults the fast corner stopped with 'timestep too small'
+* at a control edge (13.5 us, d_b9); rshunt as in the configuration (design-notes)
+.option method=gear reltol=1e-4 rshunt=1e12 vntol=1e-5 chgtol=1e-15
 
 * supplies and references from the bench
 * supplies, vref and ibias ramp up together over {T_RAMP * 1e6:.3g} us from 0: ngspice finds no DC operating point for

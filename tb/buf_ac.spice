@@ -20,9 +20,8 @@ Xvmid vref vmid 0 vmid
 Vtrk  trk 0 {dvdd}
 Vsmp  smp 0 {dvdd}
 
-* the input CM; the operating point search starts from out = inn = bus = CM
+* the input CM, altered by the sweep below
 .param cm=1.6
-.nodeset v(out)={cm} v(inn)={cm} v(xload.bus)={cm}
 Vin   inp 0 dc {cm}
 Xbuf  inp inn out ib_buf avdd 0 rrbuf
 Xload out vmid vref ibias trk smp ib_buf top vcm dvdd avdd 0 trackload
@@ -32,7 +31,10 @@ Vac   acs 0 dc 0 ac 1
 
 .control
 set num_threads=1
-* solver aid: the configuration's rshunt=1e12 (1 pS from every node to ground) with the nodesets above
+* solver aids: the configuration's rshunt=1e12 (1 pS from every node to ground); where gmin and source stepping
+* fail, a transient operating point with a 1 us supply ramp (optran). Above CM 2.7 V at tt that ramp ends in a
+* dead state of rrbuf (loop gain about -170 dB; docs/design-notes.md): the measures there fail and void the run.
+optran 1 1 1 5n 2u 1u
 let vs = @vavdd[dc]
 * index of the mid-range point: CM = 0.1 (k + 1) at or just below VDD/2; last point at VDD-0.1
 let kmid = floor(vs/0.2 + 1e-6) - 1
@@ -50,8 +52,7 @@ set donev = 0
 while $donev < 1
   let cmv = 0.1*($kv + 1)
   set cms = "$&cmv"
-  alterparam cm = $cms
-  reset
+  alter vin dc = $cms
   ac dec 20 1 1g
   let cm = 0.1*($kv + 1)
   let t = -v(out)/v(inn)

@@ -52,3 +52,19 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
 14. **trim bench: ngspice stop and resume.** `stop when time = X` missed stops (fix: `>` and `delete all`); a dc
     source altered mid-run is an ideal step and stopped the run with "timestep too small" (fix: the altered
     sources are pulses with 2 ns ramps); stop messages cut into echoed result lines (fix: stderr to its own file).
+15. **rrbuf's output quiescent current varied 38..198 uA over CM.** The summing branch lost the N pair's current,
+    so the class-AB control shifted with CM. Fix: a quarter-size N-pair replica feeds that current back into the
+    folding nodes.
+16. **rrbuf's top cascodes sat in triode at fast** (0.05 V across) under the output pmos's gate drive. Fix: branch
+    current halved to 20 uA, wider cascodes in their own wells, a higher cascode bias (MPC 16u/2u).
+17. **rrbuf's UGF stepped from 17.5 MHz (P pair alone) to 26 MHz (both pairs).** The P pair was weaker and the
+    zener voltage too high. Fix: P tail 50 uA and zener reference 1.9 uA; the spread over 0.1..2.7 V is 14% at tt.
+18. **Cascode (Ahuja) compensation** raised the phase margin by about 15 degrees but made the P-only UGF 1.5x the
+    mid value, the two gates decoupling at high frequency. Kept plain Miller with nulling resistors.
+19. **rrbuf has a dead operating point at high CM (open).** At tt with the input at 2.8 V and above, gmin and
+    source stepping find no operating point, and ngspice's transient operating point (a 1 us supply ramp) ends in
+    a state with a loop gain of about -170 dB; a DC sweep from 2.7 V upward stays on the live solution
+    (output follows to 3.2 V). A supply ramp with the input high can therefore leave the buffer dead; in the
+    macro the buffer powers up on vmid (cal = 1, startup bench), where it starts. Cause not yet isolated (the
+    bias and zener-regulator loops have no start-up circuit). buf_ac at tt is void until it is fixed
+    (signoff/pending).
