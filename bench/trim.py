@@ -107,7 +107,7 @@ XCR2 vref 0 cap_cmim w=81.6u l=81.6u
 
 
 # ---------------------------------------------------------------- deck fe
-def deck_fe(header, netlist, stdinc, dvdd):
+def deck_fe(header, netlist, stdinc, dvdd, solver=""):
     t_smp = 100e-9
     t_trk = t_smp + 125e-9
     t_read = t_trk + 150e-9
@@ -151,7 +151,9 @@ Xtop top vcm smp dvdd avdd 0 topsw
 .control
 * operating point: where gmin and source stepping fail (dacdrv's break-before-make logic; seen nominal and with
 * mismatch at tt), a transient op in 10 ns steps over 10 us (13 vmid time constants): ngspice's 100 ns and
-* 30 ns steps fail with 'timestep too small'; 10 ns and 1 ns agree to 0.01 uV
+* 30 ns steps fail with 'timestep too small'; 10 ns and 1 ns agree to 0.01 uV. The solver line below is empty
+* on the first try (see SOLVERS)
+{solver}
 optran 1 1 1 10n 10u 0
 save v(bufin) v(bufout) v(top) v(vcm)
 tran 1n {t_read + 5e-9:.6g} 0 5n
@@ -290,7 +292,7 @@ def control_cmp(plan, dvdd, cyc):
     return L
 
 
-def deck_cmp(header, netlist, stdinc, dvdd, plan):
+def deck_cmp(header, netlist, stdinc, dvdd, plan, solver=""):
     cyc = cycles(plan)
     n = len(cyc)
     t_end = n * T + T_STOP_Q + 5e-9
@@ -351,6 +353,7 @@ Rt1 t1s t1 1k
 Rt0 t0s t0 1k
 
 .control
+{solver}
 optran 1 1 1 10n 10u 0
 save v(top) v(vcm) v(compb) {taps}
 stop when time > {T_STOP_Q:.9g}
@@ -382,6 +385,27 @@ def run(d, name, text):
     return out, wall
 
 
+# Solver settings, tried in order when ngspice itself fails (no operating point, 'timestep too small'): the same
+# circuit with tighter vntol and chgtol. Neither setting converges on every mismatch sample (the drivers' floating
+# NOR3 nodes; design-notes): with the defaults 2 of 20 tt samples failed, with the tight ones 3 others did. Where
+# both converge they agree to about 0.01 mV on offset_fe.
+SOLVERS = ["", "option vntol=1e-5 chgtol=1e-15"]
+
+
+def run_solvers(d, name, make):
+    """run(d, name, make(solver)) with each of SOLVERS until ngspice succeeds; the last failure is raised."""
+    last = None
+    for k, solver in enumerate(SOLVERS):
+        try:
+            out, wall = run(d, name if k == 0 else f"{name}_s{k}", make(solver))
+            if k:
+                print(f"# {name}: solved with '{solver}' after {k} failed setting(s)")
+            return out, wall
+        except ts.MeasureError as e:
+            last = e
+    raise last
+
+
 def check_log(text, rc, where="ngspice"):
     """Any failure of a run: a non-zero exit, an error line, a timestep failure or an interrupted run."""
     if rc != 0:
@@ -398,7 +422,7 @@ def check_log(text, rc, where="ngspice"):
 
 
 def comparator(d, header, netlist, stdinc, dvdd, plan, name):
-    text, wall = run(d, name, deck_cmp(header, netlist, stdinc, dvdd, plan))
+    text, wall = run_solvers(d, name, lambda sv: deck_cmp(header, netlist, stdinc, dvdd, plan, sv))
     vals = ts.parse_values(text)
     ts.need(vals, "cmp_done")
     decs = ts.parse_decisions(text)
@@ -413,7 +437,9 @@ def comparator(d, header, netlist, stdinc, dvdd, plan, name):
         if len(got) != n:
             raise ts.MeasureError(f"code {code}: {len(got)} decisions read, {n} run")
         for d in got:
-            if not 0 <= d[4] - due[(code, d[0])] < 3e-9:
+            # q holds the decision from ck's fall (T_CK + T_CK_HIGH into the cycle) until the next cycle's ck
+            # rise: a stop at the cycle boundary, up to T_STOP_Q before the planned one, reads the same decision
+            if not -T_STOP_Q - 1e-12 <= d[4] - due[(code, d[0])] < 3e-9:
                 raise ts.MeasureError(f"code {code} decision {d[0]} read at {d[4]:.4g} s, due at "
                                       f"{due[(code, d[0])]:.4g} s: the run did not stop where planned")
         thr[code], width[code] = ts.threshold(got, dvdd, tol)
@@ -422,7 +448,7 @@ def comparator(d, header, netlist, stdinc, dvdd, plan, name):
 
 
 def frontend(d, header, netlist, stdinc, dvdd, name):
-    text, wall = run(d, name, deck_fe(header, netlist, stdinc, dvdd))
+    text, wall = run_solvers(d, name, lambda sv: deck_fe(header, netlist, stdinc, dvdd, sv))
     return ts.need(ts.parse_values(text), "offset_fe_v"), wall
 
 

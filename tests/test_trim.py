@@ -144,3 +144,24 @@ def test_main_fails_without_its_environment(monkeypatch):
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DVDD"):
         monkeypatch.delenv(k, raising=False)
     assert trim.main([]) != 0
+
+
+def test_run_solvers_falls_back_then_fails(monkeypatch):
+    calls = []
+
+    def fake_run(d, name, text):
+        calls.append((name, text))
+        if "vntol" not in text:
+            raise ts.MeasureError("ngspice: 'timestep too small' (x)")
+        return "ok", 1.0
+
+    monkeypatch.setattr(trim, "run", fake_run)
+    out, _ = trim.run_solvers("/nonexistent", "fe", lambda sv: "deck\n" + sv)
+    assert out == "ok" and [c[0] for c in calls] == ["fe", "fe_s1"]
+
+    def always_fails(d, name, text):
+        raise ts.MeasureError("ngspice exited 1 (x)")
+
+    monkeypatch.setattr(trim, "run", always_fails)
+    with pytest.raises(ts.MeasureError):
+        trim.run_solvers("/nonexistent", "fe", lambda sv: "deck\n" + sv)

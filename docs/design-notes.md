@@ -68,3 +68,9 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     macro the buffer powers up on vmid (cal = 1, startup bench), where it starts. Cause not yet isolated (the
     bias and zener-regulator loops have no start-up circuit). buf_ac at tt is void until it is fixed
     (signoff/pending).
+20. **The trim bench's operating point failed on some mismatch samples.** In the first CI run 2 of 20 tt samples
+    stopped in the front-end deck ('Transient op failed, timestep too small') and one slow sample read a
+    decision 5 ns before its planned stop (at the cycle boundary, where q already holds the decision). Cause: the
+    drivers' floating NOR3 nodes (item 4); tighter vntol and chgtol fix those samples but fail 3 others. Fix: the
+    bench tries the default solver settings, then the tight ones (bench/trim.py, SOLVERS), and accepts a read
+    from the cycle boundary on; signoff sim trim at tt then ran all 20 samples.
