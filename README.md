@@ -23,28 +23,29 @@ sequencer), -40 to 125 C. Sixteen 4 MHz clock cycles make one conversion.
 
 Every figure below is from the schematic: each block on sg13_hv transistors with estimated wire loads, the sequencer
 in Icarus through ngspice's d_cosim; nothing is drawn or extracted yet. Runs: **CI** is `signoff run
-signoff/sar10.toml` from `.ci/run` on a clean clone on 2026-12-25 (tables in build/signoff/sar10/); **adc-tt** and
-**adc-slow** are `bench/adc.py` runs at those corners on the same circuits with rshunt and default tolerances
-(docs/bench-times.md). Limits are the specification's.
+signoff/sar10.toml` from `.ci/run` on a clean clone of commit 87f714c on 2026-12-25 (tables in
+build/signoff/sar10/); its verdict was SIGNOFF FAIL, because 4 of the 60 trim samples stopped in ngspice (the
+trim bench now retries with tighter tolerances; the runs below show it); **trim-20** is `signoff sim signoff/sar10.toml trim --corner tt|slow` (20 fixed-seed mismatch
+samples each) after the trim bench's solver retry, and CI at fast. Limits are the specification's.
 
 | Row | Limit | tt | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
-| Code error at 0.1 V (LSB) | +-3 | ADC_E01 | ADC_S01 | ADC_F01 | ADC_RUN | ADC_STATE |
-| Code error at 1.25 V (LSB) | +-3 | ADC_E125 | ADC_S125 | ADC_F125 | ADC_RUN | ADC_STATE |
-| Code error at 2.4 V (LSB) | +-3 | ADC_E24 | ADC_S24 | ADC_F24 | ADC_RUN | ADC_STATE |
-| Largest code error over the run (LSB) | 3 | ADC_EMAX | ADC_SMAX | ADC_FMAX | ADC_RUN | ADC_STATE |
-| Calibration, cycles from reset release | 64 | 48 | 48 | ADC_FCAL | ADC_RUN | met |
-| AVDD current while converting (mA), tt | 1.0 | 0.417 | 0.355 | ADC_FI | ADC_RUN | met |
-| Trim code after a short reset less the first (codes, project row) | +-1 | 0 | 0 | ADC_FTS | ADC_RUN | met |
+| Code error at 0.1 V (LSB) | +-3 | +0.49 | -0.46 | +0.65 | CI adc | met |
+| Code error at 1.25 V (LSB) | +-3 | -0.50 | -0.50 | -0.50 | CI adc | met |
+| Code error at 2.4 V (LSB) | +-3 | +0.42 | -0.54 | +0.52 | CI adc | met |
+| Largest code error over the run (LSB) | 3 | 0.54 | 0.54 | 0.65 | CI adc | met |
+| Calibration, cycles from reset release | 64 | 48 | 48 | 48 | CI adc | met |
+| AVDD current while converting (mA; the row is at tt) | 1.0 | 0.417 | 0.355 | 0.447 | CI adc | met |
+| Trim code after a short reset less the first (codes, project row) | +-1 | 0 | 0 | 0 | CI adc | met |
 | Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | void (14.2 over 0.1..2.7 V) | void | 18.8 | CI buf_ac | open: dead operating point |
 | Buffer phase margin, least over CM (deg) | 55 | void (59.4 over 0.1..2.7 V) | void | 52.9 | CI buf_ac | open |
 | Second-stage gain at 0.1 / VDD-0.1 V (dB, plan 20) | | 20.6 / void | void | 15.5 / 17.5 | CI buf_ac | printed |
 | Small-step overshoot (%) | 20 | 17.6 | 13.5 | 21.9 | CI buf_step | missed at fast |
 | vcm overshoot after the array's kick (%) | | 0 | 0 | 0 | CI buf_step | printed |
 | Start-up settling after the ramp (us) | 10 | 4.77 | 5.87 | 3.83 | CI startup | met |
-| Trim coverage, sigma of offset / range | 0.25 | TRIM_TT_OOR | TRIM_SL_OOR | 0.174 | TRIM_RUN | TRIM_STATE |
-| Largest trim step (mV) | 2.44 | TRIM_TT_STEP | TRIM_SL_STEP | 1.358 | TRIM_RUN | TRIM_STATE |
-| Offset before trim, sigma (mV, printed) | | TRIM_TT_SIG | TRIM_SL_SIG | 3.46 | TRIM_RUN | printed |
+| Trim coverage, sigma of offset / range | 0.25 | 0.145 | 0.136 | 0.174 | trim-20 | met |
+| Largest trim step (mV) | 2.44 | 1.417 | 1.479 | 1.358 | trim-20 | met |
+| Offset before trim, sigma (mV, printed) | | 3.03 | 2.89 | 3.46 | trim-20 | printed |
 | Offset before trim without mismatch (mV, project row) | +-3 | 1.44 | 0.64 | 2.10 | CI trim | met |
 | SNDR, model (dB) | 56 | | | | | not built |
 

@@ -2,18 +2,18 @@
 
 One line for each finding of the plan's review (R1 to R9 in the plan's design review), with the test or run that
 answers it and its figure, or what is not built yet; then the cases of the plan's second review. Figures come from
-the schematic (every block on transistors with estimated wire loads); no block is drawn yet. Runs are named by
-their command; `signoff run` is the whole sign-off of signoff/sar10.toml, whose tables are in
-build/signoff/sar10/ after each run.
+the schematic (every block on transistors with estimated wire loads); no block is drawn yet. Runs: CI is `signoff run
+signoff/sar10.toml` from `.ci/run` on a clean clone of commit 87f714c (2026-12-25); trim-20 is `signoff sim
+signoff/sar10.toml trim` at tt and slow with 20 samples after the trim bench's solver retry.
 
 | # | Finding | Answered by | Figure (schematic) | State |
 |---|---|---|---|---|
 | R1 | Tracking delay that changes with level | buf_ac prints tau_ns and ugf_mhz at each CM; the model's delay term and the sine make target are not built | buf_ac, CI run: tau 5.40..6.34 ns over 0.1..2.7 V at tt (UGF 25.1..29.5 MHz), 5.99..8.28 ns over 0.1..3.5 V at fast; tb/blk_track.spice: switches' tau change 0.33 ns at slow (<= 0.4 ns) | block figures shown; model and make target not built (pending) |
 | R2 | Output range to VDD-0.1 V and second-stage gain at both ends | buf_ac: ugf_dev_pct, pm_deg, a2_low_db, a2_high_db at every corner | fast: ugf_dev 18.8%, pm 52.9 deg (limit 55), a2 15.5 / 17.5 dB (target 20); tt and slow void (dead operating point of rrbuf, design-notes 19): tt over 0.1..2.7 V ugf_dev 14.2%, pm 59.4 deg, a2_low 20.6 dB | open (pending: buf_ugf_spread, buf_phase_margin) |
-| R3 | Trim numbers must fit | trim: offset_over_range, step_mv, offset_mv at every corner, 20 samples | TRIM_FIGS | TRIM_STATE |
-| R4 | Pair-region offset step below its own sigma | trim prints pair_offset_p_mv and pair_offset_n_mv per sample; the model's worst-of-10 SNDR is not built | PAIR_FIGS | pair sigma above the 0.7 mV target; model not built (pending) |
-| R5 | Controls without level shifters | every control passes an lvlup in the block it drives (analog/*.spice); adc converting at every corner | ADC_FIGS | ADC_STATE |
-| R6 | Sign-off cost | bench times in docs/bench-times.md | adc 35..37 min a corner (plan 15); trim about 1 min a sample; CI about CI_MIN min on 8 cores (plan 30) | over the plan's budget (pending: ci_time) |
+| R3 | Trim numbers must fit | trim: offset_over_range, step_mv, offset_mv at every corner, 20 samples | trim-20 (tt, slow) and CI (fast), 20 samples each: offset_over_range sigma 0.145 / 0.136 / 0.174 (limit 0.25); largest step 1.417 / 1.479 / 1.358 mV, least 1.28 mV (window 1.2..1.6 mV, carry included); offset sigma 3.03 / 2.89 / 3.46 mV (plan 2.6) | met; offset sigma above the plan's 2.6 mV |
+| R4 | Pair-region offset step below its own sigma | trim prints pair_offset_p_mv and pair_offset_n_mv per sample; the model's worst-of-10 SNDR is not built | trim-20 and CI, 20 samples: pair offset sigma P 1.88 / 1.79 / 1.93 mV, N 1.52 / 1.47 / 1.58 mV (tt / slow / fast; target 0.7 mV) | pair sigma above the 0.7 mV target; model not built (pending) |
+| R5 | Controls without level shifters | every control passes an lvlup in the block it drives (analog/*.spice); adc converting at every corner | CI: largest code error 0.54 / 0.54 / 0.65 LSB (tt / slow / fast) over seven conversions each, calibration 48 cycles, AVDD 0.42 mA at tt | met |
+| R6 | Sign-off cost | bench times in docs/bench-times.md | adc 35..37 min a corner (plan 15); trim about 1 min a sample; CI about 75 min on 8 cores (plan 30) | over the plan's budget (pending: ci_time) |
 | R7 | Bench loads left out the buffer's far side | tb/trackload.spice (tgsw, eleven dacdrv bus switches, cdac, topsw, vcm, bias) in buf_ac, buf_step and trim; buf_step prints vcm's overshoot | buf_step, CI run: vcm_overshoot_pct 0 at every corner (kick +312 / -93 mV at tt after the 0.1 to VDD-0.1 V step); overshoot_pct 17.6 / 13.5 / 21.9% (tt / slow / fast, limit 20) | vcm met; buffer overshoot missed at fast (pending) |
 | R8 | Reset release not tied to analog start-up | startup: supplies ramp from 0 in 10 us with reset held; settled = vmid, vcm, buffer out within 0.25 mV, bias within 1% | settle_us 4.77 / 5.87 / 3.83 (tt / slow / fast; limit 10) | met |
 | R9 | Smaller slips: bridge levels, valid, reset state | adc bench: bridges from {dvdd} with one threshold at dvdd/2; valid every conversion (seven valid pulses, each read); reset state track, cal = 1, trim = 10000, ck low (rtl/sar_seq.sv, startup bench drives it) | cal_cycles 48 at every corner that ran (limit 64) | met in the adc bench; seq_tb not built (pending) |
@@ -22,6 +22,6 @@ build/signoff/sar10/ after each run.
 
 | Case | What held | Answered by | State |
 |---|---|---|---|
-| 1. A short reset while running calibrates on a disturbed vmid | The plan let inmux overlap its two paths on a cal edge and sampled vmid soon after release; the adc bench started from an operating point with cal high and never switched inmux | inmux is break-before-make (tb/blk_inmux.spice: gaps 0.23 / 0.37 ns at slow on the cal rise / fall, -15 fC into vin, gate charge only); the sequencer tracks vmid for 40 cycles after release before sampling it (cal_done 48 cycles after release, row 64); the adc bench cuts a 2.4 V conversion with a one-cycle reset and calibrates again: the project's row cal_repeat holds the second trim code within one code of the first | CAL_REPEAT |
+| 1. A short reset while running calibrates on a disturbed vmid | The plan let inmux overlap its two paths on a cal edge and sampled vmid soon after release; the adc bench started from an operating point with cal high and never switched inmux | inmux is break-before-make (tb/blk_inmux.spice: gaps 0.23 / 0.37 ns at slow on the cal rise / fall, -15 fC into vin, gate charge only); the sequencer tracks vmid for 40 cycles after release before sampling it (cal_done 48 cycles after release, row 64); the adc bench cuts a 2.4 V conversion with a one-cycle reset and calibrates again: the project's row cal_repeat holds the second trim code within one code of the first | fixed: cal_repeat 0 codes at tt, slow and fast (CI) |
 | 2. The SNDR row omits vcm recovery, and the transistor check picks points with no kick | Not checked: the model is not built yet | the sampled error against input change (up to 2.5 V both ways, trackload, every corner) fed to the model, and successive conversions at the sine's peaks in the tracking-delay make target, are listed in signoff/pending (vcm_memory, tracking_delay_target); buf_step prints vcm's kick and overshoot after a 0.1 to VDD-0.1 V step | not built yet, listed |
-| 3. trim_coverage ignores the mean offset | A mean offset near the trim range would pass trim_coverage | the project's row trim_offset_nominal: the trim bench's nominal run (no mismatch) at each corner holds offset_mv within +-3 mV | TRIM_NOMINAL |
+| 3. trim_coverage ignores the mean offset | A mean offset near the trim range would pass trim_coverage | the project's row trim_offset_nominal: the trim bench's nominal run (no mismatch) at each corner holds offset_mv within +-3 mV | fixed (project row): 1.43 / 0.64 / 2.10 mV at tt / slow / fast (CI) |
