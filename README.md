@@ -25,8 +25,8 @@ Every figure below is from the schematic: each block on sg13_hv transistors with
 in Icarus through ngspice's d_cosim; nothing is drawn or extracted yet. Runs: **CI** is `signoff run
 signoff/sar10.toml` from `.ci/run` on a clean clone of commit 87f714c on 2026-12-25 (tables in
 build/signoff/sar10/); its verdict was SIGNOFF FAIL, because 4 of the 60 trim samples stopped in ngspice (the
-trim bench now retries with tighter tolerances; the runs below show it); **trim-20** is `signoff sim signoff/sar10.toml trim --corner tt|slow` (20 fixed-seed mismatch
-samples each) after the trim bench's solver retry, and CI at fast. Limits are the specification's.
+trim bench now retries with tighter tolerances; the runs below show it); **trim-20** is `signoff sim signoff/sar10.toml trim --corner tt|slow|fast` (20 fixed-seed mismatch
+samples each, and fast, where the figures equal CI's) after the trim bench's solver retry. Limits are the specification's.
 
 | Row | Limit | tt | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
