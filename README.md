@@ -26,7 +26,7 @@ in Icarus through ngspice's d_cosim; nothing is drawn or extracted yet. Runs: **
 signoff/sar10.toml` from `.ci/run` on a clean clone of commit 87f714c on 2026-12-25 (tables in
 build/signoff/sar10/); its verdict was SIGNOFF FAIL, because 4 of the 60 trim samples stopped in ngspice (the
 trim bench now retries with tighter tolerances; the runs below show it); **trim-20** is `signoff sim signoff/sar10.toml trim --corner tt|slow|fast` (20 fixed-seed mismatch
-samples each, and fast, where the figures equal CI's) after the trim bench's solver retry. Limits are the specification's.
+samples each; at fast the figures equal CI's) after the trim bench's solver retry. Limits are the specification's.
 
 | Row | Limit | tt | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
