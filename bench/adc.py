@@ -21,6 +21,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import adcmeas as am  # noqa: E402
+import spiceinit  # noqa: E402
 
 T = 250e-9                      # clk period (4 MHz)
 N_RAMP = 8                      # supplies, vref and ibias ramp from 0 over the first 8 cycles (2 us)
@@ -114,8 +115,7 @@ def deck(header, netlist, root, vvp, t_end):
 * at a control edge (13.5 us, d_b9); rshunt as in the configuration (design-notes)
 .option method=gear reltol=1e-4 rshunt=1e12 vntol=1e-5 chgtol=1e-15
 
-* supplies and references from the bench
-* supplies, vref and ibias ramp up together over {T_RAMP * 1e6:.3g} us from 0: ngspice finds no DC operating point for
+* supplies, vref and ibias from the bench ramp up together over {T_RAMP * 1e6:.3g} us from 0: ngspice finds no DC operating point for
 * the macro (Newton, gmin and source stepping fail; the transient operating point fails with d_cosim in the deck),
 * so the run starts from zero and the ramp stands in for it
 Vavdd avdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})
@@ -163,14 +163,6 @@ tran 1n {t_end:.9g} 0 5n uic
 .endc
 .end
 """
-
-
-def spiceinit(path):
-    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-    with open(path, "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
-        for m in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
-            f.write(f"osdi {osdi}/{m}.osdi\n")
 
 
 def figures(vals, inputs, vref, t_rel):
@@ -225,7 +217,7 @@ def main():
     path = os.path.join(d, "adc.sp")
     with open(path, "w") as f:
         f.write(deck(header, netlist, root, vvp, t_end))
-    spiceinit(os.path.join(d, ".spiceinit"))
+    spiceinit.write(os.path.join(d, ".spiceinit"))
     if deck_only:
         print(path)
         return 0

@@ -42,6 +42,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import trimstat as ts  # noqa: E402
+import spiceinit  # noqa: E402
 
 T = 250e-9                 # one decision a cycle, as in conversion (4 MHz)
 T_STOP_Q = 5e-9            # in each cycle: read the last decision, set the next bottom-plate step
@@ -75,14 +76,6 @@ def plan_full():
     for k in range(15, -1, -1):
         p.append((k, f"c{k + 1} - s", 0.5e-3, 6, 0.15e-3))
     return p
-
-
-def spiceinit(path):
-    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-    with open(path, "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
-        for m in ("psp103", "r3_cmc", "psp103_nqs", "mosvar"):
-            f.write(f"osdi {osdi}/{m}.osdi\n")
 
 
 def stdcell_include(header_text):
@@ -472,7 +465,7 @@ def main(argv):
         print("trim: SIGNOFF_DVDD missing", file=sys.stderr)
         return 2
     os.makedirs(d, exist_ok=True)
-    spiceinit(os.path.join(d, ".spiceinit"))
+    spiceinit.write(os.path.join(d, ".spiceinit"))
     htext = open(header).read()
     stdinc = stdcell_include(htext)
     plan = plan_full() if full else PLAN

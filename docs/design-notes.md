@@ -74,3 +74,12 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     drivers' floating NOR3 nodes (item 4); tighter vntol and chgtol fix those samples but fail 3 others. Fix: the
     bench tries the default solver settings, then the tight ones (bench/trim.py, SOLVERS), and accepts a read
     from the cycle boundary on; signoff sim trim at tt then ran all 20 samples.
+21. **The adc bench stopped at the fast corner** with 'timestep too small' at a control edge (13.5 us, d_b9)
+    under the default vntol and chgtol (a bench/adc.py run at fast). Fix: vntol 1e-5 and chgtol 1e-15 in the
+    bench's deck; the CI run then converted at fast (largest code error 0.65 LSB).
+22. **buf_ac took 11 minutes at tt and voided itself at 2.8 V.** A fresh operating point at each of the 35 CM
+    points (alterparam and reset) needed gmin stepping each time. Fix: the input source is altered in place
+    and a transient operating point (optran with a 1 us supply ramp) stands behind gmin and source stepping;
+    about 4 minutes at tt. The dead operating point at high CM (item 19) is still open.
+
+Figures in this file are from the schematic; each names its bench, or the trim or adc bench where none is named.
