@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= adc
 
-.PHONY: all adc sim test unit signoff lock plots clean
+.PHONY: all adc sim test unit signoff lock clean
 
 all: test
 
@@ -28,10 +28,6 @@ signoff:
 
 lock:
 	signoff lock
-
-# Datasheet plots from the last sign-off sims (build/signoff/*/spec/values.csv)
-plots:
-	$(PYTHON) docs/plots.py
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 buf_ac: rrbuf follower with its track-phase load, loop gain over the input common mode
-* The follower's loop is opened for AC only: 1 GH from out to inn closes it at DC (out = inp = CM), 1 F from inn
-* to the AC source opens it above a fraction of a hertz, so T = -v(out)/v(inn) is the loop gain with the real
-* load (trackload: tgsw, the bus switches, the array, topsw, vcm and bias) at the real operating point.
+* The loop gain comes from a series voltage injection in the feedback path: Vinj (0 V at DC, 1 V AC) from out to
+* inn, so the loop is closed at DC and in any transient (out = inp = CM). inn is a gate, so no current flows back
+* through the injection and T = -v(out)/v(inn) is the loop gain with the real load (trackload: tgsw, the bus
+* switches, the array, topsw, vcm and bias) at the real operating point.
 * At each CM from 0.1 V to VDD-0.1 V in 0.1 V steps: UGF and phase margin of T, the second stage's gain
 * (v(out)/v(b), b = the gate of the output nmos, at 1 Hz), the DC loop gain and the tracking delay
 * tau = 1/(2 pi UGF). The mid-range UGF is the one at the grid point at or just below VDD/2 (1.6 V at 3.3 V,
@@ -25,16 +26,17 @@ Vsmp  smp 0 {dvdd}
 Vin   inp 0 dc {cm}
 Xbuf  inp inn out ib_buf avdd 0 rrbuf
 Xload out vmid vref ibias trk smp ib_buf top vcm dvdd avdd 0 trackload
-Lf    out inn 1G
-Cf    inn acs 1
-Vac   acs 0 dc 0 ac 1
+Vinj  inn out dc 0 ac 1
 
 .control
 set num_threads=1
 * solver aids: the configuration's rshunt=1e12 (1 pS from every node to ground); where gmin and source stepping
-* fail, a transient operating point with a 1 us supply ramp (optran). Above CM 2.7 V at tt that ramp ends in a
-* dead state of rrbuf (loop gain about -170 dB; docs/design-notes.md): the measures there fail and void the run.
-optran 1 1 1 5n 2u 1u
+* fail, a transient operating point (optran) of 10 us, which settles vmid's 1.1 us filter to 0.1 mV, with the loop
+* closed as at DC. No supply ramp: ngspice-45's optran with a ramp time leaves every current source at zero
+* (ibias would be dead; docs/design-notes.md). vntol 1e-5 V and chgtol 1e-15 C, as in the adc bench: with the
+* defaults the transient operating point stopped ('timestep too small') at CM 1.9 V at slow.
+option vntol=1e-5 chgtol=1e-15
+optran 1 1 1 10n 10u 0
 let vs = @vavdd[dc]
 * index of the mid-range point: CM = 0.1 (k + 1) at or just below VDD/2; last point at VDD-0.1
 let kmid = floor(vs/0.2 + 1e-6) - 1

@@ -61,13 +61,17 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     zener voltage too high. Fix: P tail 50 uA and zener reference 1.9 uA; the spread over 0.1..2.7 V is 14% at tt.
 18. **Cascode (Ahuja) compensation** raised the phase margin by about 15 degrees but made the P-only UGF 1.5x the
     mid value, the two gates decoupling at high frequency. Kept plain Miller with nulling resistors.
-19. **rrbuf has a dead operating point at high CM (open).** At tt with the input at 2.8 V and above, gmin and
-    source stepping find no operating point, and ngspice's transient operating point (a 1 us supply ramp) ends in
-    a state with a loop gain of about -170 dB; a DC sweep from 2.7 V upward stays on the live solution
-    (output follows to 3.2 V). A supply ramp with the input high can therefore leave the buffer dead; in the
-    macro the buffer powers up on vmid (cal = 1, startup bench), where it starts. Cause not yet isolated (the
-    bias and zener-regulator loops have no start-up circuit). buf_ac at tt is void until it is fixed
-    (signoff/pending).
+19. **buf_ac voided itself at high CM at tt and at low CM at slow, and rrbuf was taken to have a dead operating
+    point there.** Where gmin and source stepping failed, the deck fell back on ngspice's transient operating point
+    (optran) with a 1 us supply ramp, and ended in a state with a loop gain of about -170 dB. Two faults of the
+    bench, not of rrbuf: the loop was opened for AC by 1 GH from out to inn and 1 F to the AC source, so during the
+    transient the loop stood open with inn held at 0 V (out ended at the rail); and ngspice-45's optran with a ramp
+    time leaves every current source at zero (a 10 uA source into 50 kOhm reads 0 V after it, 0.5 V without the
+    ramp), so ibias was dead. A plain follower at 2.9 V at tt solves to out = 2.9000 V with the normal bias. Fix:
+    the loop is opened by a series voltage injection (0 V at DC, 1 V AC, from out to inn), the transient operating
+    point runs 10 us with no ramp, and vntol 1e-5 and chgtol 1e-15 as in the adc bench (with the defaults it
+    stopped at 1.9 V at slow). buf_ac then measures every CM at tt (UGF spread 13.5%, least phase margin 59.7 deg,
+    signoff sim buf_ac at tt).
 20. **The trim bench's operating point failed on some mismatch samples.** In the first CI run 2 of 20 tt samples
     stopped in the front-end deck ('Transient op failed, timestep too small') and one slow sample read a
     decision 5 ns before its planned stop (at the cycle boundary, where q already holds the decision). Cause: the
@@ -79,7 +83,14 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     bench's deck; the CI run then converted at fast (largest code error 0.65 LSB).
 22. **buf_ac took 11 minutes at tt and voided itself at 2.8 V.** A fresh operating point at each of the 35 CM
     points (alterparam and reset) needed gmin stepping each time. Fix: the input source is altered in place
-    and a transient operating point (optran with a 1 us supply ramp) stands behind gmin and source stepping;
-    about 4 minutes at tt. The dead operating point at high CM (item 19) is still open.
+    and a transient operating point (optran) stands behind gmin and source stepping; about 4 minutes at tt
+    (item 19 for that operating point's own faults).
+23. **rrbuf's phase margin fell to 53 deg at fast near the upper transition** (CM 3.2..3.4 V at 3.6 V, where the
+    P pair turns off and the UGF rises to 25 MHz), and buf_step overshot by 21.9% on the -20 mV step at VDD-0.2 V
+    (limit 20%). Cause: 0.94 pF Miller capacitors with 2 kOhm nulling resistors left the LHP zero near 4x UGF.
+    Fix: 1.1 pF (27 x 27 um) and 3 kOhm (rppd 1 x 12 um); at fast the least phase margin is 64.6 deg and the UGF
+    17.2..23.6 MHz (spread 18.0%, limit 20), overshoot 9.7%; tt 72.2 deg, slow 76.6 deg (signoff sim buf_ac and
+    buf_step at each corner). Rejected: 1.18 pF with 3 kOhm, which gave 67 deg at fast but a UGF of 16.7 MHz at
+    0.1 V, nearer the plan's 15 MHz floor.
 
 Figures in this file are from the schematic; each names its bench, or the trim or adc bench where none is named.
