@@ -37,10 +37,12 @@ samples each; at fast the figures equal CI's) after the trim bench's solver retr
 | Calibration, cycles from reset release | 64 | 48 | 48 | 48 | CI adc | met |
 | AVDD current while converting (mA; the row is at tt) | 1.0 | 0.417 | 0.355 | 0.447 | CI adc | met |
 | Trim code after a short reset less the first (codes, project row) | +-1 | 0 | 0 | 0 | CI adc | met |
-| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | void (14.2 over 0.1..2.7 V) | void | 18.8 | CI buf_ac | open: dead operating point |
-| Buffer phase margin, least over CM (deg) | 55 | void (59.4 over 0.1..2.7 V) | void | 52.9 | CI buf_ac | open |
-| Second-stage gain at 0.1 / VDD-0.1 V (dB, plan 20) | | 20.6 / void | void | 15.5 / 17.5 | CI buf_ac | printed |
-| Small-step overshoot (%) | 20 | 17.6 | 13.5 | 21.9 | CI buf_step | missed at fast |
+| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | 14.3 | 14.7 | 18.0 | CI buf_ac | met |
+| Buffer phase margin, least over CM (deg) | 55 | 72.2 | 76.6 | 64.6 | CI buf_ac | met |
+| Buffer UGF at mid-range / least over CM (MHz, plan >= 15) | | 23.7 / 20.7 | 25.2 / 21.8 | 20.0 / 17.2 | CI buf_ac | printed |
+| Tracking delay tau = 1/(2 pi UGF) over CM (ns) | | 5.88..7.69 | 5.50..7.29 | 6.75..9.26 | CI buf_ac | printed |
+| Second-stage gain at 0.1 / VDD-0.1 V (dB, plan 20) | | 20.6 / 21.0 | 25.7 / 24.9 | 15.5 / 17.5 | CI buf_ac | printed; below the plan at fast |
+| Small-step overshoot (%) | 20 | 4.0 | 0.5 | 9.7 | CI buf_step | met |
 | vcm overshoot after the array's kick (%) | | 0 | 0 | 0 | CI buf_step | printed |
 | Start-up settling after the ramp (us) | 10 | 4.77 | 5.87 | 3.83 | CI startup | met |
 | Trim coverage, sigma of offset / range | 0.25 | 0.145 | 0.136 | 0.174 | trim-20 | met |

@@ -8,13 +8,13 @@ signoff/sar10.toml trim` at tt and slow with 20 samples after the trim bench's s
 
 | # | Finding | Answered by | Figure (schematic) | State |
 |---|---|---|---|---|
-| R1 | Tracking delay that changes with level | buf_ac prints tau_ns and ugf_mhz at each CM; the model's delay term and the sine make target are not built | buf_ac, CI run: tau 5.40..6.34 ns over 0.1..2.7 V at tt (UGF 25.1..29.5 MHz), 5.99..8.28 ns over 0.1..3.5 V at fast; tb/blk_track.spice: switches' tau change 0.33 ns at slow (<= 0.4 ns) | block figures shown; model and make target not built (pending) |
-| R2 | Output range to VDD-0.1 V and second-stage gain at both ends | buf_ac: ugf_dev_pct, pm_deg, a2_low_db, a2_high_db at every corner | fast: ugf_dev 18.8%, pm 52.9 deg (limit 55), a2 15.5 / 17.5 dB (target 20); tt and slow void (dead operating point of rrbuf, design-notes 19): tt over 0.1..2.7 V ugf_dev 14.2%, pm 59.4 deg, a2_low 20.6 dB | open (pending: buf_ugf_spread, buf_phase_margin) |
+| R1 | Tracking delay that changes with level | buf_ac prints tau_ns and ugf_mhz at each CM; the model's delay term and the sine make target are not built | buf_ac, CI run: tau 5.88..7.69 / 5.50..7.29 / 6.75..9.26 ns over 0.1..VDD-0.1 V at tt / slow / fast (UGF 20.7..27.1 MHz at tt); tb/blk_track.spice: switches' tau change 0.33 ns at slow (<= 0.4 ns) | block figures shown; model and make target not built (pending) |
+| R2 | Output range to VDD-0.1 V and second-stage gain at both ends | buf_ac: ugf_dev_pct, pm_deg, a2_low_db, a2_high_db at every corner | CI run, tt / slow / fast: ugf_dev 14.3 / 14.7 / 18.0% (limit 20), pm 72.2 / 76.6 / 64.6 deg (limit 55), a2 at 0.1 / VDD-0.1 V 20.6 / 21.0, 25.7 / 24.9, 15.5 / 17.5 dB (plan 20); DC loop gain over 0.1..2.4 V at least 89.3 / 95.3 / 69.3 dB (plan 80, missed at fast at 0.1 V) | rows met; second-stage gain and DC gain at 0.1 V below the plan at fast |
 | R3 | Trim numbers must fit | trim: offset_over_range, step_mv, offset_mv at every corner, 20 samples | trim-20 (tt, slow) and CI (fast), 20 samples each: offset_over_range sigma 0.145 / 0.136 / 0.174 (limit 0.25); largest step 1.417 / 1.479 / 1.358 mV, least 1.28 mV (window 1.2..1.6 mV, carry included); offset sigma 3.03 / 2.89 / 3.46 mV (plan 2.6) | met; offset sigma above the plan's 2.6 mV |
 | R4 | Pair-region offset step below its own sigma | trim prints pair_offset_p_mv and pair_offset_n_mv per sample; the model's worst-of-10 SNDR is not built | trim-20 and CI, 20 samples: pair offset sigma P 1.88 / 1.79 / 1.93 mV, N 1.52 / 1.47 / 1.58 mV (tt / slow / fast; target 0.7 mV) | pair sigma above the 0.7 mV target; model not built (pending) |
 | R5 | Controls without level shifters | every control passes an lvlup in the block it drives (analog/*.spice); adc converting at every corner | CI: largest code error 0.54 / 0.54 / 0.65 LSB (tt / slow / fast) over seven conversions each, calibration 48 cycles, AVDD 0.42 mA at tt | met |
 | R6 | Sign-off cost | bench times in docs/bench-times.md | adc 35..37 min a corner (plan 15); trim about 1 min a sample; CI about 75 min on 8 cores (plan 30) | over the plan's budget (pending: ci_time) |
-| R7 | Bench loads left out the buffer's far side | tb/trackload.spice (tgsw, eleven dacdrv bus switches, cdac, topsw, vcm, bias) in buf_ac, buf_step and trim; buf_step prints vcm's overshoot | buf_step, CI run: vcm_overshoot_pct 0 at every corner (kick +312 / -93 mV at tt after the 0.1 to VDD-0.1 V step); overshoot_pct 17.6 / 13.5 / 21.9% (tt / slow / fast, limit 20) | vcm met; buffer overshoot missed at fast (pending) |
+| R7 | Bench loads left out the buffer's far side | tb/trackload.spice (tgsw, eleven dacdrv bus switches, cdac, topsw, vcm, bias) in buf_ac, buf_step and trim; buf_step prints vcm's overshoot | buf_step, CI run: vcm_overshoot_pct 0 at every corner (kick +292 / -83 mV at tt after the 0.1 to 2.4 V step); overshoot_pct 4.0 / 0.5 / 9.7% (tt / slow / fast, limit 20) | met |
 | R8 | Reset release not tied to analog start-up | startup: supplies ramp from 0 in 10 us with reset held; settled = vmid, vcm, buffer out within 0.25 mV, bias within 1% | settle_us 4.77 / 5.87 / 3.83 (tt / slow / fast; limit 10) | met |
 | R9 | Smaller slips: bridge levels, valid, reset state | adc bench: bridges from {dvdd} with one threshold at dvdd/2; valid every conversion (seven valid pulses, each read); reset state track, cal = 1, trim = 10000, ck low (rtl/sar_seq.sv, startup bench drives it) | cal_cycles 48 at every corner that ran (limit 64) | met in the adc bench; seq_tb not built (pending) |
 
