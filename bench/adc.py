@@ -118,8 +118,14 @@ def deck(header, netlist, root, vvp, t_end):
 * supplies, vref and ibias from the bench ramp up together over {T_RAMP * 1e6:.3g} us from 0: ngspice finds no DC operating point for
 * the macro (Newton, gmin and source stepping fail; the transient operating point fails with d_cosim in the deck),
 * so the run starts from zero and the ramp stands in for it
-Vavdd avdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})
-Vdvdd dvdd 0 pwl(0 0 {T_RAMP:.6g} {{dvdd}})
+* each supply through 1 Ohm with 100 pF at the macro's pins (the supply's source impedance and its decoupling): with
+* ideal sources the fast corner stopped with 'timestep too small' on the dvdd source's current at a control edge
+Vavdd avdds 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})
+Ravdd avdds avdd 1
+Cavdd avdd 0 100p
+Vdvdd dvdds 0 pwl(0 0 {T_RAMP:.6g} {{dvdd}})
+Rdvdd dvdds dvdd 1
+Cdvdd dvdd 0 100p
 Vrefs vrefs 0 pwl(0 0 {T_RAMP:.6g} {{vref}})
 Rref vrefs vref 1
 Vib ibs 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})

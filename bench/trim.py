@@ -100,7 +100,8 @@ XCR2 vref 0 cap_cmim w=81.6u l=81.6u
 
 
 # ---------------------------------------------------------------- deck fe
-def deck_fe(header, netlist, stdinc, dvdd, solver=""):
+def deck_fe(header, netlist, stdinc, dvdd, solver=None):
+    solver = SOLVERS[0] if solver is None else solver
     t_smp = 100e-9
     t_trk = t_smp + 125e-9
     t_read = t_trk + 150e-9
@@ -144,10 +145,9 @@ Xtop top vcm smp dvdd avdd 0 topsw
 .control
 * operating point: where gmin and source stepping fail (dacdrv's break-before-make logic; seen nominal and with
 * mismatch at tt), a transient op in 10 ns steps over 10 us (13 vmid time constants): ngspice's 100 ns and
-* 30 ns steps fail with 'timestep too small'; 10 ns and 1 ns agree to 0.01 uV. The solver line below is empty
-* on the first try (see SOLVERS)
+* 30 ns steps fail with 'timestep too small'; 10 ns and 1 ns agree to 0.01 uV nominally. The solver lines below
+* are the first of SOLVERS that succeeds
 {solver}
-optran 1 1 1 10n 10u 0
 save v(bufin) v(bufout) v(top) v(vcm)
 tran 1n {t_read + 5e-9:.6g} 0 5n
 let nn = length(time)
@@ -285,7 +285,8 @@ def control_cmp(plan, dvdd, cyc):
     return L
 
 
-def deck_cmp(header, netlist, stdinc, dvdd, plan, solver=""):
+def deck_cmp(header, netlist, stdinc, dvdd, plan, solver=None):
+    solver = SOLVERS[0] if solver is None else solver
     cyc = cycles(plan)
     n = len(cyc)
     t_end = n * T + T_STOP_Q + 5e-9
@@ -347,7 +348,6 @@ Rt0 t0s t0 1k
 
 .control
 {solver}
-optran 1 1 1 10n 10u 0
 save v(top) v(vcm) v(compb) {taps}
 stop when time > {T_STOP_Q:.9g}
 tran 1n {t_end:.9g} 0 5n
@@ -382,7 +382,13 @@ def run(d, name, text):
 # circuit with tighter vntol and chgtol. Neither setting converges on every mismatch sample (the drivers' floating
 # NOR3 nodes; design-notes): with the defaults 2 of 20 tt samples failed, with the tight ones 3 others did. Where
 # both converge they agree to about 0.01 mV on offset_fe.
-SOLVERS = ["", "option vntol=1e-5 chgtol=1e-15"]
+# Solver settings, tried in order until ngspice succeeds: the default tolerances, then the adc bench's tighter
+# vntol and chgtol (the drivers' floating NOR3 nodes, design-notes 20), then the transient operating point in 1 ns
+# steps (a tt mismatch sample whose 10 ns transient operating point stopped with 'timestep too small' at vref under
+# both tolerance sets; 1 ns steps solved it, the two tolerance sets agreeing to 0.012 mV on its offset).
+SOLVERS = ["optran 1 1 1 10n 10u 0",
+           "option vntol=1e-5 chgtol=1e-15\noptran 1 1 1 10n 10u 0",
+           "optran 1 1 1 1n 10u 0"]
 
 
 def run_solvers(d, name, make):
@@ -392,7 +398,8 @@ def run_solvers(d, name, make):
         try:
             out, wall = run(d, name if k == 0 else f"{name}_s{k}", make(solver))
             if k:
-                print(f"# {name}: solved with '{solver}' after {k} failed setting(s)")
+                setting = solver.replace("\n", "; ")
+                print(f"# {name}: solved with '{setting}' after {k} failed setting(s)")
             return out, wall
         except ts.MeasureError as e:
             last = e

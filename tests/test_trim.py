@@ -159,6 +159,19 @@ def test_run_solvers_falls_back_then_fails(monkeypatch):
     out, _ = trim.run_solvers("/nonexistent", "fe", lambda sv: "deck\n" + sv)
     assert out == "ok" and [c[0] for c in calls] == ["fe", "fe_s1"]
 
+    calls.clear()
+
+    def only_fine_steps(d, name, text):
+        calls.append((name, text))
+        if "optran 1 1 1 1n " not in text:
+            raise ts.MeasureError("ngspice: 'timestep too small' (x)")
+        return "ok", 1.0
+
+    monkeypatch.setattr(trim, "run", only_fine_steps)
+    out, _ = trim.run_solvers("/nonexistent", "fe", lambda sv: "deck\n" + sv)
+    assert out == "ok" and [c[0] for c in calls] == ["fe", "fe_s1", "fe_s2"]
+    assert all("optran" in c[1] for c in calls)
+
     def always_fails(d, name, text):
         raise ts.MeasureError("ngspice exited 1 (x)")
 

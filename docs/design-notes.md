@@ -92,5 +92,21 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     17.2..23.6 MHz (spread 18.0%, limit 20), overshoot 9.7%; tt 72.2 deg, slow 76.6 deg (signoff sim buf_ac and
     buf_step at each corner). Rejected: 1.18 pF with 3 kOhm, which gave 67 deg at fast but a UGF of 16.7 MHz at
     0.1 V, nearer the plan's 15 MHz floor.
+24. **A trim sample's front end found no operating point after the compensation change** (CI run of 1a1c734: tt
+    sample 15 stopped in the front-end deck with 'Transient op failed, timestep too small' at vref, under both
+    solver settings of item 20; with 0.94 pF / 2 kOhm it had solved). Fix: a third setting, the transient
+    operating point in 1 ns steps (bench/trim.py, SOLVERS); the sample then solves (front-end offset 1.94 mV; the default
+    and the tight tolerances agree to 0.012 mV with 1 ns steps).
+25. **The planted Miller-to-avss fault was not caught cleanly at slow.** On the faulty rrbuf, buf_ac's operating
+    point at CM 0.8 V at slow stopped ('Transient op failed'), ngspice went on with the previous point's AC data,
+    and the row errored instead of failing (the other points: least phase margin 44.6 deg; tt 39.6 and fast
+    35.3 deg, limit 55). The error line is what stops the stale figure from passing. Not fixed: the case stands
+    in signoff/pending as a listed miss.
+26. **The adc bench stopped again at the fast corner after the compensation change** (CI run of 1a1c734: 'timestep
+    too small' at 48.5 us on the trim level shifter's inverter node in the comparator, during the calibration
+    after the short reset; tt and slow converted). A 0.3 fF wire load on that node moved the stop to 13.5 us, on
+    the dvdd source's current. Cause: ideal supply sources feeding the edges of the kit buffers and the level
+    shifters. Fix: each supply reaches the macro through 1 Ohm with 100 pF at its pins, the supply's source
+    impedance and decoupling (bench/adc.py); the wire load was not kept.
 
 Figures in this file are from the schematic; each names its bench, or the trim or adc bench where none is named.
