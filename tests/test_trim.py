@@ -149,28 +149,21 @@ def test_main_fails_without_its_environment(monkeypatch):
 def test_run_solvers_falls_back_then_fails(monkeypatch):
     calls = []
 
-    def fake_run(d, name, text):
-        calls.append((name, text))
-        if "vntol" not in text:
-            raise ts.MeasureError("ngspice: 'timestep too small' (x)")
-        return "ok", 1.0
+    def solves_only_with(marker):
+        """A stand-in for run() that stops with 'timestep too small' unless the deck holds marker."""
+        def fake_run(d, name, text):
+            calls.append((name, text))
+            if marker not in text:
+                raise ts.MeasureError("ngspice: 'timestep too small' (x)")
+            return "ok", 1.0
+        return fake_run
 
-    monkeypatch.setattr(trim, "run", fake_run)
-    out, _ = trim.run_solvers("/nonexistent", "fe", lambda sv: "deck\n" + sv)
-    assert out == "ok" and [c[0] for c in calls] == ["fe", "fe_s1"]
-
-    calls.clear()
-
-    def only_fine_steps(d, name, text):
-        calls.append((name, text))
-        if "optran 1 1 1 1n " not in text:
-            raise ts.MeasureError("ngspice: 'timestep too small' (x)")
-        return "ok", 1.0
-
-    monkeypatch.setattr(trim, "run", only_fine_steps)
-    out, _ = trim.run_solvers("/nonexistent", "fe", lambda sv: "deck\n" + sv)
-    assert out == "ok" and [c[0] for c in calls] == ["fe", "fe_s1", "fe_s2"]
-    assert all("optran" in c[1] for c in calls)
+    for marker, names in (("vntol", ["fe", "fe_s1"]), ("optran 1 1 1 1n ", ["fe", "fe_s1", "fe_s2"])):
+        calls.clear()
+        monkeypatch.setattr(trim, "run", solves_only_with(marker))
+        out, _ = trim.run_solvers("/nonexistent", "fe", lambda sv: "deck\n" + sv)
+        assert out == "ok" and [c[0] for c in calls] == names
+        assert all("optran" in c[1] for c in calls)
 
     def always_fails(d, name, text):
         raise ts.MeasureError("ngspice exited 1 (x)")

@@ -23,17 +23,16 @@ sequencer), -40 to 125 C. Sixteen 4 MHz clock cycles make one conversion.
 
 Every figure below is from the schematic: each block on sg13_hv transistors with estimated wire loads, the sequencer
 in Icarus through ngspice's d_cosim; nothing is drawn or extracted yet. Runs: **CI** is `signoff run
-signoff/sar10.toml` from `.ci/run` on a clean clone of commit 87f714c on 2026-12-25 (tables in
-build/signoff/sar10/); its verdict was SIGNOFF FAIL, because 4 of the 60 trim samples stopped in ngspice (the
-trim bench now retries with tighter tolerances; the runs below show it); **trim-20** is `signoff sim signoff/sar10.toml trim --corner tt|slow|fast` (20 fixed-seed mismatch
-samples each; at fast the figures equal CI's) after the trim bench's solver retry. Limits are the specification's.
+signoff/sar10.toml` from `.ci/run` on a clean clone of commit f181907 on 2026-12-25 (tables in
+build/signoff/sar10/; trim with 20 fixed-seed mismatch samples at each corner); its verdict was SIGNOFF OPEN, every
+unmet or unbuilt item standing in signoff/pending. Limits are the specification's.
 
 | Row | Limit | tt | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
-| Code error at 0.1 V (LSB) | +-3 | +0.49 | -0.46 | +0.65 | CI adc | met |
+| Code error at 0.1 V (LSB) | +-3 | +0.50 | -0.46 | +0.67 | CI adc | met |
 | Code error at 1.25 V (LSB) | +-3 | -0.50 | -0.50 | -0.50 | CI adc | met |
-| Code error at 2.4 V (LSB) | +-3 | +0.42 | -0.54 | +0.52 | CI adc | met |
-| Largest code error over the run (LSB) | 3 | 0.54 | 0.54 | 0.65 | CI adc | met |
+| Code error at 2.4 V (LSB) | +-3 | +0.43 | -0.54 | +0.55 | CI adc | met |
+| Largest code error over the run (LSB) | 3 | 0.54 | 0.54 | 0.67 | CI adc | met |
 | Calibration, cycles from reset release | 64 | 48 | 48 | 48 | CI adc | met |
 | AVDD current while converting (mA; the row is at tt) | 1.0 | 0.417 | 0.355 | 0.447 | CI adc | met |
 | Trim code after a short reset less the first (codes, project row) | +-1 | 0 | 0 | 0 | CI adc | met |
@@ -45,11 +44,16 @@ samples each; at fast the figures equal CI's) after the trim bench's solver retr
 | Small-step overshoot (%) | 20 | 4.0 | 0.5 | 9.7 | CI buf_step | met |
 | vcm overshoot after the array's kick (%) | | 0 | 0 | 0 | CI buf_step | printed |
 | Start-up settling after the ramp (us) | 10 | 4.77 | 5.87 | 3.83 | CI startup | met |
-| Trim coverage, sigma of offset / range | 0.25 | 0.145 | 0.136 | 0.174 | trim-20 | met |
-| Largest trim step (mV) | 2.44 | 1.417 | 1.479 | 1.358 | trim-20 | met |
-| Offset before trim, sigma (mV, printed) | | 3.03 | 2.89 | 3.46 | trim-20 | printed |
-| Offset before trim without mismatch (mV, project row) | +-3 | 1.44 | 0.64 | 2.10 | CI trim | met |
+| Trim coverage, sigma of offset / range | 0.25 | 0.145 | 0.136 | 0.174 | CI trim | met |
+| Largest trim step (mV) | 2.44 | 1.417 | 1.478 | 1.358 | CI trim | met |
+| Offset before trim, sigma (mV, printed) | | 3.03 | 2.89 | 3.46 | CI trim | printed |
+| Offset before trim without mismatch (mV, project row) | +-3 | 1.43 | 0.63 | 2.11 | CI trim | met |
 | SNDR, model (dB) | 56 | | | | | not built |
+
+A planted fault (tests/faults/rrbuf_miller_to_avss.patch, applied by `signoff run` to a copy: rrbuf's Miller
+capacitor for the output nmos wired to avss) drops buf_ac's least phase margin to 39.6 / 35.3 deg at tt / fast in
+the CI run; at slow its operating point at CM 0.8 V stops, so the case is not caught cleanly and stands in
+signoff/pending as a listed miss.
 
 What is open, with reasons and best figures, is listed in signoff/pending; the design's failures and their fixes
 are in docs/design-notes.md, and the review table in docs/review.md.

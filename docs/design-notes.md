@@ -80,7 +80,7 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     from the cycle boundary on; signoff sim trim at tt then ran all 20 samples.
 21. **The adc bench stopped at the fast corner** with 'timestep too small' at a control edge (13.5 us, d_b9)
     under the default vntol and chgtol (a bench/adc.py run at fast). Fix: vntol 1e-5 and chgtol 1e-15 in the
-    bench's deck; the CI run then converted at fast (largest code error 0.65 LSB).
+    bench's deck; the CI run of 87f714c then converted at fast (largest code error 0.65 LSB).
 22. **buf_ac took 11 minutes at tt and voided itself at 2.8 V.** A fresh operating point at each of the 35 CM
     points (alterparam and reset) needed gmin stepping each time. Fix: the input source is altered in place
     and a transient operating point (optran) stands behind gmin and source stepping; about 4 minutes at tt
@@ -107,6 +107,7 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     after the short reset; tt and slow converted). A 0.3 fF wire load on that node moved the stop to 13.5 us, on
     the dvdd source's current. Cause: ideal supply sources feeding the edges of the kit buffers and the level
     shifters. Fix: each supply reaches the macro through 1 Ohm with 100 pF at its pins, the supply's source
-    impedance and decoupling (bench/adc.py); the wire load was not kept.
+    impedance and decoupling (bench/adc.py); the wire load was not kept. The CI run of f181907 then converted at
+    every corner (largest code error 0.54 / 0.54 / 0.67 LSB at tt / slow / fast).
 
 Figures in this file are from the schematic; each names its bench, or the trim or adc bench where none is named.
