@@ -378,14 +378,12 @@ def run(d, name, text):
     return out, wall
 
 
-# Solver settings, tried in order when ngspice itself fails (no operating point, 'timestep too small'): the same
-# circuit with tighter vntol and chgtol. Neither setting converges on every mismatch sample (the drivers' floating
-# NOR3 nodes; design-notes): with the defaults 2 of 20 tt samples failed, with the tight ones 3 others did. Where
-# both converge they agree to about 0.01 mV on offset_fe.
-# Solver settings, tried in order until ngspice succeeds: the default tolerances, then the adc bench's tighter
-# vntol and chgtol (the drivers' floating NOR3 nodes, design-notes 20), then the transient operating point in 1 ns
-# steps (a tt mismatch sample whose 10 ns transient operating point stopped with 'timestep too small' at vref under
-# both tolerance sets; 1 ns steps solved it, the two tolerance sets agreeing to 0.012 mV on its offset).
+# Solver settings, tried in order when ngspice itself fails (no operating point, 'timestep too small'). First the
+# default tolerances with a transient operating point in 10 ns steps; then the adc bench's tighter vntol and chgtol
+# (the drivers' floating NOR3 nodes, design-notes 20: with the defaults 2 of 20 tt samples failed, with the tight
+# ones 3 others did; where both converge they agree to about 0.01 mV on offset_fe); then 1 ns steps (a tt sample
+# whose 10 ns transient operating point stopped at vref under both tolerance sets, design-notes 24; with 1 ns steps
+# the two tolerance sets agree to 0.012 mV on its offset).
 SOLVERS = ["optran 1 1 1 10n 10u 0",
            "option vntol=1e-5 chgtol=1e-15\noptran 1 1 1 10n 10u 0",
            "optran 1 1 1 1n 10u 0"]
