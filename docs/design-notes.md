@@ -95,7 +95,7 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
 24. **A trim sample's front end found no operating point after the compensation change** (CI run of 1a1c734: tt
     sample 15 stopped in the front-end deck with 'Transient op failed, timestep too small' at vref, under both
     solver settings of item 20; with 0.94 pF / 2 kOhm it had solved). Fix: a third setting, the transient
-    operating point in 1 ns steps (bench/trim.py, SOLVERS); the sample then solves (front-end offset 1.94 mV; the default
+    operating point in 1 ns steps (bench/trim.py, SOLVERS); the sample then solves (bench/trim.py on that sample's header; front-end offset 1.94 mV; the default
     and the tight tolerances agree to 0.012 mV with 1 ns steps).
 25. **The planted Miller-to-avss fault was not caught cleanly at slow.** On the faulty rrbuf, buf_ac's operating
     point at CM 0.8 V at slow stopped ('Transient op failed'), ngspice went on with the previous point's AC data,
@@ -105,7 +105,7 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
 26. **The adc bench stopped again at the fast corner after the compensation change** (CI run of 1a1c734: 'timestep
     too small' at 48.5 us on the trim level shifter's inverter node in the comparator, during the calibration
     after the short reset; tt and slow converted). A 0.3 fF wire load on that node moved the stop to 13.5 us, on
-    the dvdd source's current. Cause: ideal supply sources feeding the edges of the kit buffers and the level
+    the dvdd source's current (signoff sim adc --corner fast). Cause: ideal supply sources feeding the edges of the kit buffers and the level
     shifters. Fix: each supply reaches the macro through 1 Ohm with 100 pF at its pins, the supply's source
     impedance and decoupling (bench/adc.py); the wire load was not kept. The CI run of f181907 then converted at
     every corner (largest code error 0.54 / 0.54 / 0.67 LSB at tt / slow / fast).
