@@ -101,7 +101,7 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     point at CM 0.8 V at slow stopped ('Transient op failed'), ngspice went on with the previous point's AC data,
     and the row errored instead of failing (the other points: least phase margin 44.6 deg; tt 39.6 and fast
     35.3 deg, limit 55). The error line is what stops the stale figure from passing. Not fixed: the case stands
-    in signoff/pending as a listed miss.
+    in signoff/pending as a listed miss (CI runs of 1a1c734 and f181907, fault run of buf_ac).
 26. **The adc bench stopped again at the fast corner after the compensation change** (CI run of 1a1c734: 'timestep
     too small' at 48.5 us on the trim level shifter's inverter node in the comparator, during the calibration
     after the short reset; tt and slow converted). A 0.3 fF wire load on that node moved the stop to 13.5 us, on
