@@ -119,7 +119,7 @@ def deck(header, netlist, root, vvp, t_end):
 * the macro (Newton, gmin and source stepping fail; the transient operating point fails with d_cosim in the deck),
 * so the run starts from zero and the ramp stands in for it
 * each supply through 1 Ohm with 100 pF at the macro's pins (the supply's source impedance and its decoupling): with
-* ideal sources the fast corner stopped with 'timestep too small' at control edges (docs/design-notes.md, 26)
+* ideal sources the fast corner stopped with 'timestep too small' at control edges (doc/design-notes.md, 26)
 Vavdd avdds 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})
 Ravdd avdds avdd 1
 Cavdd avdd 0 100p

@@ -33,7 +33,7 @@ set num_threads=1
 * solver aids: the configuration's rshunt=1e12 (1 pS from every node to ground); where gmin and source stepping
 * fail, a transient operating point (optran) of 10 us, which settles vmid's 1.1 us filter to 0.1 mV, with the loop
 * closed as at DC. No supply ramp: ngspice-45's optran with a ramp time leaves every current source at zero
-* (ibias would be dead; docs/design-notes.md). vntol 1e-5 V and chgtol 1e-15 C, as in the adc bench: with the
+* (ibias would be dead; doc/design-notes.md). vntol 1e-5 V and chgtol 1e-15 C, as in the adc bench: with the
 * defaults the transient operating point stopped ('timestep too small') at CM 1.9 V at slow.
 option vntol=1e-5 chgtol=1e-15
 optran 1 1 1 10n 10u 0

@@ -56,7 +56,7 @@ the CI run; at slow its operating point at CM 0.8 V stops, so the case is not ca
 signoff/pending as a listed miss.
 
 What is open, with reasons and best figures, is listed in signoff/pending; the design's failures and their fixes
-are in docs/design-notes.md, and the review table in docs/review.md.
+are in doc/design-notes.md, and the review table in doc/design_review.rst.
 
 
 ## Blocks
@@ -75,7 +75,7 @@ are in docs/design-notes.md, and the review table in docs/review.md.
 | sar_seq | rtl/sar_seq.sv | sequencer: reset calibration (binary trim search with the input on vmid), then 16-cycle conversions |
 
 `analog/sar_analog.spice` joins the leaves; `tb/trackload.spice` is the buffer's real load in track. Port lists and
-sign conventions: docs/ports.md. Each block's sizes carry their reasons beside the devices.
+sign conventions: doc/ports.md. Each block's sizes carry their reasons beside the devices.
 
 ## Calibration
 At reset (rst_n low, asynchronous assert, release synchronised by two flops) the sequencer holds track, cal = 1
@@ -104,5 +104,5 @@ signoff/pending with its reason and best figure; while it holds rows, the verdic
 ## Layout of the project
 `analog/` leaf subcircuits; `rtl/` the sequencer; `tb/` decks (buf_ac, buf_step, startup, block benches) and
 trackload; `bench/` command benches (adc, trim) and their measurement code; `tests/` tests of that code with their
-cases; `signoff/` the configuration, the locked limits and the pending list; `docs/` review table, design notes,
+cases; `signoff/` the configuration, the locked limits and the pending list; `doc/` review table, design notes,
 ports, bench times.

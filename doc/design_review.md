@@ -13,7 +13,7 @@ samples at each corner.
 | R3 | Trim numbers must fit | trim: offset_over_range, step_mv, offset_mv at every corner, 20 samples | CI, 20 samples at each corner: offset_over_range sigma 0.145 / 0.136 / 0.174 (limit 0.25); largest step 1.417 / 1.478 / 1.358 mV, least 1.275 mV (window 1.2..1.6 mV, carry included); offset sigma 3.03 / 2.89 / 3.46 mV (plan 2.6) | met; offset sigma above the plan's 2.6 mV |
 | R4 | Pair-region offset step below its own sigma | trim prints pair_offset_p_mv and pair_offset_n_mv per sample; the model's worst-of-10 SNDR is not built | CI, 20 samples at each corner: pair offset sigma P 1.88 / 1.79 / 1.93 mV, N 1.52 / 1.47 / 1.58 mV (tt / slow / fast; target 0.7 mV) | pair sigma above the 0.7 mV target; model not built (pending) |
 | R5 | Controls without level shifters | every control passes an lvlup in the block it drives (analog/*.spice); adc converting at every corner | CI: largest code error 0.54 / 0.54 / 0.67 LSB (tt / slow / fast) over seven conversions each, calibration 48 cycles, AVDD 0.42 mA at tt | met |
-| R6 | Sign-off cost | bench times in docs/bench-times.md | adc 51..61 min a corner in the CI run of 87f714c and 63..73 min in that of f181907 (plan 15); a trim sample 84..103 s in the CI run of 87f714c (plan 60 s); CI 75 / 103 / 115 min on 8 cores for 87f714c / 1a1c734 / f181907, the last sharing the machine for its first 45 min (plan 30) | over the plan's budget (pending: ci_time) |
+| R6 | Sign-off cost | bench times in doc/bench-times.md | adc 51..61 min a corner in the CI run of 87f714c and 63..73 min in that of f181907 (plan 15); a trim sample 84..103 s in the CI run of 87f714c (plan 60 s); CI 75 / 103 / 115 min on 8 cores for 87f714c / 1a1c734 / f181907, the last sharing the machine for its first 45 min (plan 30) | over the plan's budget (pending: ci_time) |
 | R7 | Bench loads left out the buffer's far side | tb/trackload.spice (tgsw, eleven dacdrv bus switches, cdac, topsw, vcm, bias) in buf_ac, buf_step and trim; buf_step prints vcm's overshoot | buf_step, CI run: vcm_overshoot_pct 0 at every corner (kick +292 / -83 mV at tt after the 0.1 to 2.4 V step); overshoot_pct 4.0 / 0.5 / 9.7% (tt / slow / fast, limit 20) | met |
 | R8 | Reset release not tied to analog start-up | startup: supplies ramp from 0 in 10 us with reset held; settled = vmid, vcm, buffer out within 0.25 mV, bias within 1% | settle_us 4.77 / 5.87 / 3.83 (tt / slow / fast; limit 10) | met |
 | R9 | Smaller slips: bridge levels, valid, reset state | adc bench: bridges from {dvdd} with one threshold at dvdd/2; valid every conversion (seven valid pulses, each read); reset state track, cal = 1, trim = 10000, ck low (rtl/sar_seq.sv, startup bench drives it) | cal_cycles 48 at every corner that ran (limit 64) | met in the adc bench; seq_tb not built (pending) |
