@@ -102,12 +102,14 @@ XCR2 vref 0 cap_cmim w=81.6u l=81.6u
 # ---------------------------------------------------------------- deck fe
 def deck_fe(header, netlist, stdinc, dvdd, solver=None):
     solver = SOLVERS[0] if solver is None else solver
+    trackload = os.path.join(os.getcwd(), "tb/trackload.spice")
     t_smp = 100e-9
     t_trk = t_smp + 125e-9
     t_read = t_trk + 150e-9
     return f"""trim bench, front end: inmux, rrbuf follower and its track load, sampled once at mid-code
 .include {header}
 .include {netlist}
+.include {trackload}
 {stdinc}{supplies()}* controls at DVDD level, 2 ns edges, through kit buffers on dvdd
 Vcal cals 0 dc {dvdd}
 Vtrk trks 0 pwl(0 {dvdd} {t_trk:.6g} {dvdd} {t_trk + EDGE:.6g} 0)
@@ -124,23 +126,7 @@ Vins vins 0 dc 0.3
 Rin vins vin 1k
 Xmux  vin vmid cal bufin dvdd avdd 0 inmux
 Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
-* the buffer's track load, as tb/trackload.spice, with b9 driven
-Xb   ibias ib_buf ib_cmp ib_vcm avdd 0 bias
-Xvcm vmid vcm ib_vcm avdd 0 vcm
-Xtg  bufout bus trk dvdd avdd 0 tgsw
-Xd9 bot9 bus vref b9 trk dvdd avdd 0 dacdrv n=512
-Xd8 bot8 bus vref 0 trk dvdd avdd 0 dacdrv n=256
-Xd7 bot7 bus vref 0 trk dvdd avdd 0 dacdrv n=128
-Xd6 bot6 bus vref 0 trk dvdd avdd 0 dacdrv n=64
-Xd5 bot5 bus vref 0 trk dvdd avdd 0 dacdrv n=32
-Xd4 bot4 bus vref 0 trk dvdd avdd 0 dacdrv n=16
-Xd3 bot3 bus vref 0 trk dvdd avdd 0 dacdrv n=8
-Xd2 bot2 bus vref 0 trk dvdd avdd 0 dacdrv n=4
-Xd1 bot1 bus vref 0 trk dvdd avdd 0 dacdrv n=2
-Xd0 bot0 bus vref 0 trk dvdd avdd 0 dacdrv n=1
-Xdd botd bus vref 0 trk dvdd avdd 0 dacdrv n=1
-Xdac top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd cdac
-Xtop top vcm smp dvdd avdd 0 topsw
+Xload bufout vmid vref ibias trk smp b9 ib_buf top vcm dvdd avdd 0 trackload
 
 .control
 * operating point: where gmin and source stepping fail (dacdrv's break-before-make logic; seen nominal and with

@@ -25,7 +25,7 @@ Vsmp  smp 0 {dvdd}
 .param cm=1.6
 Vin   inp 0 dc {cm}
 Xbuf  inp inn out ib_buf avdd 0 rrbuf
-Xload out vmid vref ibias trk smp ib_buf top vcm dvdd avdd 0 trackload
+Xload out vmid vref ibias trk smp 0 ib_buf top vcm dvdd avdd 0 trackload
 Vinj  inn out dc 0 ac 1
 
 .control
