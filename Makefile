@@ -20,7 +20,9 @@ sim:
 # The project's own tests (measurement code), then every configuration through the sign-off.
 test: unit signoff
 
+# pytest is installed on a machine that lacks it
 unit:
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff:

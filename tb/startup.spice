@@ -1,24 +1,18 @@
 startup: the analog top from zero supplies, reset held
-* avdd, dvdd, vref and ibias ramp from 0 together in 10 us; the controls stay in the sequencer's reset state
-* (cal = 1, trk = 1, smp = 1, ck = 0, trim = 10000, bits = 0), driven through kit buffers on dvdd as in the
-* macro. Settled means vmid, vcm and rrbuf's output within 0.25 mV of their final values, and the bias
-* currents within 1%: the bias lines' pin voltages within 0.25 mV (about 0.3% of their currents) and the
-* whole AVDD current within 1%. settle_us is counted from the end of the ramp (rst_n is held low for at least
-* 10 us after the supplies are in range).
 .include ../analog/sar_analog.spice
 
+* supplies, vref and ibias ramp together in 10 us
 .param tramp=10u
 Vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 Vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 Vrefs vrefs 0 pwl(0 0 {tramp} {vref})
 Rref vrefs vref 1
-* ibias from the bench: 10 uA reached with the supplies
 Vib ibs 0 pwl(0 0 {tramp} {vdd})
 Iib ibs ibias pwl(0 0 {tramp} 10u)
 Vins vins 0 pwl(0 0 {tramp} 0.6)
 Rin vins vin 1k
 
-* reset-state controls: high ones follow dvdd, low ones sit at 0, each through a kit buffer
+* the sequencer's reset state through kit buffers: cal, trk, smp high, ck low, trim 10000, bits low
 Xc_cal d_cal dvdd dvdd 0 sg13g2_buf_2
 Xc_trk d_trk dvdd dvdd 0 sg13g2_buf_2
 Xc_smp d_smp dvdd dvdd 0 sg13g2_buf_2
@@ -33,50 +27,65 @@ Xc_b   d_b   0    dvdd 0 sg13g2_buf_2
 Xana vin vref ibias d_cal d_trk d_smp d_ck d_t4 d_t3 d_t2 d_t1 d_t0 d_b d_b d_b d_b d_b d_b d_b d_b d_b d_b
 + compb dvdd avdd 0 sar_analog
 
-
-* tolerances tighter than the defaults: with the defaults the ramp stopped at about 4.5 us with 'timestep too
-* small' at vref (design-notes)
+* with the default tolerances the ramp stopped at about 4.5 us with 'timestep too small' at vref
 .option abstol=1e-11 vntol=1e-5 chgtol=1e-15
 
 .control
 set num_threads=1
-save v(xana.vmid) v(xana.vcm) v(xana.bufout) v(xana.ib_buf) v(xana.ib_vcm) i(vavdd)
-* 30 us: the ramp ends at 10 us, the row allows 10 us more, and the last 2 us give the final values
+save v(vref) v(xana.vmid) v(xana.vcm) v(xana.bufout) i(vavdd)
++ @n.xana.xbias.xm0.nsg13_hv_nmos[ids] @n.xana.xbias.xmb.nsg13_hv_nmos[ids]
++ @n.xana.xbias.xmv.nsg13_hv_nmos[ids] @n.xana.xbias.xmc.nsg13_hv_nmos[ids]
 tran 10n 30u 0 20n
-meas tran f_vmid find v(xana.vmid)   at=30u
-meas tran f_vcm  find v(xana.vcm)    at=30u
-meas tran f_buf  find v(xana.bufout) at=30u
-meas tran f_ibb  find v(xana.ib_buf) at=30u
-meas tran f_ibv  find v(xana.ib_vcm) at=30u
-meas tran f_idd  avg i(vavdd) from=28u to=30u
-* the last time each quantity leaves its band; a quantity that is never in band makes its measure fail
+
+* final values, the mean of the last 2 us
+let ib_diode = @n.xana.xbias.xm0.nsg13_hv_nmos[ids]
+let ib_buffer = @n.xana.xbias.xmb.nsg13_hv_nmos[ids]
+let ib_follower = @n.xana.xbias.xmv.nsg13_hv_nmos[ids]
+let ib_comparator = @n.xana.xbias.xmc.nsg13_hv_nmos[ids]
+meas tran f_vref avg v(vref) from=28u to=30u
+meas tran f_vmid avg v(xana.vmid) from=28u to=30u
+meas tran f_vcm avg v(xana.vcm) from=28u to=30u
+meas tran f_buf avg v(xana.bufout) from=28u to=30u
+meas tran f_diode avg ib_diode from=28u to=30u
+meas tran f_ibb avg ib_buffer from=28u to=30u
+meas tran f_ibv avg ib_follower from=28u to=30u
+meas tran f_ibc avg ib_comparator from=28u to=30u
+meas tran f_idd avg i(vavdd) from=28u to=30u
+
+* bands on the final state: a dead or wrong block fails here even when it is steady
+let vmid_err_mv = (f_vmid - f_vref/2)*1e3
+let vcm_offset_mv = (f_vcm - f_vmid)*1e3
+let buf_offset_mv = (f_buf - f_vmid)*1e3
+let ibias_ua = f_diode*1e6
+let ib_buf_ua = f_ibb*1e6
+let ib_vcm_ua = f_ibv*1e6
+let ib_cmp_ua = f_ibc*1e6
+let iavdd_reset_ua = -f_idd*1e6
+print vmid_err_mv vcm_offset_mv buf_offset_mv ibias_ua ib_buf_ua ib_vcm_ua ib_cmp_ua iavdd_reset_ua
+
+* the last time each quantity leaves its band; one that never enters its band makes its measure fail
 let e_vmid = abs(v(xana.vmid) - f_vmid)
-let e_vcm  = abs(v(xana.vcm) - f_vcm)
-let e_buf  = abs(v(xana.bufout) - f_buf)
-let e_ibb  = abs(v(xana.ib_buf) - f_ibb)
-let e_ibv  = abs(v(xana.ib_vcm) - f_ibv)
-let e_idd  = abs(i(vavdd) - f_idd) / abs(f_idd)
+let e_vcm = abs(v(xana.vcm) - f_vcm)
+let e_buf = abs(v(xana.bufout) - f_buf)
+let e_ibb = abs(ib_buffer - f_ibb)/f_ibb
+let e_ibv = abs(ib_follower - f_ibv)/f_ibv
+let e_ibc = abs(ib_comparator - f_ibc)/f_ibc
+let e_idd = abs(i(vavdd) - f_idd)/abs(f_idd)
 meas tran t_vmid when e_vmid=0.25m cross=LAST
-meas tran t_vcm  when e_vcm=0.25m  cross=LAST
-meas tran t_buf  when e_buf=0.25m  cross=LAST
-meas tran t_ibb  when e_ibb=0.25m  cross=LAST
-meas tran t_ibv  when e_ibv=0.25m  cross=LAST
-meas tran t_idd  when e_idd=0.01   cross=LAST
-* the latest of the six (ngspice has no conditional expression: take the maximum of a vector)
-let tset = vector(6)
-let tset[0] = t_vmid
-let tset[1] = t_vcm
-let tset[2] = t_buf
-let tset[3] = t_ibb
-let tset[4] = t_ibv
-let tset[5] = t_idd
-let tlast = vecmax(tset)
-let settle_us = (tlast - 10u) * 1e6
-let vmid_us = (t_vmid - 10u) * 1e6
-let vcm_us = (t_vcm - 10u) * 1e6
-let buf_us = (t_buf - 10u) * 1e6
-let idd_us = (t_idd - 10u) * 1e6
-let iavdd_reset_ua = -f_idd * 1e6
-print settle_us vmid_us vcm_us buf_us idd_us iavdd_reset_ua
+meas tran t_vcm when e_vcm=0.25m cross=LAST
+meas tran t_buf when e_buf=0.25m cross=LAST
+meas tran t_ibb when e_ibb=0.01 cross=LAST
+meas tran t_ibv when e_ibv=0.01 cross=LAST
+meas tran t_ibc when e_ibc=0.01 cross=LAST
+meas tran t_idd when e_idd=0.01 cross=LAST
+let settle_vmid_us = (t_vmid - 10u)*1e6
+let settle_vcm_us = (t_vcm - 10u)*1e6
+let settle_buf_us = (t_buf - 10u)*1e6
+let settle_ib_buf_us = (t_ibb - 10u)*1e6
+let settle_ib_vcm_us = (t_ibv - 10u)*1e6
+let settle_ib_cmp_us = (t_ibc - 10u)*1e6
+let settle_iavdd_us = (t_idd - 10u)*1e6
+print settle_vmid_us settle_vcm_us settle_buf_us settle_ib_buf_us settle_ib_vcm_us settle_ib_cmp_us
++ settle_iavdd_us
 .endc
 .end
