@@ -1,12 +1,8 @@
-* cdac: the 10-bit binary capacitor array, 1024 unit cap_cmim (2 um x 2 um: 6.0 fF of area and 0.32 fF of
-* perimeter = 6.32 fF at tt, +-10 % at wcs/bcs), 512..1 units on b9..b0 and one dummy unit on bd: Ctot = 6.47 pF.
-* Every unit is its own instance, reached through a doubling tree of subcircuits (u2 = two u1, ... u512 = two
-* u256), so that each draws its own mismatch (1 % / sqrt(4 um2) = 0.5 % a unit). Pin order of cap_cmim is
-* PLUS (the MIM top plate) then MINUS (the bottom plate, the lower one with the larger parasitic to substrate):
-* the top plates are the comparator's node, the bottom plates are driven by dacdrv, whose wire loads sit there.
-* Node 0 is avss (the substrate) for the parasitic estimates below.
+* Every unit is its own instance, reached through a doubling tree of subcircuits, so that each draws its own
+* mismatch (1 % / sqrt(4 um2) = 0.5 % a unit). cap_cmim's first pin is the top plate: top plates are the
+* comparator's node, bottom plates are driven by dacdrv.
 
-* one unit: 2 um x 2 um, the smallest square that meets the kit's 1.3 um2 area and keeps 0.5 % matching
+* unit: 6.0 fF of area and 0.32 fF of perimeter; the smallest square with the kit's 1.3 um2 and 0.5 % matching
 .subckt cdac_u1 top b
 xc top b cap_cmim w=2u l=2u
 .ends cdac_u1

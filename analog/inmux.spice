@@ -1,10 +1,5 @@
-* inmux: input multiplexer to rrbuf's input. cal = 1: vmid to out; cal = 0: vin to out. Break-before-make.
-* cal enters at DVDD level and passes an lvlup. Each path is a transmission gate whose pmos gate is driven first
-* and whose nmos gate is driven from the pmos gate, so that the nmos gate is the last to move on either edge;
-* each path's request is a NOR of its own select and the other path's nmos gate (cross-coupled non-overlap):
-* a path closes only after the other path's last gate has passed the NOR's threshold and two more stages.
-* Ron: pmos:nmos = 4:1 with 4 um nmos gives at most about 1.0 kOhm over 0..2.5 V at ss, -40 C, AVDD 2.7 V
-* (target <= 2 kOhm); out drives only rrbuf's input gates.
+* Break-before-make: each path's pmos gate moves first and its nmos gate is driven from it, so the nmos gate moves
+* last on either edge, and each path's request is a NOR of its own select and the other path's nmos gate.
 .subckt inmux vin vmid cal out dvdd avdd avss
 xlv cal c cb dvdd avdd avss lvlup
 * path M (vmid): mreq = NOR(cb, vn) ; mp = not mreq (pmos gate) ; mn = not mp (nmos gate)
@@ -25,7 +20,7 @@ xv5 vp   vreq avdd avdd sg13_hv_pmos w=2u l=0.40u ng=1
 xv6 vp   vreq avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 xv7 vn   vp   avdd avdd sg13_hv_pmos w=2u l=0.40u ng=1
 xv8 vn   vp   avss avss sg13_hv_nmos w=1u l=0.45u ng=1
-* switches: nmos 4 um, pmos 16 um (4:1 for the flattest Ron over 0..2.5 V at AVDD 2.7 V)
+* switches: 4:1 for the flattest Ron, at most ~1.0 kOhm over 0..2.5 V at ss, -40 C, 2.7 V (target 2 kOhm)
 xsmn vmid mn out avss sg13_hv_nmos w=4u  l=0.45u ng=1
 xsmp vmid mp out avdd sg13_hv_pmos w=16u l=0.40u ng=2
 xsvn vin  vn out avss sg13_hv_nmos w=4u  l=0.45u ng=1

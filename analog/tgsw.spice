@@ -1,12 +1,6 @@
-* tgsw: transmission-gate sampling switch, a (rrbuf out) to b (bus); trk = 1 closes it.
-* trk enters at DVDD level and passes an lvlup. Sizing: in track the series path tgsw + bus switch + array is
-* about 6.9 pF; the target is tau <= 1.5 ns with a change <= 0.4 ns over 0..2.5 V at every corner. The binding case
-* is ss, -40 C, AVDD 2.7 V, where the nmos stops conducting above about 1.6 V and the hv pmos gives only about
-* 150 uS/um at 2.5 V: pmos:nmos = 4:1 flattens Ron best per unit of gate (worst about 4.0 kOhm.um of nmos width,
-* best 1.3 kOhm.um), so 154 um nmos bounds this switch's Ron to 26 Ohm worst, with an 18 Ohm change (x 7.5 pF of
-* array and bus: 0.13 ns); the bus switches take the other half of the 0.4 ns. Simulated with the bus switches and
-* the array (tb/blk_track.spice, top plate to an ideal vcm): tau 1.27 ns worst and a 0.33 ns change over
-* 0.1..2.4 V at slow; 0.63 / 0.11 ns at tt; 0.62 / 0.09 ns at fast.
+* Sized for tau <= 1.5 ns with a change <= 0.4 ns over 0..2.5 V together with the bus switches and the array
+* (6.9 pF in series). At ss, -40 C, 2.7 V the nmos stops conducting above about 1.6 V and the pmos gives about
+* 150 uS/um at 2.5 V, so pmos:nmos = 4:1 flattens Ron best per unit of gate.
 .subckt tgsw a b trk dvdd avdd avss
 xlv trk t tb dvdd avdd avss lvlup
 * gate drivers: lvlup out (1 um pmos) -> 4x -> 22x / 32x into the switch gates
@@ -19,7 +13,7 @@ xn3 t2  tb avss avss sg13_hv_nmos w=2u  l=0.45u ng=1
 xp4 gp  t2 avdd avdd sg13_hv_pmos w=32u l=0.40u ng=4  ; gp = not trk, pmos gate (616 um x 0.4 um)
 xn4 gp  t2 avss avss sg13_hv_nmos w=22u l=0.45u ng=3  ; pulls the large pmos gate down fast
 * the switch: minimum L for the least Ron per gate area; 9.6 um fingers
-xsn a gn b avss sg13_hv_nmos w=154u l=0.45u ng=16  ; conducts 0 .. 1.5 V at slow
+xsn a gn b avss sg13_hv_nmos w=154u l=0.45u ng=16  ; 26 Ohm worst, 18 Ohm change over the range at slow
 xsp a gp b avdd sg13_hv_pmos w=616u l=0.40u ng=64  ; 4x nmos: conducts 1.2 .. 2.5 V at slow
 * wire: rrbuf output to the switch (a) and the switch to the bus trunk (b)
 cwa a avss 20f

@@ -1,11 +1,6 @@
-* vcm: low-impedance copy of vmid for the top plates in track (through topsw) and the comparator's reference.
-* A class-AB diamond follower, with no feedback loop: the input followers MP1 (pmos, up one |Vgs|) and MN2 (nmos,
-* down one Vgs) set the gates of the output followers MN3 and MP4, whose quiescent current the translinear loop
-* MP1-MN3-MP4-MN2 fixes at about 4x the input followers' 10 uA. A kick of charge from the array (up to 16 pC while
-* the bus slews) is taken by whichever output device it turns on harder, with no slew limit, and recovers with
-* the output's 1/gm and the decoupling (about 20 ns), so vcm has no loop to ring or to slew.
-* vcm's DC offset from vmid (a few tens of mV) cancels: the top plate is reset to vcm and the comparator
-* compares against vcm.
+* A class-AB diamond follower with no feedback loop: an array kick of up to 16 pC is taken by whichever output
+* device it turns on harder, with no slew limit and nothing to ring. Its DC offset from vmid cancels, because the
+* top plate is reset to vcm and the comparator compares against vcm.
 .subckt vcm vmid vcm ib avdd avss
 XMPD  ib   ib   avdd avdd sg13_hv_pmos w=8u l=2u ng=2    ; diode for the 10 uA from bias (pin near avdd-1.1 V)
 XMPA  a    ib   avdd avdd sg13_hv_pmos w=8u l=2u ng=2    ; 10 uA source into MP1

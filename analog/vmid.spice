@@ -1,11 +1,6 @@
-* vmid: mid-scale for calibration, VREF/2 from an rppd divider of identical segments, with its decoupling.
-* Each half is 16 equal rppd segments (w = 3 um, l = 37.5 um: 12.5 squares, ~3.25 kOhm at 260 Ohm/sq), 52 kOhm a
-* half, ~104 kOhm in all: 24 uA from vref. 1800 um2 a half keeps the ratio's mismatch near 0.03% sigma
-* (smm_rsh 1.5% for one um2, scaled by 1/sqrt(area)); identical segments keep the ratio free of head and
-* bend resistance. Thevenin 26 kOhm with 30 pF: tau 0.78 us, so 10 us of track after reset settles it to
-* well under 0.1 LSB, and the 30 pF keeps a 0.4 pC kick from inmux to about 13 mV.
 .subckt vmid vref vmid avss
-XRU1  vref  u1  avss rppd w=3u l=37.5u
+* upper half: 16 identical segments, so that head and bend resistance cancel in the ratio
+XRU1  vref  u1  avss rppd w=3u l=37.5u   ; 12.5 sq, ~3.25 kOhm; 1800 um2 a half: ratio sigma ~0.03 %
 XRU2  u1    u2  avss rppd w=3u l=37.5u
 XRU3  u2    u3  avss rppd w=3u l=37.5u
 XRU4  u3    u4  avss rppd w=3u l=37.5u
@@ -21,6 +16,7 @@ XRU13 u12   u13 avss rppd w=3u l=37.5u
 XRU14 u13   u14 avss rppd w=3u l=37.5u
 XRU15 u14   u15 avss rppd w=3u l=37.5u
 XRU16 u15   vmid avss rppd w=3u l=37.5u
+* lower half
 XRL1  vmid  l1  avss rppd w=3u l=37.5u
 XRL2  l1    l2  avss rppd w=3u l=37.5u
 XRL3  l2    l3  avss rppd w=3u l=37.5u
@@ -37,7 +33,8 @@ XRL13 l12   l13 avss rppd w=3u l=37.5u
 XRL14 l13   l14 avss rppd w=3u l=37.5u
 XRL15 l14   l15 avss rppd w=3u l=37.5u
 XRL16 l15   avss avss rppd w=3u l=37.5u
-XC1 vmid avss cap_cmim w=81.6u l=81.6u   ; 10 pF decoupling
+* decoupling: 30 pF on the 26 kOhm Thevenin, tau 0.78 us; a 0.4 pC kick from inmux moves vmid ~13 mV
+XC1 vmid avss cap_cmim w=81.6u l=81.6u   ; 10 pF
 XC2 vmid avss cap_cmim w=81.6u l=81.6u   ; 10 pF
 XC3 vmid avss cap_cmim w=81.6u l=81.6u   ; 10 pF
 * wire: vmid route to inmux and vcm

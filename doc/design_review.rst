@@ -1,0 +1,222 @@
+Design review table
+===================
+
+Each finding of the plan's two reviews and of the review of the first landing has a line here, with its failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the
+schematic unless a line says otherwise. CI means ``signoff run signoff/sar10.toml`` from ``.ci/run`` on a clean
+clone of the commit named in the README's results; rows are those of ``signoff/sar10.toml``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Tracking delay that changes with level makes near-Nyquist distortion
+     - -1 dBFS at 124.4 kHz with the buffer's tau changing by 10 % over the swing gives SNDR 54.3 dB
+     - serious
+     - Buffer UGF at least 15 MHz and flat over CM, sampling switches with tau at most 1.5 ns changing by at most
+       0.4 ns. The model's delay term and the sine make target are not built yet.
+     - buf_ac prints tau_ns at each CM; tb/blk_track.spice; pending rows sndr_model and tracking_delay_target
+   * - R2
+     - The output range stopped short of the follower's sweep to VDD-0.1 V
+     - buf_ac at CM VDD-0.2 and VDD-0.1 V, every corner
+     - serious
+     - Output 0.1 V to VDD-0.1 V with the second stage at least 20 dB at both ends
+     - rows buf_ugf_spread and buf_phase_margin; buf_ac prints a2_low_db and a2_high_db
+   * - R3
+     - The trim numbers did not fit
+     - 5 mV comparator sigma with a 1.2 mV step cannot cover 4 sigma in 15 steps
+     - serious
+     - Comparator offset sigma at most 2.5 mV and a step of 1.2 to 1.6 mV, the carry included
+     - rows trim_coverage, trim_step and trim_offset_sigma (20 samples, every corner)
+   * - R4
+     - The pair-region offset step was budgeted below its own sigma
+     - sndr_model's worst of 10 samples
+     - serious
+     - The summing stage is sized so that what calibration leaves at the ends stays small; see L2
+     - rows end_offset_low and end_offset_high; pending row sndr_model
+   * - R5
+     - Controls other than the DAC bits had no level shifter
+     - an nmos topsw with its gate at 1.2 V never closes
+     - serious
+     - Every AVDD-side control passes an lvlup in the block it drives; the DAC drivers share one for trk
+     - adc and adc_recal converting at every corner; startup
+   * - R6
+     - The benches as first planned cost about 25 core-hours
+     - sign-off in a 30-minute CI on 8 cores
+     - serious
+     - See L1
+     - doc/bench-times.md
+   * - R7
+     - The benches' loads left out the buffer's far side
+     - buf_ac, buf_step and trim with tgsw and cdac alone
+     - minor
+     - One track load, tb/trackload.spice, in buf_ac, buf_step and the trim bench's front end
+     - buf_step prints vcm_overshoot_pct
+   * - R8
+     - Nothing tied reset release to the analog start-up
+     - calibration sampling vmid before it settles
+     - minor
+     - rst_n held low for at least 10 us after the supplies; startup's settle time
+     - row startup
+   * - R9
+     - Smaller slips: bridge levels, valid, the reset state
+     - bridges at their default levels cannot read a 1.08 V high
+     - minor
+     - Bridges set from dvdd; valid on every conversion; reset state track, cal = 1, trim = 10000, ck low
+     - adc bench; the sequencer's own bench is not built yet (pending row seq_failures)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A short reset while running calibrates on a disturbed vmid
+     - inmux overlapping its two paths on a cal edge, and vmid sampled soon after release
+     - serious
+     - inmux is break-before-make and the sequencer tracks vmid for 40 cycles after release
+     - project row cal_repeat (adc_recal.trim_shift_codes within one code)
+   * - 2
+     - The SNDR row omits vcm recovery, and the transistor check picks points with no kick
+     - not checked yet: the model is not built
+     - serious
+     - The sampled error against input change and conversions at a sine's peaks come with the model
+     - pending rows vcm_memory and tracking_delay_target
+   * - 3
+     - trim_coverage ignores the mean offset
+     - a mean offset near the trim range passes trim_coverage
+     - minor
+     - The offset without mismatch is held to 3 mV
+     - project row trim_offset_nominal
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - CI far over its time
+     - CI of f181907: 115 min on 8 cores
+     - serious
+     - FILL
+     - doc/bench-times.md
+   * - L2
+     - rrbuf's offset step between pair regions is 2.5 times the plan
+     - trim, 20 samples: pair sigma 1.5 to 1.9 mV against 0.7 mV
+     - serious
+     - FILL
+     - FILL
+   * - L3
+     - rrbuf cascodes in triode at fast
+     - ff, 125 C, 3.6 V: XMN8 Vds below Vdsat, DC loop gain 69 dB at 0.1 V
+     - serious
+     - FILL
+     - FILL
+   * - L4
+     - startup cannot fail on a dead state
+     - a block stuck at zero current reads as settled
+     - serious
+     - Absolute bands on the final vmid, vcm - vmid, buffer output - vmid, the three bias currents and the AVDD
+       current; the settle time counts the bias currents themselves
+     - project rows startup_vmid, startup_vcm, startup_buffer, startup_bias_buffer, startup_bias_follower,
+       startup_bias_comparator, startup_current; planted fault bias_vcm_mirror_gate
+   * - L5
+     - The zener regulator's loop is never shown stable; class-AB quiescent current not controlled
+     - fast, CM 0.6 V: sense device out of saturation; MPO 76 to 211 uA over CM
+     - minor
+     - FILL
+     - FILL
+   * - L6
+     - The trim search leaves a one-sided residual
+     - a 5 mV offset with 1.4 mV steps ends 0.8 mV below
+     - minor
+     - FILL
+     - FILL
+   * - L7
+     - 27 of 32 trim thresholds are interpolated from string taps
+     - a decode slip at an unsearched code is invisible
+     - minor
+     - FILL
+     - FILL
+   * - L8
+     - Measurement tests let mutations through
+     - cal_cycles = min, trim_shift_codes sign swapped, err_max dropping negative errors, step_mv from the smallest
+       step, the trim offset's sign swapped; in-deck worst picks untested
+     - serious
+     - FILL
+     - FILL
+   * - L9
+     - The only planted fault is a listed miss
+     - rrbuf_miller_to_avss at slow: buf_ac's operating point stops at CM 0.8 V
+     - minor
+     - FILL
+     - FILL
+   * - L10
+     - A fresh machine's test command fails; records not current
+     - ``make test`` without pytest
+     - minor
+     - ``make unit`` installs pytest where it is missing; every figure names its run; the area stands in
+       signoff/pending until the datasheet gives it
+     - .ci/run on a clean clone with an empty HOME
+   * - L11
+     - The review table is not where the specification asks
+     - docs/review.md
+     - minor
+     - This file; the other documents moved to doc/
+     - this file
+   * - L12
+     - Files do not follow the team's style
+     - summaries at the top of files, ruled lines, clipped names
+     - minor
+     - Files are brought to the style as they are touched
+     - FILL
+   * - L13
+     - The trimdac's settling claim is twice the time it gets
+     - trim changes on the rising edge and ck rises on the falling one: 125 ns
+     - minor
+     - FILL
+     - FILL
+   * - L14
+     - The sequencer's outputs are unknown until the first clock edge
+     - rst_n low from time 0 with no edge: every output X at 5 ns in Icarus
+     - minor
+     - Not fixed yet: it comes with the sequencer's reset test
+     - pending row seq_unknown
+   * - L15
+     - The buffer output and the floating bus leave the rails
+     - bufout at 3.4 V and -0.3 V for about 10 ns at the start of track
+     - minor
+     - FILL
+     - FILL
+   * - L16
+     - The main job ends in an error after an hour
+     - ``make adc`` exited 2 after 56 min because model_agree has no value yet
+     - minor
+     - FILL
+     - FILL
