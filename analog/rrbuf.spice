@@ -1,27 +1,13 @@
-* rrbuf: rail-to-rail input/output buffer, used as a unity-gain follower (inn tied to out) in front of the
-* sampling switch and the array.
-* Input stage: complementary N and P pairs with an electronic zener between their tails (Hogervorst, Tero,
-* Huijsing, IEEE JSSC, July 1996). The zener is two diode-connected devices MZP, MZN in series from the P tail ps
-* to the N tail ns; the regulator MS-MR-MSH holds their current at MR's reference and shunts the rest through
-* MSH, so that Vsg(P pair) + Vgs(N pair) = Vz wherever both pairs conduct: the total gm stays nearly constant
-* from P-only through both pairs to N-only.
-* Summing: folded cascode, N-pair drains into the top folding nodes f1/f2, P-pair drains into the bottom mirror
-* nodes g1/g2. A quarter-size replica MNR of the N-pair devices feeds the N-pair current back into f1/f2 through
-* MPR1/MPR2, so the summing branches and the class-AB control carry the same current at every CM (without it the
-* output quiescent current changed 5x over CM and the phase margin with it).
-* Output: common-source MPO/MNO driven by a Monticelli floating class-AB control (MABP, MABN) whose translinear
-* loops (MPD1-MPD2, MND1-MND2) set the quiescent current; Miller compensation from out to both gates with
-* nulling resistors.
-* ib: the bias block sinks 10 uA out of this pin into the diode MPB (pin near avdd - 0.8 V).
 .subckt rrbuf inp inn out ib avdd avss
-* ---- bias: one pmos unit (32u/1u, 10 uA, 0.3 uA/sq for a small Vdsat) and copies ----
+* bias: one pmos unit (32u/1u, 10 uA, 0.3 uA/sq for a small Vdsat) and copies
+* The bias block sinks 10 uA out of ib into the diode MPB, which holds the pin near avdd - 0.8 V.
 XMPB  ib   ib   avdd avdd sg13_hv_pmos w=32u l=1u ng=4    ; diode for the 10 uA from bias
 XMP9  nb   ib   avdd avdd sg13_hv_pmos w=32u l=1u ng=4    ; 10 uA into the nmos bias diode
 XMNB  nb   nb   avss avss sg13_hv_nmos w=8u l=1u ng=1     ; nmos bias diode (N tail reference)
 XMN9  vbp2 nb   avss avss sg13_hv_nmos w=8u l=1u ng=1     ; 10 uA through the pmos cascode bias diode
 XMPC  vbp2 vbp2 avdd avdd sg13_hv_pmos w=16u l=2u ng=2    ; sets f1/f2 about 0.25 V below avdd
 XMP10 vbn2 ib   avdd avdd sg13_hv_pmos w=32u l=1u ng=4    ; 10 uA into the nmos cascode bias diode
-XMNC  vbn2 vbn2 avss avss sg13_hv_nmos w=1.5u l=2u ng=1   ; vbn2 = Vgs + about 0.25 V for the low-voltage mirror
+XMNC  vbn2 vbn2 avss avss sg13_hv_nmos w=3u l=2u ng=1     ; g1/g2 at 0.20..0.25 V: XMN5 and XMN8 both 0.07 V out of triode at fast
 * class-AB bias stacks: vabn = Vgs(MND1) + Vgs(MND2), vabp = avdd - Vsg(MPD1) - Vsg(MPD2), 10 uA each
 XMP11 vabn ib   avdd avdd sg13_hv_pmos w=32u l=1u ng=4    ; 10 uA into the nmos stack
 XMND2 vabn vabn xn   avss sg13_hv_nmos w=4u l=0.5u ng=1   ; replica of MABN
@@ -29,27 +15,31 @@ XMND1 xn   xn   avss avss sg13_hv_nmos w=15u l=0.45u ng=2 ; 1/8 of MNO: 80 uA qu
 XMN12 vabp nb   avss avss sg13_hv_nmos w=8u l=1u ng=1     ; 10 uA out of the pmos stack
 XMPD2 vabp vabp xp   avdd sg13_hv_pmos w=8u l=0.5u ng=1   ; replica of MABP
 XMPD1 xp   xp   avdd avdd sg13_hv_pmos w=40u l=0.4u ng=4  ; 1/8 of MPO
-* ---- input pairs ----
+* input pairs
 XMPT  ps   ib   avdd avdd sg13_hv_pmos w=160u l=1u ng=16  ; P tail 50 uA: P-only gm equals the N-only gm
 XMNT  ns   nb   avss avss sg13_hv_nmos w=40u l=1u ng=4    ; N tail 50 uA
 XM1   f2   inp  ns   avss sg13_hv_nmos w=100u l=2u ng=10  ; W L = 200 um2: 0.7 mV pair sigma (7 mV um)
 XM2   f1   inn  ns   avss sg13_hv_nmos w=100u l=2u ng=10  ; pair half
 XM3   g2   inp  ps   ps   sg13_hv_pmos w=120u l=0.8u ng=12 ; W L = 96 um2 (>= 85); W/L 150 about matches the nmos K
 XM4   g1   inn  ps   ps   sg13_hv_pmos w=120u l=0.8u ng=12 ; pair half; own well at ps: no body effect over CM
-* ---- electronic zener between the tails, with its 3-transistor regulator ----
+* electronic zener between the tails
+* MS compares the zener current with MR's and MSH shunts the rest of the tail current from ps to ns, so that
+* Vsg(P pair) + Vgs(N pair) stays at the zener voltage wherever both pairs conduct and the total gm is nearly flat.
 XMZP  z    z    ps   ps   sg13_hv_pmos w=30u l=0.8u ng=3  ; 1/4 of a P-pair device
 XMZN  z    z    ns   avss sg13_hv_nmos w=25u l=2u ng=3    ; 1/4 of an N-pair device, same source and body as the pair
 XMS   r    z    ns   avss sg13_hv_nmos w=25u l=2u ng=3    ; senses the zener current (1:1 with MZN)
 XMR   r    ib   avdd avdd sg13_hv_pmos w=6u l=1u ng=1     ; 1.9 uA reference: sets Vz, tuned for flat UGF over CM
-XMSH  ns   r    ps   ps   sg13_hv_pmos w=4u l=0.4u ng=1   ; shunt: takes the tail current that the pairs do not
-* ---- N-pair current replica, fed back into the folding nodes ----
+XMSH  ns   r    ps   ps   sg13_hv_pmos w=8u l=0.4u ng=1   ; shunt, up to 35 uA; wide so that MS keeps 0.09 V above Vdsat at fast
+* N-pair current replica
+* The replica returns the N pair's current to f1/f2, so that the summing branches and the class-AB control carry the
+* same current at every CM; without it the output quiescent current changed 5x over CM.
 XMNR  nr   inp  ns   avss sg13_hv_nmos w=25u l=2u ng=3    ; 1/4 of an N-pair device: a quarter of one side's current
 XMPR  nr   nr   avdd avdd sg13_hv_pmos w=8u l=2u ng=1     ; mirror diode
 XMPR1 f1   nr   avdd avdd sg13_hv_pmos w=32u l=2u ng=4    ; x4: returns one side's N-pair current to f1
-XMPR2 f2   nr   avdd avdd sg13_hv_pmos w=32u l=2u ng=4    ; x4: to f2; L = 2 um for matching (offset)
-* ---- folded cascode summing ----
-XMP5  f1   ib   avdd avdd sg13_hv_pmos w=64u l=1u ng=8    ; 20 uA: the summing branch current
-XMP6  f2   ib   avdd avdd sg13_hv_pmos w=64u l=1u ng=8    ; 20 uA
+XMPR2 f2   nr   avdd avdd sg13_hv_pmos w=32u l=2u ng=4    ; x4: to f2; L = 2 um for matching; wider raised the UGF peak at fast
+* folded-cascode summing
+XMP5  f1   ib   avdd avdd sg13_hv_pmos w=144u l=2u ng=16  ; 20 uA; L = 2 um for the DC gain at 0.1 V and for matching
+XMP6  f2   ib   avdd avdd sg13_hv_pmos w=144u l=2u ng=16  ; 20 uA
 XMP7  n7   vbp2 f1   f1   sg13_hv_pmos w=64u l=1u ng=8    ; cascode; own well: no body effect, Vsd headroom under MPO's Vsg
 XMP8  a    vbp2 f2   f2   sg13_hv_pmos w=64u l=1u ng=8    ; cascode, output branch
 XMFP  n7   vabp n7b  avdd sg13_hv_pmos w=8u l=0.5u ng=1   ; floating source in the mirror branch, as MABP
@@ -60,7 +50,7 @@ XMN7  n7b  vbn2 g1   avss sg13_hv_nmos w=32u l=1u ng=4    ; cascode of the mirro
 XMN8  b    vbn2 g2   avss sg13_hv_nmos w=32u l=1u ng=4    ; cascode, output branch
 XMN5  g1   n7b  avss avss sg13_hv_nmos w=64u l=1u ng=8    ; low-voltage mirror: 20..50 uA (branch + P-pair side)
 XMN6  g2   n7b  avss avss sg13_hv_nmos w=64u l=1u ng=8
-* ---- class-AB output and compensation ----
+* class-AB output and Miller compensation with nulling resistors
 XMPO  out  a    avdd avdd sg13_hv_pmos w=320u l=0.4u ng=32 ; near weak inversion at rest: swings to 0.1 V of avdd
 XMNO  out  b    avss avss sg13_hv_nmos w=120u l=0.45u ng=12 ; gm(MPO)+gm(MNO) ~ 2.5 mS: output pole above 2x UGF
 XRZA  a    ca   avss rppd w=1u l=12u                       ; ~3 kOhm nulling resistor: LHP zero near 2x UGF, +5 deg
