@@ -47,13 +47,8 @@ end
 let pts[7] = cmid
 echo "buf_ac_mid_v $&cmid"
 
-* Each point's operating point is reached by a DC sweep from the last one in 50 mV steps: started from the last
-* solution, Newton converges where a fresh start needed gmin stepping or the transient operating point.
-set last = none
+* loop gain at each point
 foreach cmv $&pts
-  if $last ne none
-    dc vin $last $cmv 0.05
-  end
   alter vin dc = $cmv
   ac dec 20 1 1g
   let t = -v(out)/v(inn)
@@ -68,7 +63,6 @@ foreach cmv $&pts
   let iqp = 1e6*abs(@n.xbuf.xmpo.nsg13_hv_pmos[ids])
   let iqn = 1e6*abs(@n.xbuf.xmno.nsg13_hv_nmos[ids])
   echo "buf_ac_point $cmv $&ugf $&pm $&dcg $&a2dc $&iqp $&iqn $curplot"
-  set last = $cmv
 end
 .endc
 .end

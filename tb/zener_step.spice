@@ -26,7 +26,10 @@ Xload out vmid vref ibias trk smp 0 ib_buf top vcm dvdd avdd 0 trackload
 
 .control
 set num_threads=1
+* solver aids as in buf_ac: a transient operating point in 10 ns steps where gmin and source stepping fail (with
+* ngspice's default 100 ns steps it stopped at slow), and tighter vntol and chgtol
 option vntol=1e-5 chgtol=1e-15
+optran 1 1 1 10n 10u 0
 run
 let vz = v(xbuf.ps) - v(xbuf.ns)
 * edges at 1.5 us and 3.5 us; final value over the 0.2 us before the next edge or the end
