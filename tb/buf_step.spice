@@ -2,12 +2,11 @@ buf_step: rrbuf follower with its track-phase load, small steps in every CM regi
 * The input comes from a source with 2 ns edges through 1 kOhm. Six CM levels: 0.2 V (P pair alone), 0.7 V
 * (the lower transition), 1.25 V (both pairs, zener regulating), 1.9 V, 2.4 V (the upper transition at 2.7 V)
 * and VDD-0.2 V (N pair alone at 3.3 and 3.6 V). At each level, after 0.5 us of settling: +20 mV, then 0.4 us
-* later -20 mV. overshoot_pct = the largest (peak - final) / 20 mV x 100 of v(out) over the twelve steps, with
-* final the mean over the last 40 ns before the next step (never below 0).
+* later -20 mV. Each step prints the final value of v(out) (the mean over the last 40 ns before the next step) and
+* its extreme after the step; bench/bufstep.py turns them into overshoots.
 * Then the large step in track: 0.1 V -> 2.4 V and back, 2 ns edges. The bus and the bottom plates follow and
-* kick the top plates, which topsw holds on vcm. vcm_overshoot_pct = the largest excursion of vcm beyond its
-* final value on the side opposite to its first peak, after that peak, as % of the first peak's excursion from
-* the final value (final = mean over the last 100 ns of the 1.5 us window); 0 when vcm does not cross back.
+* kick the top plates, which topsw holds on vcm; each edge prints vcm's final value (the mean over the last 100 ns
+* of its 1.5 us window), its extremes and their times.
 .include trackload.spice
 
 Vavdd avdd 0 {vdd}
@@ -45,7 +44,7 @@ Xload out vmid vref ibias trk smp 0 ib_buf top vcm dvdd avdd 0 trackload
 set num_threads=1
 * solver aid for the initial operating point: the configuration's rshunt=1e12 with the nodesets above
 run
-set osmax = 0
+
 * small steps: up at tu, down at tu + 0.4 us, one pair per 1.6 us block
 foreach blk 0 1 2 3 4 5
   let tu = 0.8u + $blk*1.6u
@@ -57,18 +56,10 @@ foreach blk 0 1 2 3 4 5
   meas tran pu max v(out) from=$&tu to=$&td
   meas tran fd avg v(out) from=$&tdend to=$&tde
   meas tran pd min v(out) from=$&td to=$&tdend
-  let osu = (pu - fu)/0.02*100
-  let osd = (fd - pd)/0.02*100
-  echo "overshoot_up_pct_$blk = $&osu"
-  echo "overshoot_down_pct_$blk = $&osd"
-  if osu > $osmax
-    set osmax = "$&osu"
-  end
-  if osd > $osmax
-    set osmax = "$&osd"
-  end
+  echo "buf_step_edge $blk up $&fu $&pu"
+  echo "buf_step_edge $blk down $&fd $&pd"
 end
-echo "overshoot_pct = $osmax"
+
 * vcm after the large steps (up at 11.0 us, down at 12.5 us)
 meas tran vfu avg v(vcm) from=12.4u to=12.5u
 meas tran vmaxu max v(vcm) from=11.0u to=12.5u
@@ -80,47 +71,7 @@ meas tran vmaxd max v(vcm) from=12.5u to=14.0u
 meas tran vmind min v(vcm) from=12.5u to=14.0u
 meas tran tmaxd max_at v(vcm) from=12.5u to=14.0u
 meas tran tmind min_at v(vcm) from=12.5u to=14.0u
-* first peak = the larger excursion from the final value; its opposite extreme counts only if it comes later
-let eu_hi = vmaxu - vfu
-let eu_lo = vfu - vminu
-let ed_hi = vmaxd - vfd
-let ed_lo = vfd - vmind
-let osu = 0
-let osd = 0
-if eu_hi > eu_lo
-  if tminu > tmaxu
-    let osu = eu_lo/eu_hi*100
-  end
-else
-  if tmaxu > tminu
-    let osu = eu_hi/eu_lo*100
-  end
-end
-if ed_hi > ed_lo
-  if tmind > tmaxd
-    let osd = ed_lo/ed_hi*100
-  end
-else
-  if tmaxd > tmind
-    let osd = ed_hi/ed_lo*100
-  end
-end
-let kick_up_mv = 1000*eu_hi
-if eu_lo > eu_hi
-  let kick_up_mv = 1000*eu_lo
-end
-let kick_down_mv = 1000*ed_hi
-if ed_lo > ed_hi
-  let kick_down_mv = 1000*ed_lo
-end
-echo "vcm_kick_up_mv = $&kick_up_mv"
-echo "vcm_kick_down_mv = $&kick_down_mv"
-echo "vcm_overshoot_up_pct = $&osu"
-echo "vcm_overshoot_down_pct = $&osd"
-let vos = osu
-if osd > osu
-  let vos = osd
-end
-echo "vcm_overshoot_pct = $&vos"
+echo "buf_step_vcm up $&vfu $&vmaxu $&vminu $&tmaxu $&tminu"
+echo "buf_step_vcm down $&vfd $&vmaxd $&vmind $&tmaxd $&tmind"
 .endc
 .end
