@@ -1,6 +1,6 @@
 blk_rrbuf_offset: rrbuf follower offset at the ends of the input range, less its offset at mid-scale
 * Calibration at mid-scale (1.25 V) trims out the follower's offset there; what remains at 0.1 V and 2.4 V is the
-* offset at that input less the offset at 1.25 V. The input is swept from 0.1 V to 2.4 V so that each point starts
+* offset at that input less the offset at 1.25 V. The input is swept from 0.1 V to 2.45 V so that each point starts
 * from the last one.
 
 Vavdd avdd 0 {vdd}
@@ -11,11 +11,10 @@ Xb    ibias ib_buf ib_cmp ib_vcm avdd 0 bias
 Vsrc  src 0 dc 1.25
 Rsrc  src inp 1k
 Xbuf  inp out out ib_buf avdd 0 rrbuf
-* the sampling switch's input and the bus, as seen at DC
-Cl    out 0 2p
 
 .control
 set num_threads=1
+* offsets at the ends and at mid-scale
 dc vsrc 0.1 2.45 0.05
 let off = 1000*(v(out) - v(inp))
 meas dc off_lo find off at=0.1
