@@ -22,7 +22,7 @@ XM1   f2   inp  ns   avss sg13_hv_nmos w=100u l=2u ng=10  ; W L = 200 um2: 0.7 m
 XM2   f1   inn  ns   avss sg13_hv_nmos w=100u l=2u ng=10  ; pair half
 XM3   g2   inp  ps   ps   sg13_hv_pmos w=120u l=0.8u ng=12 ; W L = 96 um2 (>= 85); W/L 150 about matches the nmos K
 XM4   g1   inn  ps   ps   sg13_hv_pmos w=120u l=0.8u ng=12 ; pair half; own well at ps: no body effect over CM
-* electronic zener between the tails
+* electronic zener between the tails (Hogervorst, Tero, Huijsing, IEEE JSSC, July 1996)
 * MS compares the zener current with MR's and MSH shunts the rest of the tail current from ps to ns, so that
 * Vsg(P pair) + Vgs(N pair) stays at the zener voltage wherever both pairs conduct and the total gm is nearly flat.
 XMZP  z    z    ps   ps   sg13_hv_pmos w=30u l=0.8u ng=3  ; 1/4 of a P-pair device
