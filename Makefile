@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= adc
 
-.PHONY: all adc sim test unit signoff lock clean
+.PHONY: all adc sim trim-full trim-full-all test unit signoff lock clean
 
 all: test
 
@@ -16,6 +16,14 @@ adc:
 # One bench at one corner while designing: make sim BENCH=buf_ac CORNER=slow
 sim:
 	signoff sim signoff/sar10.toml $(BENCH) --corner $(CORNER)
+
+# The trim bench with every code searched in conversion, and the trimdac's settling deck, at one corner
+# (make trim-full CORNER=slow) or at all three
+trim-full:
+	TRIM_FULL=1 signoff sim signoff/sar10.toml trim --corner $(CORNER) --samples 0
+
+trim-full-all:
+	@set -e; for c in tt slow fast; do $(MAKE) --no-print-directory trim-full CORNER=$$c; done
 
 # The project's own tests (measurement code), then every configuration through the sign-off.
 test: unit signoff

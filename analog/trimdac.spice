@@ -1,18 +1,7 @@
-* trimdac: 5-bit offset trim of sacomp, a resistor string from the comparator's reference (inn = vcm) to avss.
-* 33 taps T0 (= ref) .. T32, one unit segment apart (dV = V(ref) * r / Rtotal: 1.37 mV at tt, simulated).
-* Code k selects va = T(k) and vb = T(32-k); sacomp's trim pair (gm half the main pair's) sees va - vb =
-* -(2k - 32) dV and moves the threshold by +(k - 16) dV: zero at 10000, +15 steps at 11111, -16 at 00000.
-* The step is a resistor ratio times V(vcm): it does not follow the rppd corner or temperature, only vcm
-* (1.10..1.17 V over the corners; simulated steps 1.31..1.41 mV). Binary tree muxes keep the code monotonic by
-* construction. va and vb move oppositely about T16, so the trim pair's common mode (and its gm) does not change
-* with code. The string draws V(ref) / Rtotal = 2 uA from vcm (a constant load); no bias current of its own.
-* Ports: ref (vcm), va vb (to the trim pair's gates), s4..s0 and s4b..s0b (the code and its complement, AVDD).
-
-* 2:1 select: s = 0 passes i0, s = 1 passes i1. nmos only: the taps sit at 1.05..1.17 V, so Vgs >= 1.5 V at
-* AVDD 2.7 V (Vth ~1.0 V with body effect at -40 C, ss); carries no DC current, so Ron only sets settling.
+* 2:1 select, s = 0 passes i0 and s = 1 passes i1
 .subckt trm2 i0 i1 y s sb avss
-XN0 i0 sb y avss sg13_hv_nmos w=1u l=0.45u
-XN1 i1 s y avss sg13_hv_nmos w=1u l=0.45u
+XN0 i0 sb y avss sg13_hv_nmos w=1u l=0.45u   ; nmos only: taps at 1.05..1.17 V leave Vgs >= 1.5 V at AVDD 2.7 V
+XN1 i1 s y avss sg13_hv_nmos w=1u l=0.45u    ; no DC current: Ron sets only the settling
 .ends trm2
 
 .subckt trm4 i0 i1 i2 i3 y s1 s0 s1b s0b avss
@@ -40,14 +29,13 @@ XB i16 i17 i18 i19 i20 i21 i22 i23 i24 i25 i26 i27 i28 i29 i30 i31 yb s3 s2 s1 s
 XY ya yb y s4 s4b avss trm2
 .ends trm32
 
-* unit segment: rppd 2 um x 5.4 um, ~730 Ohm with its heads; 10.8 um2 each, so that the ratio of one
-* segment to the string holds well inside the 1.2..1.6 mV step window under mismatch
 .subckt trseg a b avss
-XR a b avss rppd w=2u l=5.4u
+XR a b avss rppd w=2u l=5.4u                   ; ~730 Ohm; 10.8 um2 holds one segment's share of the string under mismatch
 .ends trseg
 
-.subckt trimdac ref va vb s4 s3 s2 s1 s0 s4b s3b s2b s1b s0b avss
-* the string: T0 = ref, 32 unit segments, then the bulk to avss
+.subckt trimdac ref va vb s4 s3 s2 s1 s0 s4b s3b s2b s1b s0b c cb avss
+* string from ref (vcm) down: taps T0 = ref .. T32, one segment (1.37 mV at tt) apart; the step is a resistor
+* ratio times V(vcm), so it follows neither the rppd corner nor the temperature
 XS0 ref t1 avss trseg
 XS1 t1 t2 avss trseg
 XS2 t2 t3 avss trseg
@@ -80,19 +68,27 @@ XS28 t28 t29 avss trseg
 XS29 t29 t30 avss trseg
 XS30 t30 t31 avss trseg
 XS31 t31 t32 avss trseg
-* bulk: four rppd 0.5 um x 290 um in series, ~150 kOhm each; sets 2 uA from vcm (~600 kOhm in all)
+* bulk: ~600 kOhm in all, 2 uA from vcm, a constant load
 XB0 t32 nb1 avss rppd w=0.5u l=290u
 XB1 nb1 nb2 avss rppd w=0.5u l=290u
 XB2 nb2 nb3 avss rppd w=0.5u l=290u
 XB3 nb3 avss avss rppd w=0.5u l=290u
-* va = T(k)
+
+* sacomp's trim pair has half the main pair's gm, so the threshold moves by (vb - va) / 2. va = T(k + 1) in
+* conversion puts the thresholds at (k - 15.5) segments, symmetric about zero; va = T(k) in calibration (c = 1)
+* sets them half a step lower, so that the sequencer's search ends on the threshold nearest the offset
 XMA ref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 va s4 s3 s2 s1 s0 s4b s3b s2b s1b s0b avss trm32
-* vb = T(32-k)
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vacal s4 s3 s2 s1 s0 s4b s3b s2b s1b s0b avss trm32
+XMC t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vaconv s4 s3 s2 s1 s0 s4b s3b s2b s1b s0b avss trm32
+XSA vaconv vacal va c cb avss trm2
+* vb = T(32 - k), through a 2:1 that is always on, so that both paths have six switches
 XMB t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17
-+ t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vb s4 s3 s2 s1 s0 s4b s3b s2b s1b s0b avss trm32
-* hold va and vb against the trim pair's kickback: 20 x 20 um cmim (~0.6 pF) each; with the tap
-* impedance (<= 23 kOhm) and the mux (5 switches) they settle a code change well inside one 250 ns cycle
++ t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vbt s4 s3 s2 s1 s0 s4b s3b s2b s1b s0b avss trm32
+XSB vbt vbt vb c cb avss trm2
+* hold caps against the trim pair's kickback. A step of the sequencer's search (8 segments) settles to 0.010 /
+* 0.047 / 0.006 mV of threshold in the 120 ns from the clock edge to ck (tt / slow / fast); a 16-segment change
+* leaves 0.13 / 0.32 / 0.08 mV
 XCA va avss cap_cmim w=20u l=20u
 XCB vb avss cap_cmim w=20u l=20u
 .ends trimdac

@@ -1,40 +1,4 @@
 #!/usr/bin/env python3
-"""trim bench: the offset that calibration must trim, and the comparator's trim range and step, on transistors.
-
-signoff runs it once for each corner and mismatch sample from the project's root, with SIGNOFF_DIR,
-SIGNOFF_HEADER (models, .temp, .param vdd dvdd vref and, for a sample, the mismatch libraries and seed),
-SIGNOFF_NETLIST (every listed leaf's .subckt), SIGNOFF_DVDD and SIGNOFF_VREF set. It writes its decks into
-SIGNOFF_DIR, with a .spiceinit that loads the kit's OSDI models, and runs `ngspice -b` there.
-
-Deck fe (front end, sampled once as in calibration): inmux (cal = 1: vmid to rrbuf's input), the rrbuf follower
-and the buffer's track load as in tb/trackload.spice (tgsw, eleven dacdrv, cdac, topsw, vcm, bias), built here
-from the same leaves so that b9 can take the mid-code; vmid from analog/vmid.spice. From the operating point
-(track), smp falls (the sampling instant), trk falls 125 ns later (b9 to vref, the rest to avss), and
-offset_fe = v(top) - v(vcm) is read 150 ns after that.
-
-Deck pair: the rrbuf follower alone (bias block, input through 1 kOhm); two .op runs give its input offset
-v(out) - v(inp) at 0.3 V (P pair alone) and 2.4 V (N pair alone). A deck of its own, so that the large front
-end is not solved twice more: it is the same sample (seed) and the same statistics, not the same draw as deck fe.
-
-Deck cmp (comparator threshold): sacomp with its trimdac, inp on a 6.5 pF cap_cmim top plate with topsw to
-vcm, inn on vcm (analog/vcm.spice, fed by bias and vmid), q into lvldn and a kit inverter; ck and smp through kit
-sg13g2_buf_2 on dvdd, the trim code through 1 kOhm. One transient: for each searched code the top plate is
-sampled to vcm once (smp), then one decision a 250 ns cycle; before each cycle the bottom plate's source is
-altered by the search (the run stops, reads q, sets the next step and resumes). A search first brackets the
-threshold around a prediction (widening when a bracket end is wrong), then halves it. The threshold is read in
-the comparator's own terms: v(top) - v(vcm) just before ck rises. Searched codes: 10000 first, then 10001,
-01111 (the carry), 11111 and 00000. The trim string's taps, read at the operating point, give the trim pair's
-input (vb - va) at every code; each other code's threshold is interpolated against it between the nearest
-searched codes (the trim is linear in vb - va to ~0.03 mV: trim_fit_resid_mv, the largest residual of one line
-through the searched codes).
-
-Figures: offset_mv = offset_fe - threshold(10000); step_mv and step_min_mv, the largest and smallest of the 31
-steps; offset_over_range = offset_mv / min(t(11111) - t(10000), t(10000) - t(00000)); pair_offset_p_mv,
-pair_offset_n_mv. The offset without mismatch is this bench's offset_mv in its nominal run at each corner (the
-project's row trim_offset_nominal holds it to 3 mV).
---full searches every code (32 searches: about 200 decisions against 36, some 5x the comparator deck's time;
-a make target, not the CI run).
-"""
 import os
 import subprocess
 import sys
@@ -44,84 +8,98 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import trimstat as ts  # noqa: E402
 import spiceinit  # noqa: E402
 
-T = 250e-9                 # one decision a cycle, as in conversion (4 MHz)
-T_STOP_Q = 5e-9            # in each cycle: read the last decision, set the next bottom-plate step
-T_RAMP = 10e-9             # the altered sources (bottom plate, trim code) ramp from here, 2 ns edges
-T_STOP_V = 120e-9          # read v(top) - v(vcm) (the first time point after), 10 ns before ck rises
-T_CK = 130e-9              # ck rises (2 ns edges into the kit buffer), falls 95 ns later
-T_CK_HIGH = 95e-9
-T_SMP = (10e-9, 200e-9)    # in a sample cycle: smp high (top plate to vcm, trim code settles)
-EDGE = 2e-9
-CSIDE_UM = 65.8            # 6.5 pF cap_cmim, the array's total (1.5 fF/um2)
-BIT = {k: [(k >> b) & 1 for b in (4, 3, 2, 1, 0)] for k in range(ts.NCODES)}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# search plan: (code, prediction, half-width of the first bracket, decisions, widest final bracket); prediction
-# in the control language, from the codes searched before (c16, c17: their thresholds in bottom-plate volts;
-# s = c17 - c16). A wrong bracket end costs one decision and doubles the final bracket, which stays inside its
-# limit: code 10000 0.06 mV (0.12 after one widening), 10001 and 01111 0.06 (0.12), the ends 0.09 (0.19).
+# one decision a 250 ns cycle, as in conversion: the last decision is read 5 ns in, the bottom plate and any code
+# change ramp from 10 ns (2 ns edges), v(top) - v(vcm) is read at 120 ns, ck rises at 130 ns and falls 95 ns later
+CYCLE = 250e-9
+T_READ_Q = 5e-9
+T_RAMP = 10e-9
+T_READ_V = 120e-9
+T_CK = 130e-9
+T_CK_HIGH = 95e-9
+EDGE = 2e-9
+T_SAMPLE = 1e-9            # smp falls in the first cycle, before the first step
+CAP_SIDE_UM = 65.8         # 6.5 pF cap_cmim, the array's total
+BITS = {k: [(k >> b) & 1 for b in (4, 3, 2, 1, 0)] for k in range(ts.CODES)}
+CONTROLS = ("t4", "t3", "t2", "t1", "t0", "cal")
+WEIGHTS = (16, 8, 4, 2, 1, 32)
+
+# search plan: (code, cal, prediction, half-width of the first bracket, decisions, widest final bracket). The
+# prediction is in bottom-plate volts, in ngspice's control language: p16 where the preamplifier's output would
+# cross zero, from two points read before any ck; 11111 in conversion from the threshold at 10000 while
+# calibrating (tc16), the preamplifier's gains and the trim inputs read through the multiplexers ($dc16, $dv31).
+# All but the last decision of a code halve the bracket; the last checks an end that no decision has confirmed.
 PLAN = [
-    (16, "0", 8e-3, 10, 0.15e-3),
-    (17, "c16 + 1.4e-3", 0.5e-3, 6, 0.15e-3),
-    (15, "c16 - s", 0.5e-3, 6, 0.15e-3),
-    (31, "c16 + 15 * s", 1.5e-3, 7, 0.3e-3),
-    (0, "c16 - 16 * s", 1.5e-3, 7, 0.3e-3),
+    (16, 1, "p16", 2e-3, 7, 0.15e-3),
+    (31, 0, "tc16 + gdc * (($dv31) - ($dc16)) / att", 0.8e-3, 5, 0.2e-3),
 ]
-PLAN_NOM = [(16, "0", 8e-3, 10, 0.15e-3)]
 
 
 def plan_full():
-    p = [(16, "0", 8e-3, 10, 0.15e-3), (17, "c16 + 1.4e-3", 0.5e-3, 6, 0.15e-3)]
-    for k in range(18, 32):
-        p.append((k, f"c{k - 1} + s", 0.5e-3, 6, 0.15e-3))
-    for k in range(15, -1, -1):
-        p.append((k, f"c{k + 1} - s", 0.5e-3, 6, 0.15e-3))
-    return p
+    return PLAN + [(k, 0, f"tc16 + s * (($dv{k}) - ($dc16))", 0.4e-3, 4, 0.2e-3)
+                   for k in range(ts.CODES - 1)]
+
+
+def variable(code, cal):
+    return f"t{'c' if cal else 'v'}{code}"
 
 
 def stdcell_include(header_text):
     if "sg13g2_stdcell" in header_text:
         return ""
-    p = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    return f".include {p}\n"
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return f".include {path}\n"
 
 
 def supplies():
-    return """* supplies and references from the bench
+    return """* supplies and references
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Vrefs vrefs 0 {vref}
 Rref vrefs vref 1
 Vib ibs 0 {vdd}
 Iib ibs ibias 10u
-* the macro's vref decoupling, as in analog/sar_analog.spice
+* the macro's vref decoupling
 XCR1 vref 0 cap_cmim w=81.6u l=81.6u
 XCR2 vref 0 cap_cmim w=81.6u l=81.6u
 """
 
 
-# ---------------------------------------------------------------- deck fe
-def deck_fe(header, netlist, stdinc, dvdd, solver=None):
-    solver = SOLVERS[0] if solver is None else solver
-    trackload = os.path.join(os.getcwd(), "tb/trackload.spice")
-    t_smp = 100e-9
-    t_trk = t_smp + 125e-9
-    t_read = t_trk + 150e-9
-    return f"""trim bench, front end: inmux, rrbuf follower and its track load, sampled once at mid-code
+# Solver settings, tried in order when ngspice fails (no operating point, 'timestep too small'). Where Newton,
+# gmin and source stepping fail (the drivers' floating NOR3 nodes), a transient operating point in 10 ns steps
+# over 10 us (13 vmid time constants) follows; it starts from what source stepping left, and fails from zero.
+# Then vntol 1e-5 and chgtol 1e-15, which solve other mismatch samples; then 1 ns steps, which solved a sample
+# whose 10 ns transient stopped at vref under both tolerance sets.
+SOLVERS = ["optran 1 1 1 10n 10u 0",
+           "option vntol=1e-5 chgtol=1e-15\noptran 1 1 1 10n 10u 0",
+           "optran 1 1 1 1n 10u 0"]
+
+FE_SAMPLE = 10e-9
+FE_TRACK_END = FE_SAMPLE + 125e-9
+FE_READ = FE_TRACK_END + 150e-9
+
+
+def deck_fe(header, netlist, stdinc, solver=SOLVERS[0]):
+    trackload = os.path.join(ROOT, "tb/trackload.spice")
+    trk_edge = FE_TRACK_END
+    smp_edge = FE_SAMPLE
+    return f"""trim bench, front end sampled once at mid-code
 .include {header}
 .include {netlist}
 .include {trackload}
-{stdinc}{supplies()}* controls at DVDD level, 2 ns edges, through kit buffers on dvdd
-Vcal cals 0 dc {dvdd}
-Vtrk trks 0 pwl(0 {dvdd} {t_trk:.6g} {dvdd} {t_trk + EDGE:.6g} 0)
-Vsmp smps 0 pwl(0 {dvdd} {t_smp:.6g} {dvdd} {t_smp + EDGE:.6g} 0)
+{stdinc}{supplies()}
+* controls from kit buffers on dvdd: smp falls, trk falls 125 ns later with b9 high (the mid-code)
+Vcal cals 0 dc {{dvdd}}
+Vtrk trks 0 pwl(0 {{dvdd}} {trk_edge:.6g} {{dvdd}} {trk_edge + EDGE:.6g} 0)
+Vsmp smps 0 pwl(0 {{dvdd}} {smp_edge:.6g} {{dvdd}} {smp_edge + EDGE:.6g} 0)
 Xbcal cal cals dvdd 0 sg13g2_buf_2
 Xbtrk trk trks dvdd 0 sg13g2_buf_2
 Xbsmp smp smps dvdd 0 sg13g2_buf_2
-* mid-code: b9 = 1, the rest 0 (the bits matter only once trk is low)
-Vb9 b9 0 dc {dvdd}
-* the front end
+Vb9 b9 0 dc {{dvdd}}
+
+* vmid through inmux to the follower; vin held at 0.3 V through 1 kOhm
 Xvmid vref vmid 0 vmid
-* vin held at 0.3 V through 1 kOhm (the off gate of inmux isolates it)
 Vins vins 0 dc 0.3
 Rin vins vin 1k
 Xmux  vin vmid cal bufin dvdd avdd 0 inmux
@@ -129,218 +107,281 @@ Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
 Xload bufout vmid vref ibias trk smp b9 ib_buf top vcm dvdd avdd 0 trackload
 
 .control
-* operating point: where gmin and source stepping fail (dacdrv's break-before-make logic; seen nominal and with
-* mismatch at tt), a transient op in 10 ns steps over 10 us (13 vmid time constants): ngspice's 100 ns and
-* 30 ns steps fail with 'timestep too small'; 10 ns and 1 ns agree to 0.01 uV nominally. The solver lines below
-* are the first of SOLVERS that succeeds
 {solver}
-save v(bufin) v(bufout) v(top) v(vcm)
-tran 1n {t_read + 5e-9:.6g} 0 5n
-let nn = length(time)
-let ofs = v(top)[nn - 1] - v(vcm)[nn - 1]
-let tend = time[nn - 1]
-echo "offset_fe_v = $&ofs"
+save v(top) v(vcm)
+tran 1n {FE_READ:.6g} 0 5n
+let last = length(time) - 1
+let offset = v(top)[last] - v(vcm)[last]
+let tend = time[last]
+echo "offset_fe_v = $&offset"
 echo "t_read_s = $&tend"
 .endc
 .end
 """
 
 
-# ---------------------------------------------------------------- deck pair
+PAIR_LEVELS = (("low", 0.1), ("mid", 1.25), ("high", 2.4))
+
+
 def deck_pair(header, netlist):
-    return f"""trim bench, rrbuf pair offsets: the follower's input offset at 0.3 V (P pair alone) and 2.4 V (N pair alone)
+    lines = []
+    for name, level in PAIR_LEVELS:
+        lines += [f"alter vins dc = {level}", "op", "let offset = v(bufout) - v(bufin)",
+                  f'echo "pair_{name}_v = $&offset"']
+    body = "\n".join(lines)
+    return f"""trim bench, the follower's offset at three input levels
 .include {header}
 .include {netlist}
 {supplies()}Xb   ibias ib_buf ib_cmp ib_vcm avdd 0 bias
-Vins vins 0 dc 0.3
+Vins vins 0 dc 1.25
 Rin vins bufin 1k
 Xbuf bufin bufout bufout ib_buf avdd 0 rrbuf
 
 .control
-op
-let pp = v(bufout) - v(bufin)
-echo "pair_p_v = $&pp"
-alter vins dc = 2.4
-op
-let pn = v(bufout) - v(bufin)
-echo "pair_n_v = $&pn"
+{body}
 .endc
 .end
 """
 
 
-# ---------------------------------------------------------------- deck cmp
+GAIN_STEP = 4e-3           # bottom-plate step between the two points read before any ck
+
+
 def cycles(plan):
-    """The run's cycles: [(kind, code, decision index)], kind 's' (sample) or 'd' (decision)."""
-    out = []
-    for code, _, _, n, _ in plan:
-        out.append(("s", code, -1))
-        out.extend(("d", code, i) for i in range(n))
-    return out
+    """The run's cycles, [(code, cal, index)]: two cycles without ck (index -2: the sample, then a bottom-plate
+    step that gives the preamplifier's gain), each code's decisions, and before each later code a cycle without
+    ck (index -1) in which the trim and cal sources move."""
+    code, cal = plan[0][:2]
+    run = [(code, cal, -2), (code, cal, -2)]
+    for j, (code, cal, _, _, n, _) in enumerate(plan):
+        if j:
+            run.append((code, cal, -1))
+        run += [(code, cal, i) for i in range(n)]
+    return run
 
 
 def pwl(points):
     return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
-def control_cmp(plan, dvdd, cyc):
+def control_waves(plan, dvdd):
+    """PWL points of the trim and cal sources: the first code from the start, each later one ramping in (2 ns
+    edges) early in the cycle without ck that comes before it."""
+    run = cycles(plan)
+    waves = {name: [(0.0, level * dvdd)] for name, level in zip(CONTROLS, BITS[plan[0][0]] + [plan[0][1]])}
+    for n, (code, cal, index) in enumerate(run):
+        if index != -1:
+            continue
+        start = n * CYCLE + T_RAMP
+        for name, level in zip(CONTROLS, BITS[code] + [cal]):
+            before = waves[name][-1][1]
+            waves[name] += [(start, before), (start + EDGE, level * dvdd)]
+    return waves
+
+
+def state_index(code, cal):
+    """Point of the operating-point sweep: 0..31 in conversion, 32..63 while calibrating."""
+    return 32 * cal + code
+
+
+def control_sweep():
+    """After the sweep of every code in both states: the taps, and for each state the trim inputs through the
+    multiplexers and the preamplifier's output, echoed and kept in shell variables for the predictions."""
+    lines = ["let tp = v(vcm)[0]", 'echo "tap0 = $&tp"']
+    lines += [f"let tp = v(xcmp.xtd.t{k})[0]\necho \"tap{k} = $&tp\"" for k in range(1, ts.CODES + 1)]
+    for cal in ts.STATES:
+        for code in range(ts.CODES):
+            i = state_index(code, cal)
+            lines += [f"let va = v(xcmp.va)[{i}]", f"let vb = v(xcmp.vb)[{i}]",
+                      f"let dd = v(xcmp.dm)[{i}] - v(xcmp.dp)[{i}]",
+                      f'echo "mux {cal} {code} $&va $&vb $&dd"',
+                      "let dif = vb - va", f'set d{"c" if cal else "v"}{code} = "$&dif"']
+    i16, i31 = state_index(ts.MID, 1), state_index(ts.CODES - 1, 0)
+    lines += [f"let gt = (v(xcmp.dm)[{i31}] - v(xcmp.dp)[{i31}] - v(xcmp.dm)[{i16}] + v(xcmp.dp)[{i16}])"
+              f" / (v(xcmp.vb)[{i31}] - v(xcmp.va)[{i31}] - v(xcmp.vb)[{i16}] + v(xcmp.va)[{i16}])",
+              'set trimgm = "$&gt"']
+    return lines
+
+
+READ_POINT = ["let vd = v(top)[length(v(top)) - 1] - v(vcm)[length(v(vcm)) - 1]",
+              "let dd = v(xcmp.dm)[length(v(xcmp.dm)) - 1] - v(xcmp.dp)[length(v(xcmp.dp)) - 1]"]
+
+
+def control_search(plan, dvdd):
+    """The search as stop-and-resume steps: each cycle reads the last decision, narrows that code's bracket,
+    and sets the next bottom-plate step (and, at a new code, the trim and cal sources)."""
     qth = 0.5 * dvdd
-    L = []
-    add = L.append
-    prev = None            # (code, index) of the last decision cycle, when the previous cycle was one
-    first = {code: (pred, w) for code, pred, w, _, _ in plan}
-    old = BIT[plan[0][0]]
-    add("let ab = 0")
-    last_of = {}
-    for i, (kind, code, j) in enumerate(cyc):
-        last_of[code] = i
-    for n, (kind, code, j) in enumerate(cyc + [("e", -1, -1)]):
-        t0 = n * T
-        if n > 0:
+    lines = []
+    add = lines.append
+    run = cycles(plan)
+    entries = {(code, cal): (pred, w, n) for code, cal, pred, w, n, _ in plan}
+    last_index = {}
+    for i, (code, cal, index) in enumerate(run):
+        if index >= 0:
+            last_index[(code, cal)] = i
+    previous = None
+    for n, (code, cal, index) in enumerate(run + [(-1, -1, -1)]):
+        start = n * CYCLE
+        if n == 0:
+            # the first stop is set before the run starts, at T_READ_V
+            lines += READ_POINT
+            add('echo "point_a_v = 0"')
+            add('echo "point_vd_a_v = $&vd"')
+            add('echo "point_d_a_v = $&dd"')
+            add("let vda = vd")
+            add("let dda = dd")
+            continue
+        add("delete all")
+        add(f"stop when time > {start + T_READ_Q:.9g}")
+        add("resume")
+        if n == 1:
+            add(f"alter @vbot[pulse] = [ 0 {GAIN_STEP:.6g} {start + T_RAMP:.9g} {EDGE:.3g} {EDGE:.3g} 1 2 ]")
             add("delete all")
-            add(f"stop when time > {t0 + T_STOP_Q:.9g}")
+            add(f"stop when time > {start + T_READ_V:.9g}")
             add("resume")
-        # the decision of the last cycle
-        if prev is not None:
-            pc, pj = prev
+            lines += READ_POINT
+            add(f'echo "point_a_v = {GAIN_STEP:.6g}"')
+            add('echo "point_vd_b_v = $&vd"')
+            add('echo "point_d_b_v = $&dd"')
+            add(f"let att = (vd - vda) / {GAIN_STEP:.6g}")
+            add("let gmain = (dda - dd) / (vd - vda)")
+            add("let gdc = ($trimgm) / gmain")
+            add(f"let p16 = dda / (dda - dd) * {GAIN_STEP:.6g}")
+            add(f"let ab = {GAIN_STEP:.6g}")
+            continue
+        if previous is not None:
+            pcode, pcal, pindex = previous
             add("let qb = v(compb)[length(v(compb)) - 1]")
             add("let tq = time[length(time) - 1]")
-            add(f'echo "dec {pc} {pj} $&a $&vd $&qb $&tq"')
+            add(f'echo "dec {pcode} {pcal} {pindex} $&a $&vd $&qb $&tq"')
             add(f"if qb < {qth:.6g}")
             add("  if mode = 0")
             add("    let hi = lo")
-            add("    let hok = 1")
             add("    let lo = lo - 2 * w")
-            add("    let w = 2 * w")
+            add("    let lok = 0")
             add("  else")
             add("    let hi = a")
-            add("    let hok = 1")
             add("  end")
+            add("  let hok = 1")
             add("else")
             add("  if mode = 1")
             add("    let lo = hi")
             add("    let hi = hi + 2 * w")
-            add("    let w = 2 * w")
+            add("    let hok = 0")
             add("  else")
             add("    let lo = a")
-            add("    let lok = 1")
             add("  end")
+            add("  let lok = 1")
             add("end")
-            if n - 1 == last_of[pc]:
-                add(f"let c{pc} = (lo + hi) / 2")
-                if pc == 17:
-                    add("let s = c17 - c16")
-            prev = None
-        if kind == "e":
+            if n - 1 == last_index[(pcode, pcal)]:
+                add(f"let {variable(pcode, pcal)} = (lo + hi) / 2")
+                if (pcode, pcal) == (ts.CODES - 1, 0):
+                    add("let s = (tv31 - tc16) / (($dv31) - ($dc16))")
+            previous = None
+        if code < 0:
             break
-        if kind == "s":
-            bits = BIT[code]
-            for b, v, o in zip((4, 3, 2, 1, 0), bits, old):
-                add(f"alter @vt{b}[pulse] = [ {o * dvdd:.6g} {v * dvdd:.6g} {t0 + T_RAMP:.9g} {EDGE:.3g} "
-                    f"{EDGE:.3g} 1 2 ]")
-            old = bits
-            add(f"alter @vbot[pulse] = [ $&ab 0 {t0 + T_RAMP:.9g} {EDGE:.3g} {EDGE:.3g} 1 2 ]")
-            add("let ab = 0")
-            pred, w = first[code]
+        if index == -1:
+            continue
+        if index == 0:
+            pred, w, count = entries[(code, cal)]
             add(f"let p = {pred}")
             add(f"let w = {w:.6g}")
+            add(f"let wmin = {2 * w / 2 ** (count - 1) * 1.01:.6g}")
             add("let lo = p - w")
             add("let hi = p + w")
             add("let lok = 0")
             add("let hok = 0")
-        else:
-            add("if lok = 0")
-            add("  let mode = 0")
-            add("  let a = lo")
-            add("else")
-            add("  if hok = 0")
-            add("    let mode = 1")
-            add("    let a = hi")
-            add("  else")
-            add("    let mode = 2")
-            add("    let a = (lo + hi) / 2")
-            add("  end")
-            add("end")
-            add(f"alter @vbot[pulse] = [ $&ab $&a {t0 + T_RAMP:.9g} {EDGE:.3g} {EDGE:.3g} 1 2 ]")
-            add("let ab = a")
-            add("delete all")
-            add(f"stop when time > {t0 + T_STOP_V:.9g}")
-            add("resume")
-            add("let vd = v(top)[length(v(top)) - 1] - v(vcm)[length(v(vcm)) - 1]")
-            prev = (code, j)
-    return L
+        add("let mode = 2")
+        add("let a = (lo + hi) / 2")
+        add("if hi - lo <= wmin")
+        add("  if lok = 0")
+        add("    let mode = 0")
+        add("    let a = lo")
+        add("  else")
+        add("    if hok = 0")
+        add("      let mode = 1")
+        add("      let a = hi")
+        add("    end")
+        add("  end")
+        add("end")
+        add(f"alter @vbot[pulse] = [ $&ab $&a {start + T_RAMP:.9g} {EDGE:.3g} {EDGE:.3g} 1 2 ]")
+        add("let ab = a")
+        add("delete all")
+        add(f"stop when time > {start + T_READ_V:.9g}")
+        add("resume")
+        lines += READ_POINT
+        previous = (code, cal, index)
+    return lines
 
 
-def deck_cmp(header, netlist, stdinc, dvdd, plan, solver=None):
-    solver = SOLVERS[0] if solver is None else solver
-    cyc = cycles(plan)
-    n = len(cyc)
-    t_end = n * T + T_STOP_Q + 5e-9
-    smp = [(0.0, dvdd)]
+def bit_source(name, weight, first, dvdd):
+    """The sweep's share of one control: bit `weight` of the sweep index less the first code's bit, at DVDD
+    level, so that the sum is the sweep's state in the sweep and the first code's (0 here) in the transient."""
+    i = "floor(v(sweep) + 0.5)"
+    return (f"B{name} {name}m 0 v = {dvdd:.6g} * (floor({i} / {weight}) - 2 * floor({i} / {2 * weight})"
+            f" - {first})")
+
+
+def deck_cmp(header, netlist, stdinc, dvdd, plan, solver=SOLVERS[0]):
+    run = cycles(plan)
+    t_end = len(run) * CYCLE + T_READ_Q + 5e-9
     ck = [(0.0, 0.0)]
-    for i, (kind, _, _) in enumerate(cyc):
-        t0 = i * T
-        if kind == "s":
-            if i > 0:
-                smp += [(t0 + T_SMP[0], 0.0), (t0 + T_SMP[0] + EDGE, dvdd)]
-            smp += [(t0 + T_SMP[1], dvdd), (t0 + T_SMP[1] + EDGE, 0.0)]
-        else:
-            a = t0 + T_CK
-            ck += [(a, 0.0), (a + EDGE, dvdd), (a + EDGE + T_CK_HIGH, dvdd), (a + 2 * EDGE + T_CK_HIGH, 0.0)]
-    c0 = BIT[plan[0][0]]
-    taps = " ".join(f"v(xcmp.xtd.t{k})" for k in range(1, ts.NCODES + 1))
-    lines = control_cmp(plan, dvdd, cyc)
-    tapecho = []
-    for k in range(1, ts.NCODES + 1):
-        tapecho.append(f"let tp = v(xcmp.xtd.t{k})[0]")
-        tapecho.append(f'echo "tap{k} = $&tp"')
-    return f"""trim bench, comparator: sacomp + trimdac threshold at each searched trim code
+    for i, (_, _, index) in enumerate(run):
+        if index < 0:
+            continue
+        rise = i * CYCLE + T_CK
+        ck += [(rise, 0.0), (rise + EDGE, dvdd), (rise + EDGE + T_CK_HIGH, dvdd), (rise + 2 * EDGE + T_CK_HIGH, 0.0)]
+    code, cal = plan[0][:2]
+    waves = control_waves(plan, dvdd)
+    controls = []
+    for name, weight, first in zip(CONTROLS, WEIGHTS, BITS[code] + [cal]):
+        controls += [f"V{name} {name}s {name}m pwl({pwl(waves[name])})",
+                     bit_source(name, weight, first, dvdd),
+                     f"R{name} {name}s {name} 1k"]
+    taps = " ".join(f"v(xcmp.xtd.t{k})" for k in range(1, ts.CODES + 1))
+    sweep = "\n".join(control_sweep())
+    search = "\n".join(control_search(plan, dvdd))
+    controls_text = "\n".join(controls)
+    return f"""trim bench, comparator threshold at the searched trim codes
 .include {header}
 .include {netlist}
-{stdinc}{supplies()}* references and the comparator's neighbours
+{stdinc}{supplies()}
+* references and the comparator's neighbours; a diode-connected pmos stands for rrbuf's bias branch
 Xbias ibias ib_buf ib_cmp ib_vcm avdd 0 bias
-* rrbuf's bias branch: a diode-connected pmos as in the buffer (its pin near avdd - 1.1 V)
 XMbl ib_buf ib_buf avdd avdd sg13_hv_pmos w=8u l=2u ng=2
 Xvmid vref vmid 0 vmid
 Xvcm vmid vcm ib_vcm avdd 0 vcm
-* the top plate: the array's 6.5 pF as one cap_cmim, its bottom plate driven by the search through 1 kOhm
-* (6.5 ns, settled to 1e-7 by ck), and the top-plate switch to vcm
-XCs top bot cap_cmim w={CSIDE_UM}u l={CSIDE_UM}u
+
+* the array as one 6.5 pF cap_cmim with its top-plate wire, the bottom plate driven by the search through 1 kOhm
+XCs top bot cap_cmim w={CAP_SIDE_UM}u l={CAP_SIDE_UM}u
+Ctw top 0 100f
 Vbot bots 0 pulse(0 0 0 {EDGE:.3g} {EDGE:.3g} 1 2)
 Rbot bots bot 1k
 Xtop top vcm smp dvdd avdd 0 topsw
-* the comparator, its result to DVDD and the sequencer's input cell
-Xcmp top vcm ck t4 t3 t2 t1 t0 q ib_cmp dvdd avdd 0 sacomp
+Xcmp top vcm ck cal t4 t3 t2 t1 t0 q ib_cmp dvdd avdd 0 sacomp
 Xdn q compb dvdd 0 lvldn
 Xin compq compb dvdd 0 sg13g2_inv_1
-* controls at DVDD level: ck and smp through kit buffers (2 ns source edges), trim code through 1 kOhm; the
-* search alters the bottom-plate and trim sources as pulses that ramp (2 ns) 10 ns after each stop: an altered
-* dc value is an ideal step, and one of those stopped a run with 'timestep too small'
 
+* ck and smp through kit buffers; trim and cal through 1 kOhm, each the sum of its planned waveform and the
+* operating-point sweep's bit less the first code's (0 in the transient); the search alters only the bottom
+* plate, as a pulse with 2 ns ramps, since an altered dc value is an ideal step that stopped a run with
+* 'timestep too small'. Altering the trim sources as well stopped the slow corner with 'timestep too small'
+* before their ramps began
 Vck cks 0 pwl({pwl(ck)})
-Vsmp smps 0 pwl({pwl(smp)})
+Vsmp smps 0 pwl(0 {dvdd:.6g} {T_SAMPLE:.6g} {dvdd:.6g} {T_SAMPLE + EDGE:.6g} 0)
 Xbck ck cks dvdd 0 sg13g2_buf_2
 Xbsmp smp smps dvdd 0 sg13g2_buf_2
-Vt4 t4s 0 pulse({c0[0] * dvdd:.6g} {c0[0] * dvdd:.6g} 0 {EDGE:.3g} {EDGE:.3g} 1 2)
-Vt3 t3s 0 pulse({c0[1] * dvdd:.6g} {c0[1] * dvdd:.6g} 0 {EDGE:.3g} {EDGE:.3g} 1 2)
-Vt2 t2s 0 pulse({c0[2] * dvdd:.6g} {c0[2] * dvdd:.6g} 0 {EDGE:.3g} {EDGE:.3g} 1 2)
-Vt1 t1s 0 pulse({c0[3] * dvdd:.6g} {c0[3] * dvdd:.6g} 0 {EDGE:.3g} {EDGE:.3g} 1 2)
-Vt0 t0s 0 pulse({c0[4] * dvdd:.6g} {c0[4] * dvdd:.6g} 0 {EDGE:.3g} {EDGE:.3g} 1 2)
-Rt4 t4s t4 1k
-Rt3 t3s t3 1k
-Rt2 t2s t2 1k
-Rt1 t1s t1 1k
-Rt0 t0s t0 1k
+Vsweep sweep 0 dc {state_index(code, cal)}
+{controls_text}
 
 .control
+save v(top) v(vcm) v(compb) v(xcmp.va) v(xcmp.vb) v(xcmp.dm) v(xcmp.dp) {taps}
 {solver}
-save v(top) v(vcm) v(compb) {taps}
-stop when time > {T_STOP_Q:.9g}
+dc vsweep 0 63 1
+{sweep}
+stop when time > {T_READ_V:.9g}
 tran 1n {t_end:.9g} 0 5n
-let tp = v(vcm)[0]
-echo "tap0 = $&tp"
-{chr(10).join(tapecho)}
-{chr(10).join(lines)}
+{search}
 resume
 echo "cmp_done = 1"
 .endc
@@ -348,55 +389,52 @@ echo "cmp_done = 1"
 """
 
 
-# ---------------------------------------------------------------- running
-def run(d, name, text):
-    path = os.path.join(d, name + ".sp")
+def deck_settle(header, netlist, stdinc):
+    """tb/blk_trimdac.spice with this run's models and leaves."""
+    with open(os.path.join(ROOT, "tb/blk_trimdac.spice")) as f:
+        title, body = f.read().split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{stdinc}{body}".replace(
+        ".control\n", f".control\n{SOLVERS[0]}\n", 1)
+
+
+def run(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
-    log = os.path.join(d, name + ".log")
-    t0 = time.time()
-    err = os.path.join(d, name + ".err")
-    with open(log, "w") as f, open(err, "w") as g:
-        r = subprocess.run(["ngspice", "-b", path], cwd=d, stdout=f, stderr=g)
-    wall = time.time() - t0
-    out = open(log).read()
-    check_log(out + "\n" + open(err).read(), r.returncode, log)
-    return out, wall
+    log = os.path.join(folder, name + ".log")
+    err = os.path.join(folder, name + ".err")
+    start = time.time()
+    with open(log, "w") as out, open(err, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=errors)
+    wall = time.time() - start
+    with open(log) as f:
+        text = f.read()
+    with open(err) as f:
+        check_log(text + "\n" + f.read(), result.returncode, log)
+    return text, wall
 
 
-# Solver settings, tried in order when ngspice itself fails (no operating point, 'timestep too small'). First the
-# default tolerances with a transient operating point in 10 ns steps; then the adc bench's tighter vntol and chgtol
-# (the drivers' floating NOR3 nodes, design-notes 20: with the defaults 2 of 20 tt samples failed, with the tight
-# ones 3 others did; where both converge they agree to about 0.01 mV on offset_fe); then 1 ns steps (a tt sample
-# whose 10 ns transient operating point stopped at vref under both tolerance sets, design-notes 24; with 1 ns steps
-# the two tolerance sets agree to 0.012 mV on its offset).
-SOLVERS = ["optran 1 1 1 10n 10u 0",
-           "option vntol=1e-5 chgtol=1e-15\noptran 1 1 1 10n 10u 0",
-           "optran 1 1 1 1n 10u 0"]
-
-
-def run_solvers(d, name, make):
-    """run(d, name, make(solver)) with each of SOLVERS until ngspice succeeds; the last failure is raised."""
-    last = None
+def run_solvers(folder, name, make):
+    """run(folder, name, make(solver)) with each of SOLVERS until ngspice succeeds; the last failure is raised."""
+    failure = None
     for k, solver in enumerate(SOLVERS):
         try:
-            out, wall = run(d, name if k == 0 else f"{name}_s{k}", make(solver))
+            text, wall = run(folder, name if k == 0 else f"{name}_s{k}", make(solver))
             if k:
                 setting = solver.replace("\n", "; ")
                 print(f"# {name}: solved with '{setting}' after {k} failed setting(s)")
-            return out, wall
-        except ts.MeasureError as e:
-            last = e
-    raise last
+            return text, wall
+        except ts.MeasureError as error:
+            failure = error
+    raise failure
 
 
-def check_log(text, rc, where="ngspice"):
+def check_log(text, returncode, where="ngspice"):
     """Any failure of a run: a non-zero exit, an error line, a timestep failure or an interrupted run."""
-    if rc != 0:
-        raise ts.MeasureError(f"ngspice exited {rc} ({where})")
+    if returncode != 0:
+        raise ts.MeasureError(f"ngspice exited {returncode} ({where})")
     low = text.lower()
-    for bad in ("timestep too small", "singular matrix", "no such vector",
-                "aborted", "fatal"):
+    for bad in ("timestep too small", "singular matrix", "no such vector", "aborted", "fatal"):
         if bad in low:
             raise ts.MeasureError(f"ngspice: '{bad}' ({where})")
     for line in text.splitlines():
@@ -405,49 +443,101 @@ def check_log(text, rc, where="ngspice"):
             raise ts.MeasureError(f"ngspice: {line.strip()} ({where})")
 
 
-def comparator(d, header, netlist, stdinc, dvdd, plan, name):
-    text, wall = run_solvers(d, name, lambda sv: deck_cmp(header, netlist, stdinc, dvdd, plan, sv))
-    vals = ts.parse_values(text)
-    ts.need(vals, "cmp_done")
-    decs = ts.parse_decisions(text)
-    # each decision must have been read at its own stop: the cycle after its ck, T_STOP_Q in
+def check_timing(plan, decisions):
+    """Each decision must have been read at its own stop, the cycle after its ck; q holds the decision from ck's
+    fall until the next ck, so a stop at the cycle boundary, up to T_READ_Q early, reads the same decision."""
     due = {}
-    for i, (kind, code, j) in enumerate(cycles(plan)):
-        if kind == "d":
-            due[(code, j)] = (i + 1) * T + T_STOP_Q
-    thr, width = {}, {}
-    for code, _, _, n, tol in plan:
-        got = decs.get(code, [])
+    for i, (code, cal, index) in enumerate(cycles(plan)):
+        due[(code, cal, index)] = (i + 1) * CYCLE + T_READ_Q
+    for code, cal, _, _, n, _ in plan:
+        got = decisions.get((code, cal), [])
         if len(got) != n:
-            raise ts.MeasureError(f"code {code}: {len(got)} decisions read, {n} run")
+            raise ts.MeasureError(f"code {code:05b} cal {cal}: {len(got)} decisions read, {n} run")
         for d in got:
-            # q holds the decision from ck's fall (T_CK + T_CK_HIGH into the cycle) until the next cycle's ck
-            # rise: a stop at the cycle boundary, up to T_STOP_Q before the planned one, reads the same decision
-            if not -T_STOP_Q - 1e-12 <= d[4] - due[(code, d[0])] < 3e-9:
-                raise ts.MeasureError(f"code {code} decision {d[0]} read at {d[4]:.4g} s, due at "
-                                      f"{due[(code, d[0])]:.4g} s: the run did not stop where planned")
-        thr[code], width[code] = ts.threshold(got, dvdd, tol)
-    taps = [ts.need(vals, f"tap{k}") for k in range(ts.NCODES + 1)]
-    return thr, width, taps, wall
+            expected = due[(code, cal, int(d[0]))]
+            if not -T_READ_Q - 1e-12 <= d[4] - expected < 3e-9:
+                raise ts.MeasureError(f"code {code:05b} decision {d[0]} read at {d[4]:.4g} s, due at "
+                                      f"{expected:.4g} s: the run did not stop where planned")
 
 
-def frontend(d, header, netlist, stdinc, dvdd, name):
-    text, wall = run_solvers(d, name, lambda sv: deck_fe(header, netlist, stdinc, dvdd, sv))
+def comparator(folder, header, netlist, stdinc, dvdd, plan):
+    text, wall = run_solvers(folder, "cmp", lambda solver: deck_cmp(header, netlist, stdinc, dvdd, plan, solver))
+    values = ts.parse_values(text)
+    ts.need(values, "cmp_done")
+    decisions = ts.parse_decisions(text)
+    check_timing(plan, decisions)
+    found, width = {}, {}
+    for code, cal, _, _, _, tol in plan:
+        found[(code, cal)], width[(code, cal)] = ts.threshold(decisions[(code, cal)], dvdd, tol)
+    taps = [ts.need(values, f"tap{k}") for k in range(ts.CODES + 1)]
+    reads = ts.parse_mux(text)
+    inputs = ts.trim_inputs(taps, reads)
+    points = [tuple(ts.need(values, f"point_{name}_v") for name in ("vd_a", "d_a", "vd_b", "d_b"))]
+    preamp = ts.preamp_gains(points[0], GAIN_STEP, reads, inputs)
+    return found, width, inputs, preamp, wall
+
+
+def front_end(folder, header, netlist, stdinc):
+    text, wall = run_solvers(folder, "fe", lambda solver: deck_fe(header, netlist, stdinc, solver))
     return ts.need(ts.parse_values(text), "offset_fe_v"), wall
 
 
-def pairs(d, header, netlist):
-    text, wall = run(d, "pair", deck_pair(header, netlist))
-    vals = ts.parse_values(text)
-    return ts.need(vals, "pair_p_v"), ts.need(vals, "pair_n_v"), wall
+def pair_offsets(folder, header, netlist):
+    text, wall = run(folder, "pair", deck_pair(header, netlist))
+    values = ts.parse_values(text)
+    return {name: ts.need(values, f"pair_{name}_v") for name, _ in PAIR_LEVELS}, wall
+
+
+def settling(folder, header, netlist, stdinc):
+    text, wall = run(folder, "settle", deck_settle(header, netlist, stdinc))
+    values = ts.parse_values(text)
+    names = ("settle_search_mv", "settle_small_mv", "settle_carry_mv", "settle_low_mv", "settle_full_mv")
+    return {name: ts.need(values, name) for name in names}, wall
+
+
+def figures(offset_fe, found, inputs, preamp, pairs):
+    """The bench's figures, input-referred (divided by the top plate's attenuation), in mV."""
+    attenuation = preamp["attenuation"]
+    anchor = found[(ts.MID, 1)]
+    gain, fit_residual = ts.trim_gain(found, inputs)
+    calibration = ts.thresholds_all(anchor, gain, inputs, 1)
+    conversion = ts.thresholds_all(anchor, gain, inputs, 0)
+    largest, largest_code, smallest, smallest_code = ts.step_stats(conversion)
+    cal_largest, _, cal_smallest, _ = ts.step_stats(calibration)
+    up, down = ts.excursions(anchor, conversion)
+    offset = offset_fe - anchor
+    code = ts.calibrate(offset_fe, calibration)
+    residual = offset_fe - conversion[code]
+    mv = 1e3 / attenuation
+    return {
+        "offset_mv": mv * offset,
+        "step_mv": mv * max(largest, cal_largest),
+        "step_min_mv": mv * min(smallest, cal_smallest),
+        "offset_over_range": offset / min(up, down),
+        "cal_code": code,
+        "cal_residual_mv": mv * residual,
+        "end_offset_low_mv": 1e3 * (pairs["low"] - pairs["mid"]),
+        "end_offset_high_mv": 1e3 * (pairs["high"] - pairs["mid"]),
+        "pair_offset_mid_mv": 1e3 * pairs["mid"],
+        "offset_fe_mv": mv * offset_fe,
+        "threshold_mid_mv": mv * anchor,
+        "trim_up_mv": mv * up,
+        "trim_down_mv": mv * down,
+        "step_max_code": largest_code,
+        "step_min_code": smallest_code,
+        "trim_gain": gain,
+        "trim_gain_dc": preamp["trim_gain"],
+        "trim_linearity_mv": mv * preamp["residual"],
+        "attenuation": attenuation,
+    }, conversion
 
 
 def main(argv):
-    full = "--full" in argv
-    d = os.environ.get("SIGNOFF_DIR")
+    full = "--full" in argv or os.environ.get("TRIM_FULL") == "1"
+    folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (d and header and netlist):
+    if not (folder and header and netlist):
         print("trim: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     try:
@@ -455,47 +545,39 @@ def main(argv):
     except (KeyError, ValueError):
         print("trim: SIGNOFF_DVDD missing", file=sys.stderr)
         return 2
-    os.makedirs(d, exist_ok=True)
-    spiceinit.write(os.path.join(d, ".spiceinit"))
-    htext = open(header).read()
-    stdinc = stdcell_include(htext)
+    os.makedirs(folder, exist_ok=True)
+    spiceinit.write(os.path.join(folder, ".spiceinit"))
+    with open(header) as f:
+        stdinc = stdcell_include(f.read())
     plan = plan_full() if full else PLAN
-    t_start = time.time()
+    start = time.time()
     try:
-        ofe, w_fe = frontend(d, header, netlist, stdinc, dvdd, "fe")
-        pp, pn, w_pair = pairs(d, header, netlist)
-        thr, width, taps, w_cmp = comparator(d, header, netlist, stdinc, dvdd, plan, "cmp")
-        dif = ts.tap_differences(taps)
-        g, _, resid = ts.fit_gain(thr, dif)
-        t = ts.thresholds_all(thr, dif)
-        smax, kmax, smin, kmin = ts.step_stats(t)
-        offset = ofe - thr[ts.MID]
-        oor = ts.offset_over_range(offset, t)
-    except ts.MeasureError as e:
-        print(f"trim: {e}", file=sys.stderr)
+        offset_fe, wall_fe = front_end(folder, header, netlist, stdinc)
+        pairs, wall_pair = pair_offsets(folder, header, netlist)
+        found, width, inputs, preamp, wall_cmp = comparator(folder, header, netlist, stdinc, dvdd, plan)
+        results, conversion = figures(offset_fe, found, inputs, preamp, pairs)
+        if full:
+            settle, wall_settle = settling(folder, header, netlist, stdinc)
+    except ts.MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 1
-    for code in sorted(thr):
-        print(f"# code {code:05b}: threshold {1e3 * thr[code]:+.3f} mV (bracket {1e3 * width[code]:.3f} mV)")
-    figs = {
-        "offset_mv": 1e3 * offset,
-        "step_mv": 1e3 * smax,
-        "step_min_mv": 1e3 * smin,
-        "offset_over_range": oor,
-        "pair_offset_p_mv": 1e3 * pp,
-        "pair_offset_n_mv": 1e3 * pn,
-        "offset_fe_mv": 1e3 * ofe,
-        "thr_mid_mv": 1e3 * thr[ts.MID],
-        "trim_up_mv": 1e3 * (t[ts.NCODES - 1] - t[ts.MID]),
-        "trim_down_mv": 1e3 * (t[ts.MID] - t[0]),
-        "step_carry_mv": 1e3 * (t[ts.MID] - t[ts.MID - 1]),
-        "step_max_code": kmax,
-        "step_min_code": kmin,
-        "trim_gain": g,
-        "trim_fit_resid_mv": 1e3 * resid,
-    }
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    print(f"# wall time {time.time() - t_start:.0f} s: fe {w_fe:.0f}, pair {w_pair:.0f}, cmp {w_cmp:.0f}")
+    for code, cal in sorted(found):
+        print(f"# code {code:05b} cal {cal}: threshold {1e3 * found[(code, cal)]:+.3f} mV at the top plate "
+              f"(bracket {1e3 * width[(code, cal)]:.3f} mV)")
+    if full:
+        searched = [found[(k, 0)] for k in range(ts.CODES)]
+        largest, _, smallest, _ = ts.step_stats(searched)
+        mv = 1e3 / preamp["attenuation"]
+        results["full_step_mv"] = mv * largest
+        results["full_step_min_mv"] = mv * smallest
+        results["full_line_dev_mv"] = mv * max(abs(s - c) for s, c in zip(searched, conversion))
+        results.update(settle)
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    timing = f"fe {wall_fe:.0f}, pair {wall_pair:.0f}, cmp {wall_cmp:.0f}"
+    if full:
+        timing += f", settle {wall_settle:.0f}"
+    print(f"# wall time {time.time() - start:.0f} s: {timing}")
     return 0
 
 

@@ -1,66 +1,105 @@
-"""Measurement code of the trim bench (bench/trim.py): ngspice output parsing, the binary-search bookkeeping of
-the comparator threshold, and the step and range statistics of the trim.
-
-Units: volts in, volts out, except where a name ends in _mv. Code k runs 0 (00000) .. 31 (11111); 16 is 10000.
-"""
 import math
 import re
 
-MID = 16           # trim code 10000
-NCODES = 32
+MID = 16
+CODES = 32
+STATES = (1, 0)        # cal = 1 while calibrating, 0 in conversion
 
 
 class MeasureError(Exception):
-    """A figure that can't be read or a search that did not bracket its threshold."""
+    """A figure that can't be read, or a search that did not bracket its threshold."""
 
 
-_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(" + _NUM + r")(?:\s|$)")
-_DEC = re.compile(r"^\s*dec\s+(\d+)\s+(\d+)" + (r"\s+(" + _NUM + r")") * 4 + r"\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(" + NUMBER + r")(?:\s|$)")
+DECISION_LINE = re.compile(r"^\s*dec\s+(\d+)\s+(\d+)\s+(\d+)" + (r"\s+(" + NUMBER + r")") * 4 + r"\s*$")
+MUX_LINE = re.compile(r"^\s*mux\s+(\d+)\s+(\d+)" + (r"\s+(" + NUMBER + r")") * 3 + r"\s*$")
 
 
 def parse_values(text):
-    """name = number lines (ngspice .meas, print and echo) as a dict; later lines win."""
-    out = {}
+    """name = number lines (ngspice .meas, print and echo); later lines win."""
+    values = {}
     for line in text.splitlines():
-        m = _VALUE.match(line)
-        if m:
-            v = float(m.group(2))
-            if math.isfinite(v):
-                out[m.group(1).lower()] = v
-    return out
+        match = VALUE_LINE.match(line)
+        if match:
+            value = float(match.group(2))
+            if math.isfinite(value):
+                values[match.group(1).lower()] = value
+    return values
 
 
-def need(vals, name):
-    """A value that must be there."""
+def need(values, name):
     try:
-        return vals[name.lower()]
+        return values[name.lower()]
     except KeyError:
         raise MeasureError(f"no value for {name} in the ngspice output") from None
 
 
+def check_code(code, cal):
+    if not 0 <= code < CODES:
+        raise MeasureError(f"code {code} outside 0..31")
+    if cal not in STATES:
+        raise MeasureError(f"cal state {cal} is neither 0 nor 1")
+
+
 def parse_decisions(text):
-    """The comparator decisions that the search deck echoes, one line each:
-    dec CODE INDEX A VDIFF COMPB TIME  (A: bottom-plate step in V; VDIFF: v(top) - v(vcm) just before ck
-    rises; COMPB: lvldn's output at DVDD level, low when q = 1, read at TIME).
-    Returns {code: [(index, a, vdiff, compb, time), ...]} in the order run."""
-    out = {}
+    """Decision lines `dec CODE CAL INDEX A VDIFF COMPB TIME`, as {(code, cal): [(index, a, vdiff, compb, time)]}.
+
+    A is the bottom-plate step, VDIFF is v(top) - v(vcm) just before ck rises, COMPB is lvldn's output (low when
+    q = 1) read at TIME."""
+    decisions = {}
     for line in text.splitlines():
         if not line.lstrip().startswith("dec "):
             continue
-        m = _DEC.match(line)
-        if not m:
+        match = DECISION_LINE.match(line)
+        if not match:
             raise MeasureError(f"garbled decision line: {line.strip()!r}")
-        code, idx = int(m.group(1)), int(m.group(2))
-        if not 0 <= code < NCODES:
-            raise MeasureError(f"decision for code {code} outside 0..31")
-        out.setdefault(code, []).append((idx, float(m.group(3)), float(m.group(4)), float(m.group(5)),
-                                         float(m.group(6))))
-    return out
+        code, cal, index = (int(match.group(k)) for k in (1, 2, 3))
+        check_code(code, cal)
+        decisions.setdefault((code, cal), []).append((index,) + tuple(float(match.group(k)) for k in (4, 5, 6, 7)))
+    return decisions
+
+
+def parse_mux(text):
+    """Operating-point lines `mux CAL CODE VA VB DIFF`, as {(code, cal): (va, vb, diff)}, DIFF the preamplifier's
+    output v(dm) - v(dp); every code in both states must be there."""
+    reads = {}
+    for line in text.splitlines():
+        if not line.lstrip().startswith("mux "):
+            continue
+        match = MUX_LINE.match(line)
+        if not match:
+            raise MeasureError(f"garbled mux line: {line.strip()!r}")
+        cal, code = int(match.group(1)), int(match.group(2))
+        check_code(code, cal)
+        reads[(code, cal)] = tuple(float(match.group(k)) for k in (3, 4, 5))
+    missing = [key for key in ((k, c) for c in STATES for k in range(CODES)) if key not in reads]
+    if missing:
+        raise MeasureError(f"{len(missing)} mux reads missing, the first code {missing[0][0]:05b} cal {missing[0][1]}")
+    return reads
+
+
+def trim_inputs(taps, reads):
+    """vb - va of every code and state, as read through the multiplexers, after checking that each tree selected
+    its tap: va = T(k) while calibrating, T(k + 1) in conversion, vb = T(32 - k). A read off by more than a
+    quarter of a segment is a decode fault."""
+    if len(taps) != CODES + 1:
+        raise MeasureError(f"{len(taps)} taps, expected 33")
+    segment = (taps[0] - taps[CODES]) / CODES
+    if segment <= 0:
+        raise MeasureError("the string's taps do not fall from T0 to T32")
+    inputs = {}
+    for (code, cal), (va, vb, _) in sorted(reads.items()):
+        for name, got, tap in (("va", va, code + 1 - cal), ("vb", vb, CODES - code)):
+            if abs(got - taps[tap]) > 0.25 * segment:
+                nearest = min(range(CODES + 1), key=lambda j: abs(got - taps[j]))
+                raise MeasureError(f"code {code:05b} cal {cal}: {name} reads tap {nearest}, expected tap {tap}")
+        inputs[(code, cal)] = vb - va
+    return inputs
 
 
 def decision(compb, dvdd):
-    """q from lvldn's output (compb = not q, at DVDD level); a level between 30% and 70% of DVDD is no decision."""
+    """q from lvldn's output (compb = not q, at DVDD level); between 30 % and 70 % of DVDD is no decision."""
     if compb < 0.3 * dvdd:
         return 1
     if compb > 0.7 * dvdd:
@@ -68,16 +107,15 @@ def decision(compb, dvdd):
     raise MeasureError(f"comparator output {compb:.4g} V is neither 0 nor 1 at DVDD {dvdd:.3g} V (metastable)")
 
 
-def threshold(decs, dvdd, tol=0.15e-3):
-    """Threshold of one trim code from its decisions [(index, a, vdiff, compb, time), ...]: the midpoint between the
-    highest input that gave q = 0 and the lowest that gave q = 1. Returns (threshold, bracket width), in V.
-    Fails when the search did not bracket the threshold (all decisions alike), when the bracket is wider than
-    tol, or when a q = 0 lies more than tol above a q = 1 (a comparator that is not monotonic)."""
-    lo = [d[2] for d in decs if decision(d[3], dvdd) == 0]
-    hi = [d[2] for d in decs if decision(d[3], dvdd) == 1]
-    if not lo or not hi:
+def threshold(decisions, dvdd, tol=0.15e-3):
+    """The midpoint between the highest input that gave q = 0 and the lowest that gave q = 1, and the bracket's
+    width. Fails when every decision was alike, when the bracket is wider than tol, or when a q = 0 lies more
+    than tol above a q = 1 (a comparator that is not monotonic)."""
+    low = [d[2] for d in decisions if decision(d[3], dvdd) == 0]
+    high = [d[2] for d in decisions if decision(d[3], dvdd) == 1]
+    if not low or not high:
         raise MeasureError("the search did not bracket the threshold (every decision alike)")
-    a, b = max(lo), min(hi)
+    a, b = max(low), min(high)
     if b - a > tol:
         raise MeasureError(f"search bracket {1e3 * (b - a):.3f} mV wider than {1e3 * tol:.3f} mV")
     if a - b > tol:
@@ -85,71 +123,80 @@ def threshold(decs, dvdd, tol=0.15e-3):
     return 0.5 * (a + b), b - a
 
 
-def tap_differences(taps):
-    """vb - va for every code from the string's taps T0..T32 (va = T(k), vb = T(32 - k))."""
-    if len(taps) != NCODES + 1:
-        raise MeasureError(f"{len(taps)} taps, expected 33")
-    return [taps[NCODES - k] - taps[k] for k in range(NCODES)]
-
-
-def fit_gain(thr, dif):
-    """Least-squares line thr = t0 + g * dif over the searched codes ({code: threshold}); returns (g, t0,
-    largest residual). g is the comparator's gain from the trim pair's input (vb - va) to its threshold."""
-    codes = sorted(thr)
-    if len(codes) < 2:
-        raise MeasureError("fewer than two searched codes")
-    xs = [dif[k] for k in codes]
-    ys = [thr[k] for k in codes]
+def fit_line(xs, ys):
+    """Least-squares y = y0 + slope x; returns (slope, y0, largest residual)."""
     n = len(xs)
+    if n < 2 or n != len(ys):
+        raise MeasureError("a line needs two points or more")
     mx, my = sum(xs) / n, sum(ys) / n
     sxx = sum((x - mx) ** 2 for x in xs)
     if sxx <= 0:
-        raise MeasureError("searched codes give one trim input only")
-    g = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
-    t0 = my - g * mx
-    res = max(abs(y - (t0 + g * x)) for x, y in zip(xs, ys))
-    return g, t0, res
+        raise MeasureError("every point has the same abscissa")
+    slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    y0 = my - slope * mx
+    return slope, y0, max(abs(y - (y0 + slope * x)) for x, y in zip(xs, ys))
 
 
-def thresholds_all(thr, dif):
-    """A threshold for every code: the searched ones as measured, each other code by linear interpolation
-    against the trim pair's input dif(k) = vb - va between the nearest searched codes below and above it.
-    Codes 00000 and 11111 must be searched (no extrapolation)."""
-    for k in (0, MID, NCODES - 1):
-        if k not in thr:
-            raise MeasureError(f"code {k:05b} was not searched")
-    known = sorted(thr)
-    out = []
-    for k in range(NCODES):
-        if k in thr:
-            out.append(thr[k])
-            continue
-        a = max(c for c in known if c < k)
-        b = min(c for c in known if c > k)
-        if dif[b] == dif[a]:
-            raise MeasureError(f"trim input equal at codes {a} and {b}")
-        f = (dif[k] - dif[a]) / (dif[b] - dif[a])
-        out.append(thr[a] + f * (thr[b] - thr[a]))
-    return out
+def preamp_gains(points, step, reads, inputs):
+    """The top plate's attenuation and the preamplifier's gains. points = (vd_a, d_a, vd_b, d_b): v(top) - v(vcm)
+    and v(dm) - v(dp) before and after a bottom-plate step, before any ck. The main pair's gain is d falling
+    with vd; the trim pair's is d against vb - va over the operating-point sweep, whose largest residual, divided
+    by the main gain, is how far the trim departs from a line at the comparator's input."""
+    vd_a, d_a, vd_b, d_b = points
+    attenuation = (vd_b - vd_a) / step
+    if not 0.8 < attenuation <= 1.0:
+        raise MeasureError(f"attenuation {attenuation:.4f} is not a capacitive divider's")
+    main = (d_a - d_b) / (vd_b - vd_a)
+    keys = sorted(reads)
+    trim, _, residual = fit_line([inputs[k] for k in keys], [reads[k][2] for k in keys])
+    if main <= 0 or trim <= 0:
+        raise MeasureError(f"preamplifier gains {main:.3g} (main) and {trim:.3g} (trim) must both be positive")
+    return {"attenuation": attenuation, "main": main, "trim_gain": trim / main, "residual": residual / main}
+
+
+def trim_gain(thresholds, inputs):
+    """The comparator's gain g from the trim pair's input (vb - va) to its threshold: a line through the searched
+    thresholds {(code, cal): threshold}; returns (g, largest residual)."""
+    keys = sorted(thresholds)
+    g, _, residual = fit_line([inputs[k] for k in keys], [thresholds[k] for k in keys])
+    if g <= 0:
+        raise MeasureError(f"trim gain {g:.4g}: the threshold does not rise with the code")
+    return g, residual
+
+
+def thresholds_all(anchor, g, inputs, cal):
+    """Every code's threshold in one state, from the threshold at 10000 while calibrating and the gain g."""
+    base = inputs[(MID, 1)]
+    return [anchor + g * (inputs[(k, cal)] - base) for k in range(CODES)]
 
 
 def step_stats(t):
-    """Steps t(k+1) - t(k) over the 31 code changes: (largest, its k, smallest, its k). A falling threshold
+    """Steps t(k + 1) - t(k) over the 31 code changes: (largest, its k, smallest, its k). A falling threshold
     shows as a negative smallest step."""
-    if len(t) != NCODES:
+    if len(t) != CODES:
         raise MeasureError(f"{len(t)} thresholds, expected 32")
-    s = [t[k + 1] - t[k] for k in range(NCODES - 1)]
-    kmax = max(range(len(s)), key=lambda k: s[k])
-    kmin = min(range(len(s)), key=lambda k: s[k])
-    return s[kmax], kmax, s[kmin], kmin
+    steps = [t[k + 1] - t[k] for k in range(CODES - 1)]
+    kmax = max(range(len(steps)), key=lambda k: steps[k])
+    kmin = min(range(len(steps)), key=lambda k: steps[k])
+    return steps[kmax], kmax, steps[kmin], kmin
 
 
-def offset_over_range(offset, t):
-    """offset / the smaller of the two trim excursions t(11111) - t(10000) and t(10000) - t(00000), signed.
-    A non-positive excursion (a trim that runs the wrong way) fails."""
-    up = t[NCODES - 1] - t[MID]
-    down = t[MID] - t[0]
-    r = min(up, down)
-    if r <= 0:
-        raise MeasureError(f"trim excursion {1e3 * r:.3f} mV is not positive")
-    return offset / r
+def excursions(anchor, conversion):
+    """How far the conversion thresholds reach above and below the threshold at 10000 while calibrating (where
+    va = vb: no trim); a trim that runs the wrong way fails."""
+    up = conversion[CODES - 1] - anchor
+    down = anchor - conversion[0]
+    if min(up, down) <= 0:
+        raise MeasureError(f"trim excursion {1e3 * min(up, down):.3f} mV is not positive")
+    return up, down
+
+
+def calibrate(offset, calibration):
+    """The sequencer's search: five decisions from 10000, each keeping its trial bit when the offset is above the
+    threshold at the trial code; returns the code found."""
+    code, trial = 0, MID
+    while trial:
+        if offset > calibration[code | trial]:
+            code |= trial
+        trial >>= 1
+    return code

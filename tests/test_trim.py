@@ -1,4 +1,3 @@
-"""Short tests of the trim bench's measurement code (bench/trimstat.py) and of its run checks (bench/trim.py)."""
 import os
 import sys
 
@@ -9,6 +8,7 @@ import trimstat as ts  # noqa: E402
 import trim  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+SEGMENT = 1.37e-3
 
 
 def read(name):
@@ -16,128 +16,251 @@ def read(name):
         return f.read()
 
 
+def string_taps(segments=None):
+    """Taps T0..T32 of a string from 1.146 V down, each segment SEGMENT unless given."""
+    segments = segments or [SEGMENT] * ts.CODES
+    taps = [1.146]
+    for s in segments:
+        taps.append(taps[-1] - s)
+    return taps
+
+
+def mux_reads(taps, preamp_trim=2.7):
+    """Reads of a decoder that selects what it should, with a preamplifier output proportional to vb - va."""
+    reads = {}
+    for cal in ts.STATES:
+        for k in range(ts.CODES):
+            va, vb = taps[k + 1 - cal], taps[ts.CODES - k]
+            reads[(k, cal)] = (va, vb, preamp_trim * (vb - va))
+    return reads
+
+
 def test_threshold_known_answer_from_a_log():
-    # code 10000 of a tt run: highest q = 0 at +0.501403 mV, lowest q = 1 at +0.562352 mV
-    decs = ts.parse_decisions(read("trim_cmp_log.txt"))
-    assert sorted(decs) == [16, 17]
-    assert len(decs[16]) == 10 and len(decs[17]) == 6
-    thr, width = ts.threshold(decs[16], 1.2)
-    assert thr == pytest.approx(0.5318775e-3, abs=1e-9)     # a factor of 2 or a sign would be far off
-    assert width == pytest.approx(0.060949e-3, abs=1e-9)
-    thr17, _ = ts.threshold(decs[17], 1.2)
-    assert thr17 - thr == pytest.approx(1.40e-3, abs=0.01e-3)  # one step, and the threshold rises with the code
+    # code 10000 while calibrating: highest q = 0 at +0.187434 mV, lowest q = 1 at +0.223827 mV
+    decisions = ts.parse_decisions(read("trim_cmp_log.txt"))
+    assert sorted(decisions) == [(16, 1), (31, 0)]
+    assert len(decisions[(16, 1)]) == 6 and len(decisions[(31, 0)]) == 4
+    threshold, width = ts.threshold(decisions[(16, 1)], 1.2)
+    assert threshold == pytest.approx(0.2056305e-3, abs=1e-9)
+    assert width == pytest.approx(0.036393e-3, abs=1e-9)
+    top, _ = ts.threshold(decisions[(31, 0)], 1.2)
+    assert top - threshold == pytest.approx(15.5 * 1.376e-3, abs=0.05e-3)  # 15.5 steps up, not down
 
 
 def test_threshold_reads_q_from_lvldn_polarity():
-    # compb low means q = 1: read the other way round, the same decisions are not monotonic
-    decs = ts.parse_decisions(read("trim_cmp_log.txt"))[16]
-    flipped = [(i, a, v, 1.2 - c, t) for i, a, v, c, t in decs]
+    decisions = ts.parse_decisions(read("trim_cmp_log.txt"))[(16, 1)]
+    flipped = [(i, a, v, 1.2 - c, t) for i, a, v, c, t in decisions]
     with pytest.raises(ts.MeasureError):
         ts.threshold(flipped, 1.2)
-    # a wrong DVDD puts 1.2 V at half scale: no decision
     with pytest.raises(ts.MeasureError):
-        ts.threshold(decs, 2.4)
+        ts.threshold(decisions, 2.4)                           # 1.2 V at half of DVDD: no decision
 
 
 def test_threshold_fails_without_bracket_or_when_wide():
-    d = [(0, 0, 1e-3, 0.0, 0), (1, 0, 2e-3, 0.0, 0)]           # q = 1 everywhere
     with pytest.raises(ts.MeasureError):
-        ts.threshold(d, 1.2)
-    d = [(0, 0, 1e-3, 1.2, 0), (1, 0, 2e-3, 0.0, 0)]           # bracket 1 mV
+        ts.threshold([(0, 0, 1e-3, 0.0, 0), (1, 0, 2e-3, 0.0, 0)], 1.2)
     with pytest.raises(ts.MeasureError):
-        ts.threshold(d, 1.2)
-    d = [(0, 0, 1.5e-3, 1.2, 0), (1, 0, 1.0e-3, 0.0, 0)]       # q = 0 above q = 1
+        ts.threshold([(0, 0, 1e-3, 1.2, 0), (1, 0, 2e-3, 0.0, 0)], 1.2)
     with pytest.raises(ts.MeasureError):
-        ts.threshold(d, 1.2)
+        ts.threshold([(0, 0, 1.5e-3, 1.2, 0), (1, 0, 1.0e-3, 0.0, 0)], 1.2)
 
 
-def test_values_and_taps_from_a_log():
-    vals = ts.parse_values(read("trim_cmp_log.txt"))
-    taps = [ts.need(vals, f"tap{k}") for k in range(33)]
-    assert taps[0] == pytest.approx(1.14594)
-    assert taps[32] == pytest.approx(1.10211)
-    assert ts.need(vals, "cmp_done") == 1
-    dif = ts.tap_differences(taps)
-    assert dif[16] == pytest.approx(0.0, abs=1e-12)
-    assert dif[0] == pytest.approx(1.10211 - 1.14594)          # vb - va = T32 - T0 at 00000: negative
-    assert dif[31] == pytest.approx(taps[1] - taps[31])
+def test_mux_reads_and_taps_from_a_log():
+    text = read("trim_cmp_log.txt")
+    values = ts.parse_values(text)
+    taps = [ts.need(values, f"tap{k}") for k in range(33)]
+    assert taps[0] == pytest.approx(1.14594) and taps[32] == pytest.approx(1.1021)
+    reads = ts.parse_mux(text)
+    assert len(reads) == 64
+    inputs = ts.trim_inputs(taps, reads)
+    assert inputs[(16, 1)] == pytest.approx(0.0, abs=2e-5)
+    assert inputs[(31, 0)] == pytest.approx(taps[1] - taps[32], abs=2e-5)    # 31 segments: vb = T1, va = T32
+    assert inputs[(0, 1)] == pytest.approx(taps[32] - taps[0], abs=2e-5)     # 32 segments down
 
 
-def test_garbled_log_fails():
+def test_decode_slip_is_caught():
+    taps = string_taps()
+    reads = mux_reads(taps)
+    assert ts.trim_inputs(taps, reads)[(5, 0)] == pytest.approx(-21 * SEGMENT)
+    slipped = dict(reads)
+    va, vb, d = reads[(5, 0)]
+    slipped[(5, 0)] = (taps[5], vb, d)                         # conversion read T(k), the calibration tap
+    with pytest.raises(ts.MeasureError, match="va reads tap 5, expected tap 6"):
+        ts.trim_inputs(taps, slipped)
+    slipped = dict(reads)
+    slipped[(9, 1)] = (reads[(9, 1)][0], taps[22], d)          # vb one tap off
+    with pytest.raises(ts.MeasureError):
+        ts.trim_inputs(taps, slipped)
+
+
+def test_garbled_or_short_log_fails():
     text = read("trim_cmp_log_garbled.txt")
     with pytest.raises(ts.MeasureError):
-        ts.parse_decisions(text)                               # a decision line cut by a status message
+        ts.parse_decisions(text)
     with pytest.raises(ts.MeasureError):
-        ts.need(ts.parse_values(text), "cmp_done")             # the run did not finish
+        ts.parse_mux(text)
     with pytest.raises(ts.MeasureError):
-        ts.need(ts.parse_values(""), "offset_fe_v")            # an empty output
+        ts.need(ts.parse_values(text), "cmp_done")
+    good = read("trim_cmp_log.txt")
+    missing = "\n".join(line for line in good.splitlines() if not line.startswith("mux 1 30 "))
+    with pytest.raises(ts.MeasureError, match="11110 cal 1"):
+        ts.parse_mux(missing)
+    with pytest.raises(ts.MeasureError):
+        ts.parse_decisions("dec 40 0 0 0.001 0.001 1.2 1e-6\n")      # no such code
+
+
+def test_preamp_gains_known_answer_and_order():
+    taps = string_taps()
+    reads = mux_reads(taps)
+    inputs = ts.trim_inputs(taps, reads)
+    gains = ts.preamp_gains((0.005, -0.026, 0.009, -0.0476), 4e-3, reads, inputs)
+    assert gains["attenuation"] == pytest.approx(1.0)
+    assert gains["main"] == pytest.approx(5.4)
+    assert gains["trim_gain"] == pytest.approx(0.5)
+    assert gains["residual"] == pytest.approx(0, abs=1e-9)
+    with pytest.raises(ts.MeasureError):
+        ts.preamp_gains((0.009, -0.0476, 0.005, -0.026), 4e-3, reads, inputs)   # the points swapped
+    with pytest.raises(ts.MeasureError):
+        ts.preamp_gains((0.005, -0.026, 0.0068, -0.0357), 4e-3, reads, inputs)  # half the step: not a divider
+
+
+def test_calibration_rounds_to_the_nearest_threshold():
+    step = 1.4e-3
+    calibration = [(k - 16) * step for k in range(32)]
+    conversion = [(k - 15.5) * step for k in range(32)]
+    assert ts.calibrate(5.0e-3, calibration) == 19                 # 4.2 < 5.0 < 5.6 mV
+    assert 5.0e-3 - conversion[19] == pytest.approx(0.1e-3)
+    assert ts.calibrate(-5.0e-3, calibration) == 12                # -5.6 < -5.0 < -4.2 mV
+    assert -5.0e-3 - conversion[12] == pytest.approx(-0.1e-3)
+    for offset in [x * 0.1e-3 for x in range(-200, 200)]:
+        residual = offset - conversion[ts.calibrate(offset, calibration)]
+        assert abs(residual) <= 0.5 * step + 1e-12
+    assert ts.calibrate(1.0, calibration) == 31 and ts.calibrate(-1.0, calibration) == 0
+
+
+def test_thresholds_all_and_steps_follow_the_taps():
+    segments = [SEGMENT] * ts.CODES
+    segments[20] = 1.5 * SEGMENT                # T20..T21: vb crosses it from k = 11, va from k = 19
+    taps = string_taps(segments)
+    inputs = ts.trim_inputs(taps, mux_reads(taps))
+    conversion = ts.thresholds_all(0.2e-3, 0.5, inputs, 0)
+    calibration = ts.thresholds_all(0.2e-3, 0.5, inputs, 1)
+    assert calibration[16] == pytest.approx(0.2e-3)
+    assert conversion[16] - calibration[16] == pytest.approx(0.5 * SEGMENT)
+    largest, kmax, smallest, kmin = ts.step_stats(conversion)
+    assert largest == pytest.approx(1.25 * SEGMENT) and smallest == pytest.approx(SEGMENT)
+    assert kmax in (11, 19) and kmin not in (11, 19)
+
+
+def test_step_stats_picks_the_worst_in_both_orders():
+    base = [k * 1.4e-3 for k in range(32)]
+    t = list(base)
+    t[20] += 0.3e-3
+    smax, kmax, smin, kmin = ts.step_stats(t)
+    assert (kmax, kmin) == (19, 20)
+    assert smax == pytest.approx(1.7e-3) and smin == pytest.approx(1.1e-3)
+    t = list(base)
+    t[5] -= 0.3e-3
+    smax, kmax, smin, kmin = ts.step_stats(t)
+    assert (kmax, kmin) == (5, 4)
+    t = list(base)
+    t[16] = t[15] - 0.1e-3
+    assert ts.step_stats(t)[2] < 0
+    with pytest.raises(ts.MeasureError):
+        ts.step_stats(base[:31])
+
+
+def test_excursions_in_both_orders():
+    conversion = [(k - 15.5) * 1.4e-3 for k in range(32)]
+    up, down = ts.excursions(0.7e-3, conversion)
+    assert (up, down) == (pytest.approx(21.0e-3), pytest.approx(22.4e-3))
+    up, down = ts.excursions(-0.7e-3, conversion)
+    assert (up, down) == (pytest.approx(22.4e-3), pytest.approx(21.0e-3))
+    with pytest.raises(ts.MeasureError):
+        ts.excursions(0.0, list(reversed(conversion)))
+
+
+def figures_case(offset_fe=2.0e-3, pairs=None):
+    segments = [SEGMENT] * ts.CODES
+    segments[3] = 1.6 * SEGMENT                 # one wide segment: the largest step is 1.3 segments
+    taps = string_taps(segments)
+    reads = mux_reads(taps)
+    inputs = ts.trim_inputs(taps, reads)
+    found = {(16, 1): 0.3e-3, (31, 0): 0.3e-3 + 0.5 * (inputs[(31, 0)] - inputs[(16, 1)])}
+    preamp = ts.preamp_gains((0.005, -0.026, 0.00884, -0.0467), 4e-3, reads, inputs)
+    pairs = pairs or {"low": 1.5e-3, "mid": -0.5e-3, "high": 0.2e-3}
+    return trim.figures(offset_fe, found, inputs, preamp, pairs)[0]
+
+
+def test_figures_known_answers():
+    f = figures_case()
+    scale = 1e3 / 0.96
+    assert f["attenuation"] == pytest.approx(0.96)
+    assert f["step_mv"] == pytest.approx(scale * 1.3 * SEGMENT)            # the largest step, input-referred
+    assert f["step_min_mv"] == pytest.approx(scale * SEGMENT)
+    assert f["offset_mv"] == pytest.approx(scale * 1.7e-3)                  # offset_fe above the threshold
+    assert f["threshold_mid_mv"] == pytest.approx(scale * 0.3e-3)
+    assert f["end_offset_low_mv"] == pytest.approx(2.0)
+    assert f["end_offset_high_mv"] == pytest.approx(0.7)
+    assert f["trim_gain"] == pytest.approx(0.5)
+    assert f["cal_code"] == 17                                              # 1.67 < 2.0 < 3.04 mV while calibrating
+    assert f["cal_residual_mv"] == pytest.approx(scale * (2.0e-3 - (0.3e-3 + 1.5 * SEGMENT)))   # 17 in conversion
+
+
+def test_figures_sign_and_order():
+    low = figures_case(offset_fe=-1.1e-3)
+    assert low["offset_mv"] == pytest.approx(-1e3 / 0.96 * 1.4e-3)            # below the threshold: negative
+    assert low["offset_over_range"] < 0 < figures_case()["offset_over_range"]
+    swapped = figures_case(pairs={"low": 0.2e-3, "mid": -0.5e-3, "high": 1.5e-3})
+    assert (swapped["end_offset_low_mv"], swapped["end_offset_high_mv"]) == (pytest.approx(0.7), pytest.approx(2.0))
 
 
 def test_check_log():
     good = "simulation interrupted\ndoAnalyses: pause requested\ntap0 = 1.1\n"
-    trim.check_log(good, 0)                                    # the search's own stops are no failure
+    trim.check_log(good, 0)
     with pytest.raises(ts.MeasureError):
         trim.check_log(good, 1)
     with pytest.raises(ts.MeasureError):
         trim.check_log("doAnalyses: TRAN:  Timestep too small; time = 9.776e-07", 0)
     with pytest.raises(ts.MeasureError):
         trim.check_log("Error: no such vector xcmp.q\n", 0)
-
-
-def test_step_stats_picks_the_worst_in_both_orders():
-    base = [k * 1.4e-3 for k in range(32)]
-    t = list(base)
-    t[20] += 0.3e-3                          # step 19->20 is 1.7 mV, step 20->21 is 1.1 mV
-    smax, kmax, smin, kmin = ts.step_stats(t)
-    assert (kmax, kmin) == (19, 20)
-    assert smax == pytest.approx(1.7e-3) and smin == pytest.approx(1.1e-3)
-    t = list(base)
-    t[5] -= 0.3e-3                           # the other way round: step 4->5 small, 5->6 large
-    smax, kmax, smin, kmin = ts.step_stats(t)
-    assert (kmax, kmin) == (5, 4)
-    t = list(base)
-    t[16] = t[15] - 0.1e-3                   # a threshold that falls at the carry shows as a negative step
-    assert ts.step_stats(t)[2] < 0
     with pytest.raises(ts.MeasureError):
-        ts.step_stats(base[:31])
-
-
-def test_offset_over_range_sign_and_smaller_excursion():
-    t = [(k - 16) * 1.4e-3 for k in range(32)]                 # up 21.0 mV, down 22.4 mV
-    assert ts.offset_over_range(2.1e-3, t) == pytest.approx(0.1)
-    assert ts.offset_over_range(-2.1e-3, t) == pytest.approx(-0.1)
-    t2 = [-x for x in reversed(t)]                             # up 22.4 mV, down 21.0 mV: still 21.0
-    assert ts.offset_over_range(2.1e-3, t2) == pytest.approx(0.1)
-    with pytest.raises(ts.MeasureError):
-        ts.offset_over_range(1e-3, list(reversed(t)))          # a trim that runs the wrong way
-
-
-def test_interpolation_and_gain():
-    dv = 1.4e-3
-    taps = [1.2 - k * dv for k in range(33)]
-    dif = ts.tap_differences(taps)
-    assert dif[17] == pytest.approx(2 * dv)
-    thr = {k: 0.5e-3 + 0.5 * dif[k] for k in (0, 15, 16, 17, 31)}
-    g, t0, res = ts.fit_gain(thr, dif)
-    assert g == pytest.approx(0.5) and t0 == pytest.approx(0.5e-3) and res == pytest.approx(0, abs=1e-12)
-    t = ts.thresholds_all(thr, dif)
-    assert t[8] == pytest.approx(0.5e-3 + (8 - 16) * dv)
-    assert t[24] == pytest.approx(0.5e-3 + (24 - 16) * dv)
-    del thr[0]
-    with pytest.raises(ts.MeasureError):
-        ts.thresholds_all(thr, dif)                            # no extrapolation past the searched codes
+        trim.check_log(" meas tran d1 find v(x) at=1n failed!\n", 0)
 
 
 def test_plan_cycles_and_deck():
-    cyc = trim.cycles(trim.PLAN)
-    assert len(cyc) == len(trim.PLAN) + sum(p[3] for p in trim.PLAN)
-    assert [c for k, c, _ in cyc if k == "s"] == [16, 17, 15, 31, 0]
+    run = trim.cycles(trim.PLAN)
+    decisions = sum(p[4] for p in trim.PLAN)
+    assert len(run) == 2 + (len(trim.PLAN) - 1) + decisions
+    assert [c[2] for c in run[:3]] == [-2, -2, 0]
     text = trim.deck_cmp("h.sp", "n.sp", "", 1.2, trim.PLAN)
-    # one stop to read each decision and one before each ck; the trim code of each sampled code is set
-    n_dec = sum(p[3] for p in trim.PLAN)
-    assert text.count('echo "dec ') == n_dec
-    assert text.count("stop when time >") == 1 + len(cyc) + n_dec
-    assert "alter @vt4[pulse] = [ 1.2 0 " in text and "alter @vt0[pulse] = [ 0 1.2 " in text
+    assert text.count('echo "dec ') == decisions
+    assert text.count("stop when time >") == 1 + len(run) + 1 + decisions
+    assert "Xcmp top vcm ck cal t4 t3 t2 t1 t0 q ib_cmp dvdd avdd 0 sacomp" in text
+    assert "alter @vt" not in text and "alter @vcal" not in text
+    assert "Vcal cals calm pwl(0 1.2 2.26e-06 1.2 2.262e-06 0)" in text    # calibration, then conversion
+    assert "Vt4 t4s t4m pwl(0 1.2 2.26e-06 1.2 2.262e-06 1.2)" in text
+    assert "Vt3 t3s t3m pwl(0 0 2.26e-06 0 2.262e-06 1.2)" in text
+    assert "Vsweep sweep 0 dc 48" in text and "floor(floor(v(sweep) + 0.5) / 32) - 2 * floor(floor(v(sweep) + 0.5) / 64) - 1)" in text
+    assert "dc vsweep 0 63 1" in text
+
+
+def test_check_timing_catches_a_late_read():
+    plan = trim.PLAN
+    due = [(i + 1) * trim.CYCLE + trim.T_READ_Q for i, c in enumerate(trim.cycles(plan)) if c[2] >= 0]
+    keys = [(c[0], c[1], c[2]) for c in trim.cycles(plan) if c[2] >= 0]
+    decisions = {}
+    for (code, cal, index), t in zip(keys, due):
+        decisions.setdefault((code, cal), []).append((index, 0.0, 0.0, 1.2, t))
+    trim.check_timing(plan, decisions)
+    late = {k: list(v) for k, v in decisions.items()}
+    index, a, vd, q, t = late[(31, 0)][2]
+    late[(31, 0)][2] = (index, a, vd, q, t + trim.CYCLE)
+    with pytest.raises(ts.MeasureError):
+        trim.check_timing(plan, late)
+    short = {k: v[:-1] for k, v in decisions.items()}
+    with pytest.raises(ts.MeasureError):
+        trim.check_timing(plan, short)
 
 
 def test_main_fails_without_its_environment(monkeypatch):
@@ -150,8 +273,7 @@ def test_run_solvers_falls_back_then_fails(monkeypatch):
     calls = []
 
     def solves_only_with(marker):
-        """A stand-in for run() that stops with 'timestep too small' unless the deck holds marker."""
-        def fake_run(d, name, text):
+        def fake_run(folder, name, text):
             calls.append((name, text))
             if marker not in text:
                 raise ts.MeasureError("ngspice: 'timestep too small' (x)")
@@ -161,13 +283,12 @@ def test_run_solvers_falls_back_then_fails(monkeypatch):
     for marker, names in (("vntol", ["fe", "fe_s1"]), ("optran 1 1 1 1n ", ["fe", "fe_s1", "fe_s2"])):
         calls.clear()
         monkeypatch.setattr(trim, "run", solves_only_with(marker))
-        out, _ = trim.run_solvers("/nonexistent", "fe", lambda sv: "deck\n" + sv)
+        out, _ = trim.run_solvers("/nonexistent", "fe", lambda solver: "deck\n" + solver)
         assert out == "ok" and [c[0] for c in calls] == names
-        assert all("optran" in c[1] for c in calls)
 
-    def always_fails(d, name, text):
+    def always_fails(folder, name, text):
         raise ts.MeasureError("ngspice exited 1 (x)")
 
     monkeypatch.setattr(trim, "run", always_fails)
     with pytest.raises(ts.MeasureError):
-        trim.run_solvers("/nonexistent", "fe", lambda sv: "deck\n" + sv)
+        trim.run_solvers("/nonexistent", "fe", lambda solver: "deck\n" + solver)
