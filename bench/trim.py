@@ -31,7 +31,7 @@ WEIGHTS = (16, 8, 4, 2, 1, 32)
 # calibrating (tc16), the preamplifier's gains and the trim inputs read through the multiplexers ($dc16, $dv31).
 # All but the last decision of a code halve the bracket; the last checks an end that no decision has confirmed.
 PLAN = [
-    (16, 1, "p16", 2e-3, 7, 0.15e-3),
+    (16, 1, "p16", 6e-3, 8, 0.15e-3),
     (31, 0, "tc16 + gdc * (($dv31) - ($dc16)) / att", 0.8e-3, 5, 0.2e-3),
 ]
 

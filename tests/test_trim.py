@@ -238,9 +238,11 @@ def test_plan_cycles_and_deck():
     assert text.count("stop when time >") == 1 + len(run) + 1 + decisions
     assert "Xcmp top vcm ck cal t4 t3 t2 t1 t0 q ib_cmp dvdd avdd 0 sacomp" in text
     assert "alter @vt" not in text and "alter @vcal" not in text
-    assert "Vcal cals calm pwl(0 1.2 2.26e-06 1.2 2.262e-06 0)" in text    # calibration, then conversion
-    assert "Vt4 t4s t4m pwl(0 1.2 2.26e-06 1.2 2.262e-06 1.2)" in text
-    assert "Vt3 t3s t3m pwl(0 0 2.26e-06 0 2.262e-06 1.2)" in text
+    change = (2 + trim.PLAN[0][4]) * trim.CYCLE + trim.T_RAMP                # the cycle after 10000's decisions
+    ramp = f"{change:.9g} {{}} {change + trim.EDGE:.9g} {{}})"
+    assert "Vcal cals calm pwl(0 1.2 " + ramp.format(1.2, 0) in text         # calibration, then conversion
+    assert "Vt4 t4s t4m pwl(0 1.2 " + ramp.format(1.2, 1.2) in text
+    assert "Vt3 t3s t3m pwl(0 0 " + ramp.format(0, 1.2) in text
     assert "Vsweep sweep 0 dc 48" in text and "floor(floor(v(sweep) + 0.5) / 32) - 2 * floor(floor(v(sweep) + 0.5) / 64) - 1)" in text
     assert "dc vsweep 0 63 1" in text
 
