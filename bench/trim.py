@@ -53,9 +53,13 @@ def stdcell_include(header_text):
 
 
 def supplies():
-    return """* supplies and references
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+    return """* supplies through 1 Ohm with 100 pF at the pins, and references
+Vavdd avdds 0 {vdd}
+Ravdd avdds avdd 1
+Cavdd avdd 0 100p
+Vdvdd dvdds 0 {dvdd}
+Rdvdd dvdds dvdd 1
+Cdvdd dvdd 0 100p
 Vrefs vrefs 0 {vref}
 Rref vrefs vref 1
 Vib ibs 0 {vdd}
