@@ -476,8 +476,8 @@ def comparator(folder, header, netlist, stdinc, dvdd, plan):
     taps = [ts.need(values, f"tap{k}") for k in range(ts.CODES + 1)]
     reads = ts.parse_mux(text)
     inputs = ts.trim_inputs(taps, reads)
-    points = [tuple(ts.need(values, f"point_{name}_v") for name in ("vd_a", "d_a", "vd_b", "d_b"))]
-    preamp = ts.preamp_gains(points[0], GAIN_STEP, reads, inputs)
+    points = tuple(ts.need(values, f"point_{name}_v") for name in ("vd_a", "d_a", "vd_b", "d_b"))
+    preamp = ts.preamp_gains(points, GAIN_STEP, reads, inputs)
     return found, width, inputs, preamp, wall
 
 
@@ -513,7 +513,7 @@ def figures(offset_fe, found, inputs, preamp, pairs):
     code = ts.calibrate(offset_fe, calibration)
     residual = offset_fe - conversion[code]
     mv = 1e3 / attenuation
-    return {
+    results = {
         "offset_mv": mv * offset,
         "step_mv": mv * max(largest, cal_largest),
         "step_min_mv": mv * min(smallest, cal_smallest),
@@ -533,7 +533,10 @@ def figures(offset_fe, found, inputs, preamp, pairs):
         "trim_gain_dc": preamp["trim_gain"],
         "trim_linearity_mv": mv * preamp["residual"],
         "attenuation": attenuation,
-    }, conversion
+    }
+    if len(found) > 2:
+        results["trim_fit_resid_mv"] = mv * fit_residual
+    return results, conversion
 
 
 def main(argv):
