@@ -31,6 +31,6 @@ Xdd botd bus vref avss trk dvdd avdd avss dacdrv n=1
 Xdac top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd cdac
 Xtop top vcm smp dvdd avdd avss topsw
 * comparator with its trim, and the result back to DVDD
-Xcmp top vcm ck t4 t3 t2 t1 t0 q ib_cmp dvdd avdd avss sacomp
+Xcmp top vcm ck cal t4 t3 t2 t1 t0 q ib_cmp dvdd avdd avss sacomp
 Xdn  q compb dvdd avss lvldn
 .ends sar_analog

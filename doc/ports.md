@@ -26,7 +26,7 @@ each size in a short comment beside the device and estimated wire loads as plain
 | topsw | `top vcm smp dvdd avdd avss` — smp = 1: top to vcm | |
 | cdac | `top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd` — 512..1 units on b9..b0, one dummy unit on bd | |
 | dacdrv | `bot bus vref bit trk dvdd avdd avss` — trk = 1: bot to bus; trk = 0: bot to vref if bit, else to avss; break-before-make | `n` = units on bot |
-| sacomp | `inp inn ck t4 t3 t2 t1 t0 q ib dvdd avdd avss` — ck = 1 evaluates, ck = 0 resets the StrongARM; the SR latch holds q (AVDD level) | |
+| sacomp | `inp inn ck cal t4 t3 t2 t1 t0 q ib dvdd avdd avss` — ck = 1 evaluates, ck = 0 resets the StrongARM; the SR latch holds q (AVDD level); cal = 1 lowers every threshold by half a trim step | |
 | trimdac | instantiated inside sacomp; its ports are sacomp's own business | |
 | rrbuf | `inp inn out ib avdd avss` — used as a follower (inn tied to out) | |
 | vmid | `vref vmid avss` — rppd divider to VREF/2 with its decoupling | |
