@@ -1,14 +1,8 @@
-* blk_dacdrv: bottom-plate driver of the MSB (n = 512) and of the LSB (n = 1), each into its own bit's units with
-* the top plate held at 1.25 V (the whole bit capacitance as load: the array's series capacitance, which lowers
-* the real load, is left out). The bus is an ideal follower at 1.0 V behind 50 Ohm; vref is 2.5 V behind 1 Ohm.
-* Sequence: track (bot = bus) to 100 ns; trk falls with bit = 1 (bot to vref); bit falls at 200 ns (to avss);
-* bit rises at 300 ns (to vref); trk rises at 400 ns (back to the bus). Controls are DVDD squares behind 500 Ohm
-* with 0.2 ns edges.
-* Figures: tau of each path from the exponential tail (t95 - t80 of the move, / ln 4); delay from the control
-* edge to 50 % of the move; break-before-make gaps (ns, > 0 = no overlap) between one path's last gate passing
-* 0.3 V short of conduction and the next path's first gate coming within 0.3 V of it (nmos gates 0.3 V over
-* avss; pmos gates 0.3 V under vref, the highest source either pmos sees); the charge vref gives
-* while the bottom plate falls to avss (an overlap would show as charge from vref).
+blk_dacdrv: bottom-plate drivers of the MSB and the LSB
+
+* supplies, the bus behind 50 Ohm, controls at dvdd level behind 500 Ohm with 0.2 ns edges
+* Track (bot = bus) to 100 ns, then trk falls with bit = 1 (to vref), bit falls at 200 ns (to avss), bit rises at
+* 300 ns (to vref) and trk rises at 400 ns (back to the bus).
 vdv  dvdd 0 {dvdd}
 vav  avdd 0 {vdd}
 vrs  vrs  0 {vref}
@@ -20,30 +14,65 @@ vtk  tks  0 pwl(0 {dvdd} 100n {dvdd} 100.2n 0 400n 0 400.2n {dvdd})
 rtk  tks  trk 500
 vbt  bts  0 pwl(0 {dvdd} 200n {dvdd} 200.2n 0 300n 0 300.2n {dvdd} 450n {dvdd} 450.2n 0)
 rbt  bts  bit 500
-x9 bot9 bus vref bit trk dvdd avdd 0 dacdrv n=512
-x0 bot0 bus vref bit trk dvdd avdd 0 dacdrv n=1
+
+* the shared trk shifter and buffer, as in sar_analog
+xltrk trk trk_up trkb_up dvdd avdd 0 lvlup
+xtb1 trk_buf trkb_up avdd avdd sg13_hv_pmos w=3u   l=0.40u ng=1
+xtb2 trk_buf trkb_up 0    0    sg13_hv_nmos w=1.5u l=0.45u ng=1
+xtb3 trkb    trk_buf avdd avdd sg13_hv_pmos w=10u  l=0.40u ng=2
+xtb4 trkb    trk_buf 0    0    sg13_hv_nmos w=5u   l=0.45u ng=1
+ctrkb trkb 0 30f
+
+* drivers under test
+* Each drives its own bit's units with the top plate held at 1.25 V. The whole bit capacitance is the load: the
+* array's series capacitance, which lowers the real load, is left out.
+x9 bot9 bus vref bit trkb dvdd avdd 0 dacdrv n=512
+x0 bot0 bus vref bit trkb dvdd avdd 0 dacdrv n=1
 xc9 tp bot9 cdac_u512
 xc0 tp bot0 cdac_u1
+
+* the other nine drivers on trkb, on a bus of their own so that their bit caps do not load the msb's bus
+rbx  bss  busx 50
+x8 bot8 busx vref 0 trkb dvdd avdd 0 dacdrv n=256
+x7 bot7 busx vref 0 trkb dvdd avdd 0 dacdrv n=128
+x6 bot6 busx vref 0 trkb dvdd avdd 0 dacdrv n=64
+x5 bot5 busx vref 0 trkb dvdd avdd 0 dacdrv n=32
+x4 bot4 busx vref 0 trkb dvdd avdd 0 dacdrv n=16
+x3 bot3 busx vref 0 trkb dvdd avdd 0 dacdrv n=8
+x2 bot2 busx vref 0 trkb dvdd avdd 0 dacdrv n=4
+x1 bot1 busx vref 0 trkb dvdd avdd 0 dacdrv n=2
+xd botd busx vref 0 trkb dvdd avdd 0 dacdrv n=1
+c8 bot8 0 1.62p
+c7 bot7 0 809f
+c6 bot6 0 404f
+c5 bot5 0 202f
+c4 bot4 0 101f
+c3 bot3 0 51f
+c2 bot2 0 25f
+c1 bot1 0 13f
+cd botd 0 6.3f
+
 .control
 set num_threads=1
-save v(bot9) v(bot0) v(bit) v(trk) v(avdd) i(vrs) v(x9.grp) v(x9.ggn) v(x9.gbn) v(x9.gbp) v(x0.grp) v(x0.ggn) v(x0.gbn) v(x0.gbp)
+save v(bot9) v(bot0) v(bit) v(trk) v(trkb) v(avdd) i(vrs) v(x9.grp) v(x9.ggn) v(x9.gbn) v(x9.gbp) v(x0.grp) v(x0.ggn) v(x0.gbn) v(x0.gbp)
 tran 0.02n 500n
 let av = v(avdd)
 let vh = 2.5-0.3
 let vr = 2.5
-* MSB: to vref after bit rises (300 ns): 0 -> vref
+* msb: to vref after bit rises at 300 ns, 0 to vref
 meas tran a80 when v(bot9)=2.0 cross=3
 meas tran a95 when v(bot9)=2.375 cross=3
 meas tran a50 when v(bot9)=1.25 cross=3
 meas tran b20 when v(bot9)=0.5 fall=1
 meas tran b05 when v(bot9)=0.125 fall=1
 meas tran b50 when v(bot9)=1.25 fall=1
-* to the bus (1.0 V) after trk rises (400 ns): 2.5 -> 1.0
+* msb: to the bus (1.0 V) after trk rises at 400 ns
 meas tran c80 when v(bot9)=1.3 fall=2
 meas tran c95 when v(bot9)=1.075 fall=2
 meas tran c50 when v(bot9)=1.75 fall=2
-* gaps: bit rise (avss off, then vref on), bit fall (vref off, then avss on), trk fall (bus off, then vref on),
-* trk rise (vref off, then bus on)
+* gaps: bit rise, bit fall, trk fall, trk rise
+* Read 0.3 V short of conduction: nmos gates 0.3 V over avss, pmos gates 0.3 V under vref (the highest source
+* either pmos sees). An overlap would also show as charge from vref while bot falls to avss.
 meas tran g1 when v(x9.ggn)=0.3 fall=1 td=250n
 meas tran g2 when v(x9.grp)=$&vh fall=1 td=250n
 meas tran g3 when v(x9.grp)=$&vh rise=1 td=150n
@@ -55,7 +84,7 @@ meas tran g7 when v(x9.grp)=$&vh rise=1 td=350n
 meas tran g8 when v(x9.gbp)=$&vh fall=1 td=350n
 meas tran g8n when v(x9.gbn)=0.3 rise=1 td=350n
 meas tran q_ref_fall integ i(vrs) from=200n to=260n
-* LSB
+* lsb
 meas tran l80 when v(bot0)=2.0 cross=3
 meas tran l95 when v(bot0)=2.375 cross=3
 meas tran m20 when v(bot0)=0.5 fall=1
