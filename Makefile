@@ -4,14 +4,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= adc
 
-.PHONY: all adc sim test unit signoff lock clean
+.PHONY: all adc adc-recal adc-mismatch sim test unit signoff lock clean
 
 all: test
 
-# The main job: the whole converter with its sequencer at the typical corner; prints each input, its code and
-# its code error (conv*_vin_v, conv*_code, conv*_err_lsb) and the adc figures of the specification.
+# main job: the converter at tt, each input with its code and code error
 adc:
 	signoff sim signoff/sar10.toml adc --corner tt
+
+adc-recal:
+	signoff sim signoff/sar10.toml adc_recal --corner tt
+
+# 0.1, 1.25 and 2.4 V at slow on three fixed-seed mismatch samples
+adc-mismatch:
+	signoff sim signoff/sar10.toml adc --corner slow --samples 3
 
 # One bench at one corner while designing: make sim BENCH=buf_ac CORNER=slow
 sim:

@@ -1,12 +1,7 @@
-"""Measurements of the adc bench: reading ngspice's printed values, code error, cycle counts, supply current.
-
-Code error is (code + 0.5) - vin / LSB, zero at the centre of a code's bin, with LSB = VREF / 1024.
-Every function raises MeasureError on a missing or garbled input; nothing is guessed or defaulted.
-"""
 import math
 import re
 
-NBITS = 10
+BITS = 10
 
 
 class MeasureError(Exception):
@@ -20,7 +15,7 @@ def parse_values(text):
     """Return {name: float} from lines 'name = number' that ngspice's print writes.
 
     A name printed twice with different values is an error (a stale or repeated measure)."""
-    vals = {}
+    values = {}
     for line in text.splitlines():
         m = _LINE.match(line)
         if not m:
@@ -28,16 +23,16 @@ def parse_values(text):
         name, num = m.group(1).lower(), float(m.group(2))
         if not math.isfinite(num):
             raise MeasureError(f"{name} is not finite")
-        if name in vals and vals[name] != num:
+        if name in values and values[name] != num:
             raise MeasureError(f"{name} printed twice with different values")
-        vals[name] = num
-    return vals
+        values[name] = num
+    return values
 
 
-def need(vals, name):
+def need(values, name):
     """The value of name, or MeasureError if the simulation did not print it."""
     try:
-        return vals[name.lower()]
+        return values[name.lower()]
     except KeyError:
         raise MeasureError(f"missing value {name}") from None
 
@@ -46,8 +41,8 @@ def code_from_bits(levels, high):
     """The code from bit levels [b9, ..., b0] in volts, read against a logic high of `high` volts.
 
     A level between 20% and 80% of high is neither 0 nor 1 and fails."""
-    if len(levels) != NBITS:
-        raise MeasureError(f"expected {NBITS} bits, got {len(levels)}")
+    if len(levels) != BITS:
+        raise MeasureError(f"expected {BITS} bits, got {len(levels)}")
     code = 0
     for v in levels:
         if v > 0.8 * high:
@@ -62,11 +57,11 @@ def code_from_bits(levels, high):
 
 def code_error_lsb(code, vin, vref):
     """(code + 0.5) - vin / LSB with LSB = vref / 1024."""
-    if not (0 <= code < 2 ** NBITS):
+    if not (0 <= code < 2 ** BITS):
         raise MeasureError(f"code {code} out of range")
     if vref <= 0:
         raise MeasureError("vref must be positive")
-    return (code + 0.5) - vin / (vref / 2 ** NBITS)
+    return (code + 0.5) - vin / (vref / 2 ** BITS)
 
 
 def worst_abs(errors):
@@ -74,6 +69,34 @@ def worst_abs(errors):
     if not errors:
         raise MeasureError("no conversions")
     return max(errors, key=abs)
+
+
+def largest_abs(errors):
+    """The largest magnitude of any error, either sign."""
+    return abs(worst_abs(errors))
+
+
+def slowest(cycles):
+    """The most cycles any calibration took."""
+    if not cycles:
+        raise MeasureError("no calibrations")
+    return max(cycles)
+
+
+def trim_shift(first, second):
+    """The trim code found by the second calibration less the first."""
+    for code in (first, second):
+        if not (0 <= code < 32):
+            raise MeasureError(f"trim code {code} out of range")
+    return second - first
+
+
+def excursion_mv(top_over, bottom):
+    """How far a node went beyond avdd and below avss, in mV; negative when it stayed inside."""
+    for v in (top_over, bottom):
+        if not math.isfinite(v) or abs(v) > 10:
+            raise MeasureError(f"excursion {v} V is not a voltage near the rails")
+    return top_over * 1e3, -bottom * 1e3
 
 
 def cycles_between(t_from, t_to, period):

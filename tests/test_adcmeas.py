@@ -1,4 +1,3 @@
-"""Short tests of the adc bench's measurements (bench/adcmeas.py) and of its schedule."""
 import os
 import sys
 
@@ -9,6 +8,7 @@ import adcmeas as am  # noqa: E402
 import adc  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+PERIOD = 250e-9
 
 
 def test_code_error_known_answers():
@@ -51,13 +51,50 @@ def test_worst_abs_both_orders_and_sign():
         am.worst_abs([])
 
 
-def test_cycles_between():
-    T = 250e-9
-    assert am.cycles_between(1.06e-6, 1.06e-6 + 46.76 * T, T) == 47
-    assert am.cycles_between(0.0, 10 * T, T) == 10          # exactly on an edge: that edge
-    assert am.cycles_between(0.0, 10.2 * T, T) == 11
+def test_largest_abs_keeps_negative_errors():
+    assert am.largest_abs([0.4, -1.7, 1.2]) == pytest.approx(1.7)
+    assert am.largest_abs([1.2, -1.7, 0.4]) == pytest.approx(1.7)
+    assert am.largest_abs([-0.8, -0.2]) == pytest.approx(0.8)
+    assert am.largest_abs([0.3, -0.1]) == pytest.approx(0.3)
     with pytest.raises(am.MeasureError):
-        am.cycles_between(2e-6, 1e-6, T)                    # swapped edges fail
+        am.largest_abs([])
+
+
+def test_slowest_calibration_both_orders():
+    assert am.slowest([47, 52]) == 52
+    assert am.slowest([52, 47]) == 52
+    assert am.slowest([48]) == 48
+    with pytest.raises(am.MeasureError):
+        am.slowest([])
+
+
+def test_trim_shift_sign():
+    assert am.trim_shift(16, 17) == 1
+    assert am.trim_shift(17, 16) == -1
+    assert am.trim_shift(10, 14) == 4
+    with pytest.raises(am.MeasureError):
+        am.trim_shift(16, 32)
+    with pytest.raises(am.MeasureError):
+        am.trim_shift(-1, 3)
+
+
+def test_excursion_known_answers():
+    # 0.25 V over avdd and 0.3 V under avss
+    assert am.excursion_mv(0.25, -0.3) == pytest.approx((250.0, 300.0))
+    # inside the rails by 50 mV at the top and 20 mV at the bottom
+    assert am.excursion_mv(-0.05, 0.02) == pytest.approx((-50.0, -20.0))
+    with pytest.raises(am.MeasureError):
+        am.excursion_mv(float("nan"), 0.0)
+    with pytest.raises(am.MeasureError):
+        am.excursion_mv(0.1, -300.0)
+
+
+def test_cycles_between():
+    assert am.cycles_between(1.06e-6, 1.06e-6 + 46.76 * PERIOD, PERIOD) == 47
+    assert am.cycles_between(0.0, 10 * PERIOD, PERIOD) == 10    # exactly on an edge: that edge
+    assert am.cycles_between(0.0, 10.2 * PERIOD, PERIOD) == 11
+    with pytest.raises(am.MeasureError):
+        am.cycles_between(2e-6, 1e-6, PERIOD)                   # swapped edges fail
     with pytest.raises(am.MeasureError):
         am.cycles_between(0, 1e-6, 0)
 
@@ -71,12 +108,12 @@ def test_mean_current():
 
 def test_parse_values_from_an_ngspice_log():
     text = open(os.path.join(CASES, "adc_log_fragment.txt")).read()
-    vals = am.parse_values(text)
-    assert vals["tv1"] == pytest.approx(1.700125e-05)
-    assert vals["c1b9"] == pytest.approx(0.0)
-    assert "circuit" not in vals
+    values = am.parse_values(text)
+    assert values["tv1"] == pytest.approx(1.700125e-05)
+    assert values["c1b9"] == pytest.approx(0.0)
+    assert "circuit" not in values
     with pytest.raises(am.MeasureError):
-        am.need(vals, "tv9")
+        am.need(values, "tv9")
 
 
 def test_parse_values_rejects_a_changed_repeat():
@@ -87,42 +124,131 @@ def test_parse_values_rejects_a_changed_repeat():
 
 def test_garbled_log_gives_no_figures():
     text = open(os.path.join(CASES, "adc_log_garbled.txt")).read()
-    vals = am.parse_values(text)
-    _, _, inputs, _, t_rel = adc.schedule()
+    values = am.parse_values(text)
     with pytest.raises(am.MeasureError):
-        adc.figures(vals, inputs, 2.5, t_rel)
+        adc.figures(values, adc.schedule(), 2.5)
+
+
+def known_run(codes, excursions=(0.2, -0.1, 0.3, -0.25)):
+    """Printed values of a made-up adc run with the given codes; each input is the value adc applies."""
+    plan = adc.schedule()
+    values = {}
+    for k, (vin, code) in enumerate(zip(plan["inputs"], codes), start=1):
+        values[f"vi{k}"] = vin
+        values[f"tv{k}"] = 19e-6 + 4e-6 * (k - 1)
+        for b in range(10):
+            values[f"c{k}b{b}"] = float((code >> b) & 1)
+    values["tcal1"] = 15e-6
+    for b in range(5):
+        values[f"tr1b{b}"] = 1.0 if b == 4 else 0.0
+    # 16 us at 0.8 mA, drawn from the supply: negative in ngspice
+    values["qdd"] = -12.8e-9
+    values["vrefm"] = 2.5
+    for name, v in zip(("bufout_top", "bufout_bottom", "bus_top", "bus_bottom"), excursions):
+        values[name] = v
+    return plan, values
 
 
 def test_figures_from_a_known_run():
-    """A made-up set of printed values with known codes gives the known figures."""
-    _, _, inputs, _, t_rel = adc.schedule()
-    vals = {}
-    codes = [40, 512, 983, 247, 778, 983, 40]            # conversion 4 is 1.74 LSB high: the worst
-    for k, (vin, code) in enumerate(zip(inputs, codes), start=1):
-        vals[f"vi{k}"] = vin
-        vals[f"tv{k}"] = 17e-6 + 4e-6 * (k - 1)
-        for b in range(10):
-            vals[f"c{k}b{b}"] = float((code >> b) & 1)
-    vals["tcal1"] = t_rel[0] + 46.8 * 250e-9
-    vals["tcal2"] = t_rel[1] + 46.8 * 250e-9
-    for n in (1, 2):
-        for b in range(5):
-            vals[f"tr{n}b{b}"] = 1.0 if b == 4 else 0.0
-    vals["qdd"] = -12.8e-9                                   # drawn from the supply: negative in ngspice
-    f = adc.figures(vals, inputs, 2.5, t_rel)
+    # conversion 1 reads 40 for 0.1 V (+0.54 LSB), conversion 3 reads 981 for 2.4 V (-1.26 LSB): the worst
+    plan, values = known_run([40, 512, 981, 512])
+    f = adc.figures(values, plan, 2.5)
     assert f["code_err_0v1_lsb"] == pytest.approx(40.5 - 0.1 * 1024 / 2.5)
     assert f["code_err_1v25_lsb"] == pytest.approx(0.5)
-    assert f["code_err_2v4_lsb"] == pytest.approx(983.5 - 2.4 * 1024 / 2.5)
-    assert f["err_max_lsb"] == pytest.approx(247.5 - 0.6 * 1024 / 2.5)
-    assert f["cal_cycles"] == 47
+    assert f["code_err_2v4_lsb"] == pytest.approx(981.5 - 2.4 * 1024 / 2.5)
+    assert f["conv4_err_lsb"] == pytest.approx(0.0, abs=1e-9)       # the bin centre near mid-scale
+    assert f["err_max_lsb"] == pytest.approx(2.4 * 1024 / 2.5 - 981.5)
+    # reset released at 3.06 us, cal_done 47.76 cycles later
+    assert f["cal_cycles"] == 48
     assert f["trim_cal1"] == 16
     assert f["iavdd_ma"] == pytest.approx(0.8)
+    assert f["bufout_over_mv"] == pytest.approx(200.0)
+    assert f["bufout_under_mv"] == pytest.approx(100.0)
+    assert f["bus_over_mv"] == pytest.approx(300.0)
+    assert f["bus_under_mv"] == pytest.approx(250.0)
+
+
+def test_err_max_takes_either_sign():
+    # the worst conversion is high in one run and low in the other, by unequal amounts
+    plan, values = known_run([41, 512, 983, 512])
+    assert adc.figures(values, plan, 2.5)["err_max_lsb"] == pytest.approx(41.5 - 0.1 * 1024 / 2.5)
+    plan, values = known_run([38, 512, 983, 512])
+    assert adc.figures(values, plan, 2.5)["err_max_lsb"] == pytest.approx(0.1 * 1024 / 2.5 - 38.5)
+
+
+def test_figures_fail_on_a_missing_excursion():
+    plan, values = known_run([40, 512, 983, 512])
+    del values["bus_bottom"]
+    with pytest.raises(am.MeasureError):
+        adc.figures(values, plan, 2.5)
+
+
+def recal_values(first_cycles, second_cycles, first_trim, second_trim):
+    plan = adc.schedule(recal=True)
+    values = {"tcal1": plan["releases"][0] + (first_cycles - 0.2) * PERIOD,
+              "tcal2": plan["releases"][1] + (second_cycles - 0.2) * PERIOD}
+    for n, trim in ((1, first_trim), (2, second_trim)):
+        for b in range(5):
+            values[f"tr{n}b{b}"] = float((trim >> b) & 1)
+    return plan, values
+
+
+def test_recal_figures_known_answers():
+    plan, values = recal_values(47, 49, 17, 18)
+    f = adc.recal_figures(values, plan)
+    assert f["trim_shift_codes"] == 1
+    assert f["cal_cycles_after_short_reset"] == 49
+    assert f["cal_cycles"] == 49
+
+
+def test_recal_figures_both_orders():
+    # the second trim below the first, and the first calibration the slower
+    plan, values = recal_values(50, 47, 18, 16)
+    f = adc.recal_figures(values, plan)
+    assert f["trim_shift_codes"] == -2
+    assert f["cal_cycles_after_short_reset"] == 47
+    assert f["cal_cycles"] == 50
+
+
+def test_recal_from_a_log():
+    values = am.parse_values(open(os.path.join(CASES, "adc_recal_log.txt")).read())
+    f = adc.recal_figures(values, adc.schedule(recal=True))
+    assert (f["trim_cal1"], f["trim_cal2"]) == (17, 18)
+    assert f["trim_shift_codes"] == 1
+    assert f["cal_cycles_after_short_reset"] == 48
+
+
+def test_recal_garbled_log_fails():
+    values = am.parse_values(open(os.path.join(CASES, "adc_recal_log_garbled.txt")).read())
+    with pytest.raises(am.MeasureError):
+        adc.recal_figures(values, adc.schedule(recal=True))
 
 
 def test_schedule_is_consistent():
-    vin, rst, inputs, t_end, t_rel = adc.schedule()
-    assert [v for _, v in vin] == inputs                     # one step per conversion, in order
-    times = [t for t, _ in vin]
+    plan = adc.schedule()
+    assert [v for _, v in plan["vin"]] == plan["inputs"]             # one step per conversion, in order
+    times = [t for t, _ in plan["vin"]]
     assert times == sorted(times)
-    assert t_rel[0] < t_rel[1] < t_end
-    assert rst[0][1] == 0 and rst[-1][1] == 1
+    assert plan["rst"][0][1] == 0 and plan["rst"][-1][1] == 1
+    # the mid-scale input sits at the centre of code 512's bin
+    assert adc.MID_CENTRE == pytest.approx(1.25 + 0.5 * 2.5 / 1024)
+
+
+def test_recal_schedule():
+    plan = adc.schedule(recal=True)
+    assert plan["inputs"] == []
+    first, second = plan["releases"]
+    # the short reset lasts one cycle and cuts the 2.4 V conversion in its cycle 8
+    lows = [t for (t, v), (_, w) in zip(plan["rst"], plan["rst"][1:]) if v == 1 and w == 0]
+    assert len(lows) == 1
+    assert second - lows[0] == pytest.approx(PERIOD, abs=2e-9)
+    k_cal = adc.cal_done_edge(adc.first_release_edge())
+    assert lows[0] == pytest.approx(adc.edge(k_cal + 9) + 10e-9)
+    assert plan["vin"][-1][1] == 2.4 and plan["vin"][-1][0] < adc.edge(k_cal)
+    assert first < second < plan["t_end"]
+
+
+def test_failed_log_is_caught():
+    assert adc.failed("doAnalyses: TRAN:  Timestep too small; time = 1.7e-05\n")
+    assert adc.failed("tv1 = 1\nError: measure  c1b6  find: no such vector\n")
+    assert not adc.failed("tv1 = 1.7e-05\nc1b9 = 0\n")
