@@ -29,8 +29,9 @@ RESET_CYCLE = 8                 # the conversion cycle that the short reset cuts
 
 # solver
 # reltol and chgtol are tighter than the defaults, which stopped the fast corner with 'timestep too small' at a
-# control edge (13.5 us, d_b9). Trapezoidal integration and KLU give the same codes as gear in fewer steps.
-OPTIONS = "method=trap reltol=1e-4 rshunt=1e12 vntol=1e-5 chgtol=1e-15 klu"
+# control edge (13.5 us, d_b9). Gear, not trapezoidal integration: trap stopped a mismatch sample at slow in the
+# ramp with 'timestep too small'.
+OPTIONS = "method=gear reltol=1e-4 rshunt=1e12 vntol=1e-5 chgtol=1e-15 klu"
 # ngspice cuts trtol from 7 to 1 whenever the deck holds XSPICE devices (the bridges and d_cosim). xtrtol keeps
 # the default, which halves the time points of a bit cycle.
 TRUNCATION = 7
