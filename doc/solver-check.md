@@ -35,7 +35,7 @@ ramp with 'timestep too small'. The same sample passes the ramp with A, with B a
 
 ## Where the time goes
 
-A bit cycle costs about 900 time points with trtol 1 (trap and KLU), against about 70 for a cycle of tracking. About 550 of them
-fall in the 3 ns after the rising clock edge, while the drivers move the bottom plates. About 280 follow the
-falling edge, while the comparator decides. With trtol 7 these counts fall to about 290 and 150. The ramp and
+A bit cycle costs about 900 time points with trtol 1 (trap and KLU), against about 70 for a cycle of tracking. About
+550 of them fall in the 3 ns after the rising clock edge, while the drivers move the bottom plates. About 280 follow
+the falling edge, while the comparator decides. With trtol 7 these counts fall to about 290 and 150. The ramp and
 calibration take about 30 % of the adc run, and the four conversions take the rest.
