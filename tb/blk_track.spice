@@ -22,17 +22,17 @@ vstp out lev pwl(0 0 5n 0 5.1n 10m)
 x1 out vmid vref ibias dvdd dvdd 0 ib_buf top vcm dvdd avdd 0 trackload
 vcmi vcmi 0 {vref/2}
 xtg2 out bus2 dvdd dvdd avdd 0 tgsw
-x29 c9 bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=512
-x28 c8 bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=256
-x27 c7 bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=128
-x26 c6 bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=64
-x25 c5 bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=32
-x24 c4 bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=16
-x23 c3 bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=8
-x22 c2 bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=4
-x21 c1 bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=2
-x20 c0 bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=1
-x2d cd bus2 vref 0 dvdd dvdd avdd 0 dacdrv n=1
+x29 c9 bus2 vref 0 0 dvdd avdd 0 dacdrv n=512
+x28 c8 bus2 vref 0 0 dvdd avdd 0 dacdrv n=256
+x27 c7 bus2 vref 0 0 dvdd avdd 0 dacdrv n=128
+x26 c6 bus2 vref 0 0 dvdd avdd 0 dacdrv n=64
+x25 c5 bus2 vref 0 0 dvdd avdd 0 dacdrv n=32
+x24 c4 bus2 vref 0 0 dvdd avdd 0 dacdrv n=16
+x23 c3 bus2 vref 0 0 dvdd avdd 0 dacdrv n=8
+x22 c2 bus2 vref 0 0 dvdd avdd 0 dacdrv n=4
+x21 c1 bus2 vref 0 0 dvdd avdd 0 dacdrv n=2
+x20 c0 bus2 vref 0 0 dvdd avdd 0 dacdrv n=1
+x2d cd bus2 vref 0 0 dvdd avdd 0 dacdrv n=1
 xac2 top2 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 cd cdac
 xts2 top2 vcmi dvdd dvdd avdd 0 topsw
 .control

@@ -25,7 +25,7 @@ each size in a short comment beside the device and estimated wire loads as plain
 | tgsw | `a b trk dvdd avdd avss` — trk = 1: a (rrbuf out) to b (bus) | |
 | topsw | `top vcm smp dvdd avdd avss` — smp = 1: top to vcm | |
 | cdac | `top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd` — 512..1 units on b9..b0, one dummy unit on bd | |
-| dacdrv | `bot bus vref bit trk dvdd avdd avss` — trk = 1: bot to bus; trk = 0: bot to vref if bit, else to avss; break-before-make | `n` = units on bot |
+| dacdrv | `bot bus vref bit trkb dvdd avdd avss` — trkb (AVDD level, from the one trk level shifter in sar_analog) = 0: bot to bus; trkb = 1: bot to vref if bit, else to avss; break-before-make | `n` = units on bot |
 | sacomp | `inp inn ck cal t4 t3 t2 t1 t0 q ib dvdd avdd avss` — ck = 1 evaluates, ck = 0 resets the StrongARM; the SR latch holds q (AVDD level); cal = 1 lowers every threshold by half a trim step | |
 | trimdac | instantiated inside sacomp; its ports are sacomp's own business | |
 | rrbuf | `inp inn out ib avdd avss` — used as a follower (inn tied to out) | |
