@@ -1,10 +1,9 @@
-# nukrail_sar10: build and check. `make adc` is the main job, `make test` the whole test (CI calls it).
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= adc
 
-.PHONY: all adc adc-recal adc-mismatch sim trim-full trim-full-all test unit signoff lock clean
+.PHONY: all adc adc-recal adc-mismatch sim trim-full trim-full-all crossings test unit signoff lock clean
 
 all: test
 
@@ -20,7 +19,7 @@ adc-recal:
 adc-mismatch:
 	signoff sim signoff/sar10.toml adc --corner slow --samples 3
 
-# One bench at one corner while designing: make sim BENCH=buf_ac CORNER=slow
+# one bench at one corner: make sim BENCH=buf_ac CORNER=slow
 sim:
 	signoff sim signoff/sar10.toml $(BENCH) --corner $(CORNER)
 
@@ -32,7 +31,11 @@ trim-full:
 trim-full-all:
 	@set -e; for c in tt slow fast; do $(MAKE) --no-print-directory trim-full CORNER=$$c; done
 
-# The project's own tests (measurement code), then every configuration through the sign-off.
+# the blocks' shortest benches at six crossings of process, supply, temperature and passives; not run by CI
+crossings:
+	signoff run tb/crossings.toml --out build/crossings
+
+# measurement tests, then every configuration through the sign-off
 test: unit signoff
 
 # pytest is installed on a machine that lacks it

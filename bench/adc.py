@@ -288,7 +288,8 @@ def main():
     plan = schedule(recal)
     path = os.path.join(directory, f"{name}.sp")
     with open(path, "w") as f:
-        f.write(deck(header, netlist, root, vvp, plan))
+        # ngspice lower-cases the paths in a model line, so the sequencer is named relative to the run folder
+        f.write(deck(header, netlist, root, os.path.basename(vvp), plan))
     spiceinit.write(os.path.join(directory, ".spiceinit"))
     if "--deck-only" in sys.argv:
         print(path)

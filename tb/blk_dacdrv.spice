@@ -28,8 +28,8 @@ ctrkb trkb 0 30f
 * array's series capacitance, which lowers the real load, is left out.
 x9 bot9 bus vref bit trkb dvdd avdd 0 dacdrv n=512
 x0 bot0 bus vref bit trkb dvdd avdd 0 dacdrv n=1
-xc9 tp bot9 cdac_u512
-xc0 tp bot0 cdac_u1
+* the array itself, so that signoff supplies it as a cell: the other bits' plates sit at 0
+xac tp bot9 0 0 0 0 0 0 0 0 bot0 0 cdac
 
 * the other nine drivers on trkb, on a bus of their own so that their bit caps do not load the msb's bus
 rbx  bss  busx 50

@@ -110,4 +110,70 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     impedance and decoupling (bench/adc.py); the wire load was not kept. The CI run of f181907 then converted at
     every corner (largest code error 0.54 / 0.54 / 0.67 LSB at tt / slow / fast).
 
+## Corners, mismatch and the sign-off's time
+
+27. **startup could not fail on a dead state.** Its settled values were taken from the run itself, so a block stuck
+    at zero current read as settled. Fix: absolute bands on the final vmid, vcm - vmid, the buffer output - vmid,
+    the three bias currents (read from the mirror devices) and the AVDD current, each a project row; the settle
+    time counts the bias currents themselves. A planted fault, the vcm follower's mirror gate on avss, now fails
+    startup_vcm (-730 mV against -200..+50 mV) and startup_bias_follower (signoff sim startup at tt on the
+    patched copy).
+28. **rrbuf's cascodes were in triode at fast, and the DC loop gain was 69 to 72 dB at 0.1 V.** vbn2 came from a
+    weak 1.5/2 um diode whose overdrive grows with temperature, so g1/g2 rose to 0.40 V, while the output nmos
+    gate at the top of XMN8 fell with Vt to 0.53 V. Fix: XMNC 3/2 um, which puts g1/g2 at 0.25 / 0.22 / 0.20 V at
+    fast / tt / slow. The gain at 0.1 V at fast was then 78.5 dB, and XMP5/XMP6 went from 64/1 to 144/2 um for
+    output resistance: 81.1 dB (signoff sim buf_ac at fast).
+29. **Wider replica mirrors raised the UGF peak at the upper transition** (XMPR1/2 at 64/2 um: 24.0 MHz at 3.2 V
+    against 19.9 MHz at mid-range at fast, a spread of 21.8 %). Fix: they stay at 32/2 um; their headroom is short
+    only above CM 3.3 V at fast, outside the input range.
+30. **The zener sense device was at the edge of triode at fast** (0.12 V against a Vdsat of 0.15 V at CM 0.8 V),
+    because the shunt needed a large Vsg for its 30 uA. Fix: XMSH 4 -> 8 um, 0.24 V across the sense device.
+31. **A failed operating point in buf_ac let the last point's AC data through again** (at slow, CM 0.7 V, with the
+    transient operating point in 100 ns steps: the 0.7 V line repeated the 0.6 V figures). Fix: each point prints
+    its AC plot's name and bench/bufac.py fails the run when a name repeats; the transient operating point stays
+    at 10 ns steps.
+32. **buf_ac voided itself at tt.** The test `if $last ne none` made ngspice look for a vector named none, and any
+    ngspice error voids a run. Fix: the DC sweep between points that needed it was removed, which also halved the
+    bench's time.
+33. **zener_step found no operating point at slow** with the transient operating point in 100 ns steps ('timestep
+    too small' at vref). Fix: 10 ns steps, as in buf_ac.
+34. **The planted Miller fault is caught at every corner.** With the 15-point buf_ac, every point solves under the
+    fault: least phase margin 36.7 / 41.2 / 33.1 deg at tt / slow / fast (limit 55), which settles item 25.
+35. **The calibration left a one-sided residual.** The sequencer's search ends on the largest threshold below the
+    offset, so the residual was 0 to 1 step of one sign. Fix: while cal is high the trimdac takes va one tap
+    higher, so every threshold sits half a step below its conversion value and the search rounds. The residual
+    over 20 samples is -0.67..+0.68 / -0.55..+0.55 / -0.67..+0.68 mV at tt / slow / fast (half a step 0.72 mV).
+36. **Altering the trim and cal sources mid-run stopped the trim bench at slow and fast** ('timestep too small' at
+    ibias or vref, 1.5 ns before the ramps). Fix: trim and cal are planned PWL sources; only the bottom plate is
+    altered by the search.
+37. **The trim search's first prediction was 23 mV off at tt.** v(top) - v(vcm) was read 4 ns after smp fell,
+    during topsw's transient. Fix: a sample cycle without ck, read at 120 ns.
+38. **The latch's offset moves the threshold 1.2 mV rms from the preamplifier's linear prediction**, and one of 6 tt
+    samples did not bracket. Fix: the first bracket is +-6 mV with 8 decisions.
+39. **Two of 20 tt comparator decks stopped at ck edges** with ideal supplies. Fix: avdd and dvdd through 1 Ohm with
+    100 pF at the pins, as in the adc bench.
+40. **A trimdac port net takes the parent's name** (xcmp.va, not xcmp.xtd.va), and vectors made by `let` in a dc
+    plot are not seen from the transient plot. Fix: the names are the parent's, and values cross plots through
+    shell variables.
+41. **ngspice lower-cases the paths in a deck's model lines.** A run folder with a capital letter lost the
+    sequencer ('Unable to open input file') and every measure failed. Fix: d_cosim names the compiled sequencer
+    relative to the run folder.
+42. **ngspice cuts trtol to 1 for the whole circuit whenever a deck holds XSPICE devices**, which doubled the time
+    points of every bit cycle. Fix: `set xtrtol=7` in the adc decks, checked against the old settings
+    (doc/solver-check.md: the same codes, code errors within 0.0008 LSB).
+43. **Trap integration with trtol 7 stopped a mismatch sample at slow** 1.26 us into the supply ramp. Fix: gear.
+44. **The first blk_dacdrv after the shared trk shifter put nine load drivers on the MSB's bus**, which read the MSB's
+    tau to the bus as 0.49 ns instead of 0.36 ns. Fix: the load drivers have their own bus.
+45. **rrbuf missed two rows at crossings outside the three corners** (tb/crossings.toml, buf_ac): a DC loop gain of
+    76.0 dB at CM 0.1 V at ff, 125 C, 2.7 V (row 80), and a UGF spread of 20.7 % at ff, 125 C, 3.6 V with wcs
+    passives (row 20). Causes: at 0.1 V the output nmos is in triode (gds 348 uS), so the second stage gives 17 dB,
+    and the first stage's output resistance is set by its lower side, the mirror MN6 (46.6 uA, 0.06 V above
+    Vdsat) under a 1 um cascode with gm/gds 49; the spread is the N pair's gm at CM 3.2 V, where the P tail runs out
+    of headroom and the zener shunt is nearly off, over a low mid-range UGF. A mend was found (cascodes XMN7/XMN8
+    80/2.5 um and a 2.0 uA zener reference: 81.3 dB and 18.6 % at those crossings), but it lowered the least phase
+    margin at fast from 63.4 to 57.3 deg and raised buf_step's overshoot at fast from 11.5 to 18.4 %, thin against
+    the rows at the specification's own corners before the core is even extracted. Not kept: the two crossings
+    stand in signoff/pending. Rejected on the way: MN5/MN6 at 128/2 um (79.3 dB, phase margin 48.6 deg at the
+    crossing: the mirror pole), cascodes 96/3 um (82.1 dB, 53.4 deg), a higher vbn2 (79.5 dB).
+
 Figures in this file are from the schematic; each names its bench, or the trim or adc bench where none is named.
