@@ -124,20 +124,26 @@ Review of the first landing
      - CI far over its time
      - CI of f181907: 115 min on 8 cores
      - serious
-     - FILL
+     - The whole-converter run is split into adc and adc_recal, which run side by side and keep only the
+       conversions that rows read. The eleven trk level shifters of the DAC drivers are one. The adc decks run
+       gear with KLU and ngspice's own trtol (doc/solver-check.md). The trim bench searches two codes and reads the
+       rest through the multiplexers, and buf_ac walks 15 CM points
      - doc/bench-times.md
    * - L2
      - rrbuf's offset step between pair regions is 2.5 times the plan
      - trim, 20 samples: pair sigma 1.5 to 1.9 mV against 0.7 mV
      - serious
-     - FILL
-     - FILL
+     - The summing sources are 144/2 um, which lowered the offsets by 8 %. What calibration at mid-scale leaves at
+       0.1 V and at 2.4 V is measured for every sample, and its sigma is inside 1.2 mV at every corner; the pairs'
+       own mismatch sets it now
+     - project rows trim_end_offset_low and trim_end_offset_high (20 samples, every corner); ``make adc-mismatch``
    * - L3
      - rrbuf cascodes in triode at fast
      - ff, 125 C, 3.6 V: XMN8 Vds below Vdsat, DC loop gain 69 dB at 0.1 V
      - serious
-     - FILL
-     - FILL
+     - vbn2 comes from a 3/2 um diode, which puts g1/g2 at 0.25 V at fast, and the summing sources are 144/2 um for
+       output resistance
+     - project row buf_dc_gain (least DC loop gain over CM 0.1..2.4 V, every corner)
    * - L4
      - startup cannot fail on a dead state
      - a block stuck at zero current reads as settled
@@ -150,33 +156,41 @@ Review of the first landing
      - The zener regulator's loop is never shown stable; class-AB quiescent current not controlled
      - fast, CM 0.6 V: sense device out of saturation; MPO 76 to 211 uA over CM
      - minor
-     - FILL
-     - FILL
+     - tb/zener_step.spice steps ibias by 10 % with both pairs conducting and watches the zener voltage; the shunt
+       is twice as wide, for the sense device's headroom. The output quiescent current is printed at each CM and
+       still rises over CM
+     - project row zener_overshoot; buf_ac's iq_ua at each CM; pending row rrbuf_quiescent
    * - L6
      - The trim search leaves a one-sided residual
      - a 5 mV offset with 1.4 mV steps ends 0.8 mV below
      - minor
-     - FILL
-     - FILL
+     - While cal is high the trimdac takes va one tap higher, so every threshold sits half a step below its
+       conversion value and the search rounds. The adc bench converts the centre of code 512 beside 1.25 V
+     - the trim bench's cal_residual_mv for every sample; the adc bench's fourth conversion
    * - L7
      - 27 of 32 trim thresholds are interpolated from string taps
      - a decode slip at an unsearched code is invisible
      - minor
-     - FILL
-     - FILL
+     - The trim bench reads va and vb through the multiplexers for all 32 codes in both cal states and fails on a
+       decode slip; step and offset are divided by the measured attenuation from the input to the top plate.
+       ``make trim-full`` searches all 32 codes; tb/blk_trimdac.spice shows a code change settled 120 ns later
+     - rows trim_coverage and trim_step; ``make trim-full`` at each corner (doc/bench-times.md)
    * - L8
      - Measurement tests let mutations through
      - cal_cycles = min, trim_shift_codes sign swapped, err_max dropping negative errors, step_mv from the smallest
        step, the trim offset's sign swapped; in-deck worst picks untested
      - serious
-     - FILL
-     - FILL
+     - A test catches each of the five mutations. The worst picks of buf_ac, buf_step, zener_step and startup are
+       made by short scripts (bench/bufac.py, bufstep.py, zenerstep.py, startup_settle.py) with tests on known cases
+       in both orders
+     - tests/test_adcmeas.py, test_trim.py, test_bufac.py, test_bufstep.py, test_zenerstep.py, test_startup_settle.py
    * - L9
      - The only planted fault is a listed miss
      - rrbuf_miller_to_avss at slow: buf_ac's operating point stops at CM 0.8 V
      - minor
-     - FILL
-     - FILL
+     - buf_ac solves each of its 15 points from its own operating point, and the bench fails when a point repeats
+       the last one's AC data; under the fault every point solves at every corner
+     - the fault rrbuf_miller_to_avss in CI
    * - L10
      - A fresh machine's test command fails; records not current
      - ``make test`` without pytest
@@ -195,13 +209,13 @@ Review of the first landing
      - summaries at the top of files, ruled lines, clipped names
      - minor
      - Files are brought to the style as they are touched
-     - FILL
+     - every file changed with this table; the block benches under tb/ that were not changed keep their opening comments
    * - L13
      - The trimdac's settling claim is twice the time it gets
      - trim changes on the rising edge and ck rises on the falling one: 125 ns
      - minor
-     - FILL
-     - FILL
+     - The claim gives the settling measured 120 ns after a code change: 0.047 mV at slow for a search step
+     - tb/blk_trimdac.spice, run by ``make trim-full``
    * - L14
      - The sequencer's outputs are unknown until the first clock edge
      - rst_n low from time 0 with no edge: every output X at 5 ns in Icarus
@@ -212,11 +226,14 @@ Review of the first landing
      - The buffer output and the floating bus leave the rails
      - bufout at 3.4 V and -0.3 V for about 10 ns at the start of track
      - minor
-     - FILL
-     - FILL
+     - The adc bench prints the largest excursion of the buffer output and of the bus beyond each rail. Every code is
+       right at every corner, so no harm shows in simulation. ngspice does not model the substrate and well
+       currents of the forward-biased junctions, so the question goes with the layout
+     - adc's bufout_over_mv, bufout_under_mv, bus_over_mv, bus_under_mv at every corner
    * - L16
      - The main job ends in an error after an hour
      - ``make adc`` exited 2 after 56 min because model_agree has no value yet
      - minor
-     - FILL
-     - FILL
+     - ``make adc`` runs the adc part alone. It prints every figure and exits non-zero while model_agree has no
+       value, which the README says
+     - README, Commands

@@ -11,6 +11,9 @@ Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Vrefs vrefs 0 {vref}
 Rref  vrefs vref 1
+* the macro's vref decoupling, as in sar_analog: without it the transient operating point stopped at vref
+XCR1  vref 0 cap_cmim w=81.6u l=81.6u
+XCR2  vref 0 cap_cmim w=81.6u l=81.6u
 * ibias: 10 uA from avdd into the bias block's diode
 Iib   avdd ibias 10u
 Xvmid vref vmid 0 vmid

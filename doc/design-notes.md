@@ -175,5 +175,16 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     the rows at the specification's own corners before the core is even extracted. Not kept: the two crossings
     stand in signoff/pending. Rejected on the way: MN5/MN6 at 128/2 um (79.3 dB, phase margin 48.6 deg at the
     crossing: the mirror pole), cascodes 96/3 um (82.1 dB, 53.4 deg), a higher vbn2 (79.5 dB).
+46. **buf_ac stopped at tt once the drivers shared one trk level shifter** (CI run of c4d7f00: the transient
+    operating point failed at CM 2.7, 2.8 and 3.2 V with 'timestep too small', trouble with node vref, and the rows
+    had no value; the same points failed under the planted fault). Cause: vref reached the track load's drivers
+    through the bench's 1 Ohm with no decoupling, a stiff node for the transient operating point. Fix: the macro's
+    own vref decoupling (2 x 10 pF, as in sar_analog) in the bench; every point then solves at every corner, and
+    under the fault at tt as well (signoff sim buf_ac at each corner).
+47. **The 2.4 V conversion at fast reads one code higher after the calibration began to round** (+1.53 against
+    +0.54 LSB, adc bench at fast). Bisected on the schematic: the old trimdac with the new rrbuf gives code 982, the
+    new trimdac with the old rrbuf 983. The pin sits at 2.3974 V, 0.03 LSB below the edge of code 982, and rounding
+    moves the conversion threshold by up to half a step (0.29 LSB), so the code crossed that edge. The row (3 LSB) is
+    met; nothing was changed.
 
 Figures in this file are from the schematic; each names its bench, or the trim or adc bench where none is named.
