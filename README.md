@@ -22,42 +22,50 @@ sequencer), -40 to 125 C. Sixteen 4 MHz clock cycles make one conversion.
 ## Results (schematic)
 
 Every figure below is from the schematic: each block on sg13_hv transistors with estimated wire loads, the sequencer
-in Icarus through ngspice's d_cosim; nothing is drawn or extracted yet. Runs: **CI** is `signoff run
-signoff/sar10.toml` from `.ci/run` on a clean clone of commit f181907 on 2026-12-25 (tables in
-build/signoff/sar10/; trim with 20 fixed-seed mismatch samples at each corner); its verdict was SIGNOFF OPEN, every
-unmet or unbuilt item standing in signoff/pending. Limits are the specification's.
+in Icarus through ngspice's d_cosim. Nothing is drawn or extracted yet. **CI** is `signoff run signoff/sar10.toml`
+from `.ci/run` on a clean clone of commit b643cd9 with an empty HOME (8 cores, 33.4 minutes, 188 core-minutes; trim
+with 20 fixed-seed mismatch samples at each corner). Its verdict was SIGNOFF OPEN, every unmet or unbuilt item
+standing in signoff/pending. Limits are the specification's, or the project's where a row says so.
 
-| Row | Limit | tt | slow | fast | Run | State |
-|---|---|---|---|---|---|---|
-| Code error at 0.1 V (LSB) | +-3 | +0.50 | -0.46 | +0.67 | CI adc | met |
-| Code error at 1.25 V (LSB) | +-3 | -0.50 | -0.50 | -0.50 | CI adc | met |
-| Code error at 2.4 V (LSB) | +-3 | +0.43 | -0.54 | +0.55 | CI adc | met |
-| Largest code error over the run (LSB) | 3 | 0.54 | 0.54 | 0.67 | CI adc | met |
-| Calibration, cycles from reset release | 64 | 48 | 48 | 48 | CI adc | met |
-| AVDD current while converting (mA; the row is at tt) | 1.0 | 0.417 | 0.355 | 0.447 | CI adc | met |
-| Trim code after a short reset less the first (codes, project row) | +-1 | 0 | 0 | 0 | CI adc | met |
-| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | 14.3 | 14.7 | 18.0 | CI buf_ac | met |
-| Buffer phase margin, least over CM (deg) | 55 | 72.2 | 76.6 | 64.6 | CI buf_ac | met |
-| Buffer UGF at mid-range / least over CM (MHz, plan >= 15) | | 23.7 / 20.7 | 25.2 / 21.8 | 20.0 / 17.2 | CI buf_ac | printed |
-| Tracking delay tau = 1/(2 pi UGF) over CM (ns) | | 5.88..7.69 | 5.50..7.29 | 6.75..9.26 | CI buf_ac | printed |
-| Second-stage gain at 0.1 / VDD-0.1 V (dB, plan 20) | | 20.6 / 21.0 | 25.7 / 24.9 | 15.5 / 17.5 | CI buf_ac | printed; below the plan at fast |
-| Small-step overshoot (%) | 20 | 4.0 | 0.5 | 9.7 | CI buf_step | met |
-| vcm overshoot after the array's kick (%) | | 0 | 0 | 0 | CI buf_step | printed |
-| Start-up settling after the ramp (us) | 10 | 4.77 | 5.87 | 3.83 | CI startup | met |
-| Trim coverage, sigma of offset / range | 0.25 | 0.145 | 0.136 | 0.174 | CI trim | met |
-| Largest trim step (mV) | 2.44 | 1.417 | 1.478 | 1.358 | CI trim | met |
-| Offset before trim, sigma (mV, printed) | | 3.03 | 2.89 | 3.46 | CI trim | printed |
-| Offset before trim without mismatch (mV, project row) | +-3 | 1.43 | 0.63 | 2.11 | CI trim | met |
-| SNDR, model (dB) | 56 | | | | | not built |
+| Row | Limit | tt | slow | fast | State |
+|---|---|---|---|---|---|
+| Code error at 0.1 V (LSB) | +-3 | +0.50 | +0.54 | +0.63 | met |
+| Code error at 1.25 V (LSB) | +-3 | +0.50 | +0.50 | -0.50 | met |
+| Code error at 2.4 V (LSB) | +-3 | +0.43 | +0.46 | +1.53 | met |
+| Largest code error over the run (LSB) | 3 | 0.50 | 0.54 | 1.53 | met |
+| Calibration, cycles from reset release | 64 | 48 | 48 | 48 | met |
+| AVDD current while converting (mA, row at tt) | 1.0 | 0.413 | | | met |
+| Trim code after a short reset less the first (codes, project row) | +-1 | 0 | 0 | 0 | met |
+| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | 14.6 | 14.1 | 18.5 | met |
+| Buffer phase margin, least over CM (deg) | 55 | 70.4 | 75.0 | 63.4 | met |
+| Buffer DC loop gain, least over CM 0.1..2.4 V (dB, project row) | 80 | 86.2 | 91.9 | 81.1 | met |
+| Buffer UGF at mid-range / least over CM (MHz, plan 15) | | 23.4 / 20.7 | 25.1 / 21.9 | 19.7 / 17.4 | printed |
+| Tracking delay tau = 1/(2 pi UGF) over CM (ns) | | 5.94..7.68 | 5.56..7.25 | 6.81..9.15 | printed |
+| Output quiescent current over CM (uA, designed 80) | | 120..221 | 85..164 | 133..230 | printed, pending |
+| Small-step overshoot (%) | 20 | 9.3 | 6.7 | 11.5 | met |
+| Zener regulator, overshoot after a 10 % bias step (%, project row) | 20 | 0 | 0 | 0 | met |
+| Start-up settling after the ramp (us) | 10 | 4.77 | 5.87 | 3.83 | met |
+| Start-up vcm less vmid (mV, project row) | -200..50 | -104 | -84 | -154 | met |
+| Start-up AVDD current in reset (uA, project row) | 200..740 | 404 | 348 | 431 | met |
+| Offset before trim without mismatch (mV, project row) | +-3 | 1.61 | 0.62 | 2.35 | met |
 
-A planted fault (tests/faults/rrbuf_miller_to_avss.patch, applied by `signoff run` to a copy: rrbuf's Miller
-capacitor for the output nmos wired to avss) drops buf_ac's least phase margin to 39.6 / 35.3 deg at tt / fast in
-the CI run; at slow its operating point at CM 0.8 V stops, so the case is not caught cleanly and stands in
-signoff/pending as a listed miss.
+Mismatch rows, 20 samples at each corner, least and greatest over the three corners:
 
-What is open, with reasons and best figures, is listed in signoff/pending; the design's failures and their fixes
-are in doc/design-notes.md, and the review table in doc/design_review.rst.
+| Row | Limit | Least | Greatest | State |
+|---|---|---|---|---|
+| Trim coverage, sigma of offset / range | 0.25 | 0.096 | 0.132 | met |
+| Largest trim step (mV) | 2.44 | 1.379 | 1.512 | met |
+| Offset before trim, sigma (mV) | printed | 2.19 | 2.83 | printed |
+| Offset left at 0.1 V after calibration, sigma (mV, project row) | 1.2 | 0.61 | 0.73 | met |
+| Offset left at 2.4 V after calibration, sigma (mV, project row) | 1.2 | 0.08 | 0.68 | met |
+| SNDR, model (dB) | 56 | | | not built |
 
+Two planted faults are caught in the same run: rrbuf's Miller capacitor for the output nmos wired to avss fails
+buf_phase_margin at every corner, and the vcm follower's bias mirror with its gate on avss fails startup_vcm.
+
+What is open, with reasons and best figures, is listed in signoff/pending. The design's failures and their fixes
+are in doc/design-notes.md, the review table in doc/design_review.rst, the crossings in doc/crossings.md and the
+bench times in doc/bench-times.md.
 
 ## Blocks
 | Block | File | Circuit |

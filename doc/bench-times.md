@@ -1,24 +1,21 @@
 # Bench run times
 
-Wall time of one run on one core (ngspice with one thread), from the runs named. The plan's CI budget: adc <= 15 min
-a corner, trim <= 1 min a sample, buf_ac, buf_step and startup <= 2 min a corner, 30 min in all on 8 cores.
+All times are from the CI run of commit b643cd9: `.ci/run` on a clean clone with an empty HOME, 8 cores, `signoff
+run` with its default of one job a core. A run's time is from its deck to its last log, so it includes any sharing
+of the machine. The schematic is simulated throughout.
 
-| Bench | Run | Time a run | Against the plan |
-|---|---|---|---|
-| adc | bench/adc.py at tt, rshunt and default tolerances (sim_wall_s) | 35 min (2118 s) | over (15 min) |
-| adc | bench/adc.py at slow, same settings | 37 min (2190 s) | over |
-| adc | bench/adc.py at tt, tight abstol/vntol/chgtol, no rshunt | 57 min (3435 s) | over |
-| adc | CI run of 87f714c (vntol 1e-5, chgtol 1e-15, rshunt 1e12), tt / slow / fast | 57 / 61 / 51 min (3437 / 3678 / 3062 s), three at once beside the rest of CI | over |
-| adc | CI run of f181907 (supplies through 1 Ohm and 100 pF), tt / slow / fast | 70 / 73 / 63 min (4204 / 4398 / 3775 s), three at once, beside up to three other adc runs for their first 18 min | over |
-| trim | CI run of 87f714c, one mismatch sample (fe + pair + cmp decks), fast | 84..103 s, mean 97 s | over (1 min) |
-| trim | CI run of f181907, one sample at any corner, with solver retries | 83..459 s, beside up to seven other adc runs (a load of 11 to 15 on 8 cores) | over |
-| trim | nominal run at tt (signoff sim trim --corner tt --samples 0) | 108 s | over |
-| buf_ac | CI run of f181907 (35 CM points, alter continuation), tt / slow / fast | 9.5 / 18 / 8.8 min, beside seven other adc runs | over (2 min) |
-| buf_step | CI run of f181907, tt / slow / fast | 2.2 / 2.2 / 2.0 min, the same | over at tt and slow |
-| startup | CI run of f181907, tt / slow / fast | 3.2 / 4.3 / 1.5 min, the same | over at tt and slow |
+| Bench | Runs | Time a run | Core-minutes | Plan |
+|---|---|---|---|---|
+| adc | 3 corners | 14.5 / 17.0 / 15.2 min (tt / slow / fast, from the run of c4d7f00; the adc runs of b643cd9 are alike) | 47 | 15 min |
+| adc_recal | 3 corners | 6.7 to 9.3 min | 25 | 15 min |
+| trim | 60 samples and 3 nominal runs | 79 to 94 s on average at each corner | 89 | 40 s a sample |
+| buf_ac | 3 corners | 2.5 to 6 min | 10 | 2 min |
+| buf_step | 3 corners | 1 min | 3 | 2 min |
+| zener_step | 3 corners | 0.5 min | 1.5 | |
+| startup | 3 corners | 0.7 to 2.1 min | 4.3 | 2 min |
+| faults (buf_ac, startup) | 6 runs | 253 s for the check | 12 | |
 
-The adc run is a 58 us transient of the whole macro (about 1500 MOS devices and 1024 capacitor instances) with the
-sequencer in d_cosim. The trim sample's cost is the comparator deck: 36 decisions of about 2 s each.
-
-The whole CI run took 75 minutes for commit 87f714c and 103 minutes for commit 1a1c734 (8 cores), against the
-plan's 30; the run of f181907 shared the machine with other adc runs for its first 45 minutes and took 115 minutes.
+The whole run took 33.4 minutes of wall time and 188 core-minutes (11265 s of CPU, /usr/bin/time over .ci/run).
+The core-minutes are inside the budget of 240, so a 2-core machine finishes in about 95 minutes. The wall time is
+3.4 minutes over the 30-minute aim: signoff starts the adc runs only once the trim samples are under way, about 16
+minutes into the run, and an adc run takes 15 to 17 minutes. This stands in signoff/pending.
