@@ -4,6 +4,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import postlog  # noqa: E402
+
 DC_GAIN_TOP_V = 2.4
 
 
@@ -98,15 +101,7 @@ def report(text):
 
 
 def main(argv):
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        with open(path) as f:
-            lines = report(f.read())
-    except (OSError, MeasureError) as err:
-        print(f"bufac: {err}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return postlog.run("bufac", report, MeasureError, argv)
 
 
 if __name__ == "__main__":

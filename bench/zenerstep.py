@@ -4,6 +4,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import postlog  # noqa: E402
+
 EDGES = ("up", "down")
 
 
@@ -54,15 +57,7 @@ def report(text):
 
 
 def main(argv):
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        with open(path) as f:
-            lines = report(f.read())
-    except (OSError, MeasureError) as err:
-        print(f"zenerstep: {err}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return postlog.run("zenerstep", report, MeasureError, argv)
 
 
 if __name__ == "__main__":
