@@ -1,9 +1,10 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCH   ?= adc
 
-.PHONY: all adc adc-recal adc-mismatch sim trim-full trim-full-all crossings test unit signoff lock clean
+.PHONY: all adc adc-recal adc-mismatch sim trim-full trim-full-all crossings layout layout-png test unit signoff lock clean
 
 all: test
 
@@ -35,6 +36,14 @@ trim-full-all:
 crossings:
 	signoff run tb/crossings.toml --out build/crossings
 
+# the drawn buffer core, and its picture for the docs
+layout:
+	$(KLAYOUT) -r layout/rrbuf.py
+
+layout-png: layout
+	$(KLAYOUT) -rd gds=build/rrbuf.gds -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		-rd png=doc/img/rrbuf.png -r layout/png.py
+
 # measurement tests, then every configuration through the sign-off
 test: unit signoff
 
@@ -43,7 +52,7 @@ unit:
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 lock:

@@ -57,10 +57,4 @@ XRZA  a    ca   avss rppd w=1u l=12u                       ; ~3 kOhm nulling res
 XCCA  ca   out  cap_cmim w=27u l=27u                       ; 1.1 pF Miller to MPO's gate: PM >= 64 deg at fast
 XRZB  b    cb   avss rppd w=1u l=12u                       ; ~3 kOhm
 XCCB  cb   out  cap_cmim w=27u l=27u                       ; 1.1 pF Miller to MNO's gate
-* wire: output node to the switch and the feedback to inn
-Cw1   out  avss 30f
-* wire: tails and zener
-Cw2   ps   avss 10f
-* wire
-Cw3   ns   avss 10f
 .ends rrbuf
