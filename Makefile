@@ -35,6 +35,13 @@ trim-full-all:
 crossings:
 	signoff run tb/crossings.toml --out build/crossings
 
+# the project's own LU.b and wide-line space figures on a drawn core
+GDS ?= build/rrbuf.gds
+TOP ?= rrbuf
+.PHONY: rulecheck
+rulecheck:
+	$(PYTHON) layout/rulecheck.py $(GDS) --top $(TOP)
+
 # measurement tests, then every configuration through the sign-off
 test: unit signoff
 
