@@ -112,8 +112,9 @@ def latchup(drawn):
         else:
             low = middle
 
+    worst = next(beyond(low).each_merged()).bbox()
     far = beyond(drawn.dbu_of(LU_B_UM))
-    return high * drawn.dbu, beyond(low).bbox(), [p.bbox() for p in far.each_merged()]
+    return high * drawn.dbu, worst, [p.bbox() for p in far.each_merged()]
 
 
 def wide_space(drawn):

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -38,6 +39,12 @@ def run(path, *options):
     return result, figures
 
 
+def worst_place(result, what):
+    line = next(line for line in result.stdout.splitlines() if line.startswith(f"worst {what}"))
+    x, y = re.search(r"at \(([-0-9.]+), ([-0-9.]+)\)", line).groups()
+    return float(x), float(y)
+
+
 def tie(left, bottom):
     return [(ACTIV, (left, bottom, left + 1, bottom + 1)), (PSD, (left - 0.1, bottom - 0.1, left + 1.1, bottom + 1.1))]
 
@@ -57,6 +64,7 @@ def test_short_strip_30_um_from_its_tie(tmp_path):
 def test_long_strip_tied_at_one_end(tmp_path):
     result, f = run(write(tmp_path / "a.gds", tie(0, 0) + n_plus(1.5, 0, 61, 1)))
     assert f["lu_b_worst_um"] == pytest.approx(60, abs=0.5)
+    assert worst_place(result, "LU.b")[0] == pytest.approx(61, abs=0.1)
     assert result.returncode == 1
 
 
@@ -91,15 +99,16 @@ def wide_pair(layer, left, space, width=0.5, run=4.0):
     return [(layer, (left, 0, left + width, run)), (layer, (left + width + space, 0, left + width + space + 0.2, run))]
 
 
-@pytest.mark.parametrize("metal1_space, metal3_space, worst_layer, worst", [
-    (0.20, 0.23, "Metal1", -0.02),
-    (0.21, 0.20, "Metal3", -0.04),
+@pytest.mark.parametrize("metal1_space, metal3_space, worst_layer, worst, worst_x", [
+    (0.20, 0.23, "Metal1", -0.02, 0.6),
+    (0.21, 0.20, "Metal3", -0.04, 10.6),
 ])
-def test_worst_margin_over_layers(tmp_path, metal1_space, metal3_space, worst_layer, worst):
+def test_worst_margin_over_layers(tmp_path, metal1_space, metal3_space, worst_layer, worst, worst_x):
     shapes = wide_pair(METAL1, 0, metal1_space) + wide_pair(METAL3, 10, metal3_space)
     result, f = run(write(tmp_path / "a.gds", shapes))
     assert f["wide_space_margin_um"] == pytest.approx(worst, abs=1e-4)
     assert f"worst wide-line space: {worst_layer}" in result.stdout
+    assert worst_place(result, "wide-line space") == pytest.approx((worst_x, 2), abs=0.05)
     assert result.returncode == 1
     assert result.stdout.count("violation Metal") == 2
 
@@ -182,4 +191,11 @@ def test_farthest_of_two_areas_counts(tmp_path, first, second):
     shapes = tie(0, 0) + n_plus(first, 0, first + 1, 1) + tie(0, 100) + n_plus(second, 100, second + 1, 101)
     result, f = run(write(tmp_path / "a.gds", shapes))
     assert f["lu_b_worst_um"] == pytest.approx(14, abs=0.1)
+    assert worst_place(result, "LU.b") == pytest.approx((15, 0.5 if first > second else 100.5), abs=0.6)
     assert result.returncode == 0
+
+
+def test_n_plus_without_any_tie_fails(tmp_path):
+    result, f = run(write(tmp_path / "a.gds", n_plus(0, 0, 1, 1)))
+    assert f["lu_b_worst_um"] == float("inf")
+    assert result.returncode == 1
