@@ -15,7 +15,8 @@ DIGISUB = (60, 0)
 
 LU_B_UM = 20.0
 LU_B_RESOLUTION_UM = 0.005
-DISK_SIDES = 128
+COARSE_SIDES = 16
+FINE_SIDES = 64
 
 # rule, wider than (um), parallel run above (um), least space (um)
 METAL1_RULES = [("M1.e", 0.3, 1.0, 0.22), ("M1.f", 10.0, 10.0, 0.6)]
@@ -74,10 +75,10 @@ class Drawn:
                 f"..({box.right * self.dbu:.3f}, {box.top * self.dbu:.3f})")
 
 
-def disk(radius):
+def disk(radius, sides):
     # The vertices lie on the circle, so the grown ties fall short of it and the distance reads a little long.
-    points = [db.Point(round(radius * math.cos(2 * math.pi * k / DISK_SIDES)),
-                       round(radius * math.sin(2 * math.pi * k / DISK_SIDES))) for k in range(DISK_SIDES)]
+    points = [db.Point(round(radius * math.cos(2 * math.pi * k / sides)),
+                       round(radius * math.sin(2 * math.pi * k / sides))) for k in range(sides)]
     return db.Polygon(points)
 
 
@@ -96,21 +97,26 @@ def latchup(drawn):
     if ties.is_empty():
         return math.inf, n_plus.bbox(), [n_plus.bbox()]
 
-    def beyond(distance):
+    def beyond(distance, sides=FINE_SIDES):
         if distance == 0:
             return n_plus - ties
-        return n_plus - ties.minkowski_sum(disk(distance))
+        return n_plus - ties.minkowski_sum(disk(distance, sides))
+
+    def search(low, high, sides):
+        while high - low > step:
+            middle = (low + high) // 2
+            if beyond(middle, sides).is_empty():
+                high = middle
+            else:
+                low = middle
+        return low, high
 
     # search the least distance that covers every point of the N+ area
-    reach = n_plus.bbox() + ties.bbox()
-    low, high = 0, int(math.hypot(reach.width(), reach.height())) + 1
+    # A coarse disk, which holds one of cos(pi/16) times its radius, brackets the fine search.
     step = drawn.dbu_of(LU_B_RESOLUTION_UM)
-    while high - low > step:
-        middle = (low + high) // 2
-        if beyond(middle).is_empty():
-            high = middle
-        else:
-            low = middle
+    reach = n_plus.bbox() + ties.bbox()
+    _, coarse = search(0, int(math.hypot(reach.width(), reach.height())) + 1, COARSE_SIDES)
+    low, high = search(max(0, int(coarse * math.cos(math.pi / COARSE_SIDES)) - step), coarse + step, FINE_SIDES)
 
     worst = next(beyond(low).each_merged()).bbox()
     far = beyond(drawn.dbu_of(LU_B_UM))
