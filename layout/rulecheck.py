@@ -142,8 +142,8 @@ def wide_space(drawn):
                                            min_projection=drawn.dbu_of(run) + 1)
             for pair in pairs.each():
                 margin = round(pair.distance() * drawn.dbu - space, 6)
-                text = (f"{layer} {rule} space {margin + space:.3f} um, {space:.3f} required beside a line "
-                        f"{width:g} um or wider over a run above {run:g} um, at {drawn.place(pair.bbox())}")
+                text = (f"{layer} {rule} space {margin + space:.3f} um, {space:.3f} required beside a line wider than "
+                        f"{width:g} um over a run above {run:g} um, at {drawn.place(pair.bbox())}")
                 if margin < worst[0]:
                     worst = (margin, text)
                 if margin < 0:
