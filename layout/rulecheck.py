@@ -112,8 +112,8 @@ def latchup(drawn):
         return low, high
 
     # search the least distance that covers every point of the N+ area
-    # A coarse disk, which holds one of cos(pi/16) times its radius, brackets the fine search.
-    step = drawn.dbu_of(LU_B_RESOLUTION_UM)
+    # The coarse disk holds a circle of cos(pi/16) times its radius, so its answer brackets the fine search.
+    step = max(1, drawn.dbu_of(LU_B_RESOLUTION_UM))
     reach = n_plus.bbox() + ties.bbox()
     _, coarse = search(0, int(math.hypot(reach.width(), reach.height())) + 1, COARSE_SIDES)
     low, high = search(max(0, int(coarse * math.cos(math.pi / COARSE_SIDES)) - step), coarse + step, FINE_SIDES)
