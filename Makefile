@@ -1,10 +1,12 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+GDS     ?= build/rrbuf.gds
+TOP     ?= rrbuf
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCH   ?= adc
 
-.PHONY: all adc adc-recal adc-mismatch sim trim-full trim-full-all crossings layout layout-png test unit signoff lock clean
+.PHONY: all adc adc-recal adc-mismatch sim trim-full trim-full-all crossings layout layout-png rulecheck test unit signoff lock clean
 
 all: test
 
@@ -44,8 +46,12 @@ layout-png: layout
 	$(KLAYOUT) -rd gds=build/rrbuf.gds -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
 		-rd png=doc/img/rrbuf.png -r layout/png.py
 
+# the project's own LU.b and wide-line space figures on a drawn core
+rulecheck: layout
+	$(PYTHON) layout/rulecheck.py $(GDS) --top $(TOP)
+
 # measurement tests, then every configuration through the sign-off
-test: unit signoff
+test: unit rulecheck signoff
 
 # pytest is installed on a machine that lacks it
 unit:
