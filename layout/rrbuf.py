@@ -7,6 +7,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "analog", "rrbuf.spice")
 OUT = globals().get("out") or os.path.join(ROOT, "build", "rrbuf.gds")
 PORTS = ["inp", "inn", "out", "ib", "avdd", "avss"]
+# supplies and bias lines: they carry no signal, so tracks and spines of signal nets are kept apart by them
+QUIET = {"avdd", "avss", "ib", "nb", "vbp2", "vbn2", "vabn", "vabp", "xn", "xp"}
 
 # placement: rows from the bottom, each a list of groups in one guard ring
 # A unit is DEVICE:FINGERS; D:DEVICE is a one-finger dummy of that device's finger, tied to the group's body.
@@ -52,7 +54,9 @@ METALS = ["M1", "M2", "M3", "M4", "M5"]
 
 # geometry (um)
 WIRE = 0.30             # every routing wire: under the wide-line rules' 0.39 um
-PITCH = 0.60            # stubs and tracks
+PITCH = 0.60            # least stub pitch
+TRACK_PITCH = 0.90      # tracks; two signal tracks are never neighbours
+SPINE_PITCH = 1.20      # spine slots; a signal spine has no signal spine in the next slot
 VIA = 0.19
 PAD = 0.29              # via plus 0.05 on every side
 UNIT_GAP = 1.2          # Activ to Activ inside a group; bars reach 0.3 um past each device
@@ -63,7 +67,6 @@ WELL_OVER_RING = 0.62   # NWell over an N+ tie in thick oxide
 GROUP_GAP = 1.5
 WELL_GAP = 1.9          # between NWells of different nets, 1.8 um of PWell
 ROW_GAP = 1.5
-SPINE_CLEAR = 3.0
 
 
 def um(value):
@@ -163,8 +166,9 @@ class Drawing:
 
 
 class Terminal:
-    def __init__(self, net, layer, x0, x1, y):
+    def __init__(self, net, layer, x0, x1, y, prefer=None):
         self.net, self.layer, self.x0, self.x1, self.y = net, layer, x0, x1, y
+        self.prefer = x0 if prefer is None else prefer
         self.x = None
 
 
@@ -212,13 +216,13 @@ def draw_transistor(drawing, device, fingers, dummy, body, x, terminals):
     for g in gates:
         drawing.square("Cont", g.center().x, top + 0.33, 0.16)
     drawing.rect("M1", bar_left, top + 0.20, bar_right, top + 0.50)
-    terminals.append(Terminal(gate, "M1", bar_left + 0.15, bar_right - 0.15, top + 0.35))
+    terminals.append(Terminal(gate, "M1", bar_left + 0.15, bar_right - 0.15, top + 0.35, bar_left + 0.15))
 
     # source: even strips down to a Metal1 bar under the device
     for s in strips[0::2]:
         drawing.rect("M1", s.left, -0.45, s.right, s.bottom + 0.01)
     drawing.rect("M1", bar_left, -0.60, bar_right, -0.30)
-    terminals.append(Terminal(source, "M1", bar_left + 0.15, bar_right - 0.15, -0.45))
+    terminals.append(Terminal(source, "M1", bar_left + 0.15, bar_right - 0.15, -0.45, bar_right - 0.15))
 
     # drain: odd strips up to a Metal2 strap across the middle
     middle = top / 2
@@ -226,7 +230,7 @@ def draw_transistor(drawing, device, fingers, dummy, body, x, terminals):
         drawing.square("M1", d.center().x, middle, PAD)
         drawing.square("V1", d.center().x, middle, VIA)
     drawing.rect("M2", bar_left, middle - WIRE / 2, bar_right, middle + WIRE / 2)
-    terminals.append(Terminal(drain, "M2", bar_left + 0.15, bar_right - 0.15, middle))
+    terminals.append(Terminal(drain, "M2", bar_left + 0.15, bar_right - 0.15, middle, (bar_left + bar_right) / 2))
     return bar_left, bar_right, -0.60, top + 0.50
 
 
@@ -319,10 +323,13 @@ def draw_row(drawing, kind, groups, devices):
 
 
 def allocate(terminals):
-    """Gives every terminal its own stub position, PITCH apart, inside its bar."""
+    """Gives every terminal its own stub position, PITCH apart, inside its bar and near its preferred place.
+
+    A gate's stub sits at the left end of its device, a source's at the right end and a drain's in the middle, so
+    that neighbouring devices' drains do not run side by side."""
     taken = []
-    for t in sorted(terminals, key=lambda t: (t.x0, t.x1)):
-        x = t.x0 if not taken else max(t.x0, taken[-1] + PITCH)
+    for t in sorted(terminals, key=lambda t: (t.prefer, t.x0)):
+        x = t.prefer if not taken else max(t.prefer, taken[-1] + PITCH)
         if x > t.x1 + 1e-9:
             raise SystemExit("no room for a stub of %s at %.2f" % (t.net, t.x0))
         t.x = x
@@ -343,6 +350,47 @@ def route(drawing, terminals, origin, track_y):
         drawing.square("M4", t.x, y, PAD)
 
 
+def track_order(nets):
+    """Track slots in a channel: signal nets alternate with quiet ones, and an empty slot parts two signal nets."""
+    signals = [n for n in nets if n not in QUIET]
+    quiet = [n for n in nets if n in QUIET]
+    slots = {}
+    slot = 0
+    previous_signal = False
+    while signals or quiet:
+        if signals and (not previous_signal or not quiet):
+            if previous_signal:
+                slot += 1
+            slots[signals.pop(0)] = slot
+            previous_signal = True
+        else:
+            slots[quiet.pop(0)] = slot
+            previous_signal = False
+        slot += 1
+    return slots
+
+
+def place_spines(nets, stubs):
+    """Each spine in the free slot nearest the median of its net's stubs."""
+    taken = {}
+    placed = {}
+    for net in sorted(nets, key=lambda n: (n in QUIET, -len(stubs[n]), n)):
+        xs = sorted(stubs[net])
+        want = int(round(xs[len(xs) // 2] / SPINE_PITCH))
+        for step in range(0, 1000):
+            for slot in (want - step, want + step):
+                if slot < 0 or slot in taken:
+                    continue
+                if net not in QUIET and any(taken.get(slot + d) not in (None, *QUIET) for d in (-1, 1)):
+                    continue
+                taken[slot] = net
+                placed[net] = slot * SPINE_PITCH
+                break
+            if net in placed:
+                break
+    return placed
+
+
 def main():
     devices = read_schematic(SCHEMATIC)
     check_fingers(devices)
@@ -361,8 +409,8 @@ def main():
     width = 0.0
     device_span = [None, None]
     for (kind, groups), (nets, bottom, top) in zip(ROWS, plans):
-        track_y = {net: y + 0.5 + WIRE / 2 + PITCH * i for i, net in enumerate(nets)}
-        origin = y + 0.5 + PITCH * len(nets) + ROW_GAP - bottom
+        track_y = {net: y + 0.5 + WIRE / 2 + TRACK_PITCH * i for net, i in track_order(nets).items()}
+        origin = max(track_y.values()) + WIRE / 2 + ROW_GAP - bottom
         drawing.dy = origin
         terminals, row_width, _, _ = draw_row(drawing, kind, groups, devices)
         drawing.dy = 0.0
@@ -385,7 +433,11 @@ def main():
     missing = [p for p in PORTS if p not in used]
     if missing:
         raise SystemExit("ports without a device: %s" % missing)
-    spine_x = {net: width + SPINE_CLEAR + PITCH * i for i, net in enumerate(spine_nets)}
+    stubs = {}
+    for _, terminals in channels:
+        for t in terminals:
+            stubs.setdefault(t.net, []).append(t.x)
+    spine_x = place_spines(spine_nets, stubs)
 
     # tracks
     spine_ends = {}
@@ -400,14 +452,14 @@ def main():
                 spine_ends[net] = (min(low, ty), max(high, ty))
             drawing.rect("M4", min(xs) - WIRE / 2, ty - WIRE / 2, max(xs) + WIRE / 2, ty + WIRE / 2)
 
-    # spines, and each port's pin at the top
+    # spines, and each port's pin at its spine's upper end
     for net, x in spine_x.items():
         low, high = spine_ends[net]
+        high = max(high, low + 1.0)
+        drawing.rect("M5", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
         if net in PORTS:
-            high = y + 1.0
-            drawing.rect("M5pin", x - WIRE / 2, high - 1.0, x + WIRE / 2, high)
+            drawing.rect("M5pin", x - WIRE / 2, high - 1.0, x + WIRE / 2, high + WIRE / 2)
             drawing.label("M5pin", net, x, high - 0.5)
-        drawing.rect("M5", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high)
 
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     drawing.layout.write(OUT)

@@ -26,6 +26,17 @@ Xbuf  inp inn out ib_buf avdd 0 rrbuf
 Xload out vmid vref ibias trk smp 0 ib_buf top vcm dvdd avdd 0 trackload
 Vinj  inn out dc 0 ac 1
 
+* quiescent current: copies of the output devices at their bias
+* The copies' gates and drains follow a, b and out through unity-gain controlled sources, so that they load none of
+* them; device probes would not reach inside the extracted core.
+Eqa   qa  0 xbuf.a 0 1
+Eqb   qb  0 xbuf.b 0 1
+Eqo   qo  0 out    0 1
+Vqp   qo  qdp 0
+Vqn   qdn qo  0
+Xqp   qdp qa avdd avdd sg13_hv_pmos w=320u l=0.4u ng=32
+Xqn   qdn qb 0    0    sg13_hv_nmos w=120u l=0.45u ng=12
+
 .control
 set num_threads=1
 * solver aids: where gmin and source stepping fail, a transient operating point of 10 us with the loop closed,
@@ -53,6 +64,11 @@ echo "buf_ac_mid_v $&cmid"
 * loop gain at each point
 foreach cmv $&pts
   alter vin dc = $cmv
+  op
+  let iq_p = 1e6*abs(i(vqp))
+  let iq_n = 1e6*abs(i(vqn))
+  set iqp = $&iq_p
+  set iqn = $&iq_n
   ac dec 20 1 1g
   let t = -v(out)/v(inn)
   let tdb = db(t)
@@ -63,9 +79,7 @@ foreach cmv $&pts
   let pm = 180 + ph
   let a2dc = a2[0]
   let dcg = tdb[0]
-  let iqp = 1e6*abs(@n.xbuf.xmpo.nsg13_hv_pmos[ids])
-  let iqn = 1e6*abs(@n.xbuf.xmno.nsg13_hv_nmos[ids])
-  echo "buf_ac_point $cmv $&ugf $&pm $&dcg $&a2dc $&iqp $&iqn $curplot"
+  echo "buf_ac_point $cmv $&ugf $&pm $&dcg $&a2dc $iqp $iqn $curplot"
 end
 .endc
 .end
