@@ -85,6 +85,34 @@ bench times in doc/bench-times.md.
 `analog/sar_analog.spice` joins the leaves; `tb/trackload.spice` is the buffer's real load in track. Port lists and
 sign conventions are in doc/ports.md. Each block's sizes carry their reasons beside the devices.
 
+## Buffer layout
+The buffer core is drawn by `layout/rrbuf.py`, a klayout.db script on the kit's PCells that reads every device's
+size and nets from analog/rrbuf.spice and writes build/rrbuf.gds (`make layout`). The devices stand in five rows,
+nmos below and pmos above, with the Miller capacitors and nulling resistors in a sixth row at the top. Each group of
+devices sits in its own guard ring: P+ substrate ties around the nmos, N+ well ties around the pmos, with the
+input pmos pair and the zener's pmos in a well at ps and each cascode in a well at its own source. The input pairs,
+the summing sources and the mirrors are split into units of two or four fingers, interleaved in ABBA order
+(ABBAABBAAB for the five units a side of the input nmos pair) with a dummy at each end, and the zener device, its current sense and the N-pair replica are interleaved finger by finger. Inside a
+device the gate, source and drain are joined on Metal1 and Metal2. A Metal3 stub takes each terminal down to a
+Metal4 track under its row, and Metal5 spines join a net's tracks in different rows. Signal tracks alternate with
+supply and bias tracks and no two signal spines are neighbours, since coupling between the fold nodes cost 13
+degrees of phase margin in a first drawing. Every port is labelled on Metal5 in the top cell.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 24926 um2 (136.3 x 182.8 um) | `signoff run signoff/rrbuf.toml` |
+| DRC errors (the kit's KLayout deck) | 0 | same |
+| LVS | match, 52 devices and 28 nets | same |
+| Largest distance from N+ to a substrate tie (LU.b, 20 um) | 6.35 um | `make rulecheck` |
+
+The kit's LU.b check flags only an N+ area that lies wholly beyond 20 um of a tie, so `make rulecheck` measures
+every point of N+ as well, together with the space beside wide lines. A planted slip in the script, the input
+pmos pair drawn in an avdd well, is caught by lvs.
+
+![rrbuf core](doc/img/rrbuf.png)
+
+The picture is written by `make layout-png`.
+
 ## Calibration
 At reset (rst_n low, asynchronous assert, release synchronised by two flops) the sequencer holds track, cal = 1
 (the buffer's input on vmid = VREF/2), trim = 10000 and the comparator clock low. After release it tracks vmid for 40

@@ -187,4 +187,17 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     moves the conversion threshold by up to half a step (0.29 LSB), so the code crossed that edge. The row (3 LSB) is
     met; nothing was changed.
 
-Figures in this file are from the schematic; each names its bench, or the trim or adc bench where none is named.
+48. **buf_ac lost its quiescent-current figures on the extracted core**: the deck probed the output devices
+    (@n.xbuf.xmpo...[ids]), and the extracted netlist renumbers devices, so every corner stopped with 'no such
+    device'. Fix: copies of the output devices in the bench, their gates and drains following a, b and out through
+    unity-gain controlled sources so that they load none of them. On the schematic at tt they read 119.88 uA at
+    CM 0.1 V against 119.78 uA (pmos) and 119.88 uA (nmos) from the probes.
+49. **The first drawn core lost 13 degrees of phase margin at fast** (buf_ac extracted: 50.1 deg at CM 3.3 V
+    against 63.4 on the schematic, row 55). Cause: one Metal4 track a net in name order and every spine side by
+    side at the right edge, so f1 and f2 ran next to each other over about 450 um (74 fF between them, 208 fF on
+    each); g1 and g2 (53 fF) and n7 and n7b (41 fF) did the same. Without the fold nodes' wire capacitance the
+    margin was 68 deg. Fix: signal tracks alternate with supply and bias tracks at 0.9 um pitch, each spine stands
+    near its net's stubs with no signal spine in the next slot, and a drain's stub leaves from its device's middle.
+    f1 now carries 84 fF with less than 3 fF to f2, and the margin at fast is 61.4 deg.
+
+Figures in this file are from the schematic unless marked extracted; each names its bench, or the trim or adc bench where none is named.
