@@ -1,14 +1,8 @@
-* blk_inmux: input multiplexer. (1) Ron of each path over 0..2.5 V (DC: the path's input at V, out held at
-* V - 1 mV by an ideal source; the other input at vref/2); (2) the off path's leakage with its input at 2.5 V;
-* (3) break-before-make on both cal edges, as gate gaps (ns, > 0 = no overlap) from the opening path's last
-* gate passing 0.3 V short of conduction to the closing path's first gate coming within 0.3 V of it (nmos
-* gates 0.3 V over avss, pmos gates 0.3 V under 2.5 V, the highest level either path carries), and as the charge
-* that vin (2.5 V behind 1 kOhm, out at 2.5 V before the edge) gives during the rising cal edge, when any
-* overlap would pass vin's current into vmid (behind 50 kOhm and 45 pF, vmid's own source). out carries 0.5 pF,
-* an estimate of rrbuf's input; settle_1mv_ns is out's settling to 1 mV of vin after cal falls.
+blk_inmux: input multiplexer, on resistance, off leakage and break-before-make
 vdv  dvdd 0 {dvdd}
 vav  avdd 0 {vdd}
-* ---- DC copies
+
+* on resistance: each path's input swept, out held 1 mV below it
 vs1  s1 0 0
 vo1  s1 o1m 1m
 vm1  m1 0 {vref/2}
@@ -17,11 +11,15 @@ vs2  s2 0 0
 vo2  s2 o2m 1m
 vi2  i2 0 {vref/2}
 x2   i2 s2 dvdd o2m dvdd avdd 0 inmux
-* off path at 2.5 V: the vin path off (cal = 1) with vin at 2.5 V and out at vmid
+
+* off path: cal high, vin at 2.5 V, out at vmid
 vi3  i3 0 2.5
 vm3  m3 0 {vref/2}
 x3   i3 m3 dvdd m3 dvdd avdd 0 inmux
-* ---- transient: break-before-make
+
+* break-before-make
+* vmid sits behind its own source's 50 kOhm and 45 pF, and out carries 0.5 pF, an estimate of rrbuf's input.
+* Any overlap on the rising cal edge passes vin's current into vmid and shows in q_vin_rise_fc.
 vcs  cs 0 pwl(0 0 50n 0 50.2n {dvdd} 150n {dvdd} 150.2n 0)
 rcs  cs cal 500
 vin4 vs4 0 2.5
@@ -47,6 +45,9 @@ op
 let ioff_pa = abs(i(vi3))*1e12
 print ioff_pa
 tran 0.02n 250n
+
+* gate gaps, > 0 without overlap: the opening path's last gate 0.3 V short of conduction to the closing path's first
+* gate within 0.3 V of it, pmos against 2.5 V, the highest level either path carries
 let h = 2.5-0.3
 * cal rises at 50 ns: vin path (vp, vn) opens, then vmid path (mp, mn) closes
 meas tran e1 when v(x4.vn)=0.3 fall=1 td=40n

@@ -1,9 +1,7 @@
-* blk_lvlup: lvlup delays (both edges), energy per transition and static current
-* x1 runs at the corner's AVDD ({vdd}); x2 at AVDD 3.6 V (the worst fight: 1.08 V nmos gates against a 3.6 V pmos
-* at the slow corner). The input comes from a 4 MHz DVDD square through 500 Ohm with 0.2 ns edges; each output
-* drives one dacdrv-sized inverter on its own supply, so that vav1/vav2 carry the shifters' current alone.
+blk_lvlup: lvlup delays, energy per transition and static current
 vdv  dvdd 0 {dvdd}
 vav1 avd1 0 {vdd}
+* x2 runs at 3.6 V whatever the corner: 1.08 V nmos gates against a 3.6 V pmos is the worst fight at slow
 vav2 avd2 0 3.6
 vld1 ald1 0 {vdd}
 vld2 ald2 0 3.6
@@ -11,7 +9,7 @@ vsrc src 0 pulse(0 {dvdd} 20n 0.2n 0.2n 124.8n 250n)
 rsrc src in 500
 x1 in o1 ob1 dvdd avd1 0 lvlup
 x2 in o2 ob2 dvdd avd2 0 lvlup
-* loads: the input inverter of a switch driver
+* loads: the input inverter of a switch driver, on its own supply so that vav1 and vav2 carry the shifters alone
 xl1p l1  o1  ald1 ald1 sg13_hv_pmos w=2u l=0.4u
 xl1n l1  o1  0    0    sg13_hv_nmos w=1u l=0.45u
 xl2p l2  ob1 ald1 ald1 sg13_hv_pmos w=2u l=0.4u

@@ -1,9 +1,4 @@
-* blk_topsw: charge injection of the top-plate switch at the sampling instant, with the input at 0.1 V and 2.4 V.
-* Two copies of the real track load (trackload: tgsw, bus switches, array, topsw, vcm, bias), each driven by an
-* ideal follower at its level; smp falls at 10 ns (topsw opens first), trk stays high until 80 ns, so the
-* bottom plates still follow the input when the top plate is cut loose. The injection is the step of
-* v(top) - v(vcm) from just before smp falls to 45 ns after (what the comparator will see against vcm).
-* Its difference between the two levels is the signal-dependent part (calibration removes the common part).
+blk_topsw: top-plate switch charge injection at the sampling instant, input at 0.1 V and 2.4 V
 .options rshunt=1e12
 .include trackload.spice
 vdv  dvdd 0 {dvdd}
@@ -14,6 +9,8 @@ iib1 avdd ib1 10u
 iib2 avdd ib2 10u
 xbp1 ibb1 ibb1 avdd avdd sg13_hv_pmos w=8u l=2u ng=2
 xbp2 ibb2 ibb2 avdd avdd sg13_hv_pmos w=8u l=2u ng=2
+
+* smp falls at 10 ns and trk at 80 ns, so the bottom plates still follow the input when the top plate is cut loose
 vsm  sms 0 pwl(0 {dvdd} 10n {dvdd} 10.2n 0)
 rsm  sms smp 500
 vtk  tks 0 pwl(0 {dvdd} 80n {dvdd} 80.2n 0)
@@ -26,6 +23,9 @@ x2 ohi vmid vref ib2 trk smp 0 ibb2 top2 vcm2 dvdd avdd 0 trackload
 set num_threads=1
 save v(top1) v(vcm1) v(top2) v(vcm2)
 tran 0.05n 60n
+
+* injection: the step of top - vcm from before smp falls to 45 ns after, as the comparator sees it
+* Calibration removes the part common to both levels; their difference is what stays.
 meas tran a1 find v(top1) at=9n
 meas tran b1 find v(vcm1) at=9n
 meas tran c1 find v(top1) at=55n

@@ -1,13 +1,6 @@
-* blk_track: tracking time constant of the sampling path in track, at input levels 0.1, 1.25 and 2.4 V:
-* an ideal follower output (the bench's stand-in for rrbuf) drives the real track load (trackload: tgsw, the
-* eleven bus switches, the array, topsw to vcm, vcm and bias) and takes a 10 mV step with a 0.1 ns edge.
-* tau is the Elmore delay of the sampled charge Qs = sum(n * (v(bot_n) - v(top))): the integral of
-* (1 - dQs(t)/dQs(end)) from the step on, less half the edge. For a slow input this is the tracking delay that
-* the sample carries, so its change over the input range is what makes distortion.
-* Two copies share the source: x1 is trackload itself (vcm from the vcm block: tau_*); x2 is the same switch path
-* with the top plate switched (topsw) to an ideal vcm, so that it shows the switches and the array alone (sw_*).
-* rshunt (1 pA/V on every node) lets the operating point converge at -40 C, where the floating nodes of the
-* drivers' three-high pmos stacks leave Newton without a slope.
+blk_track: tracking time constant of the sampling path at 0.1, 1.25, 1.6 and 2.4 V
+* rshunt lets the operating point converge at -40 C, where the floating nodes of the drivers' three-high pmos
+* stacks leave Newton without a slope.
 .options rshunt=1e12
 .include trackload.spice
 vdv  dvdd 0 {dvdd}
@@ -17,6 +10,9 @@ vmd  vmid 0 {vref/2}
 iib  avdd ibias 10u
 * rrbuf's bias pin stand-in: a diode-connected pmos as rrbuf has, so that ib_buf sits where it will
 xbp  ib_buf ib_buf avdd avdd sg13_hv_pmos w=8u l=2u ng=2
+
+* a 10 mV step with a 0.1 ns edge into the real track load (x1) and into the same switch path with its top plate
+* on an ideal vcm (x2, the switches and the array alone)
 vlev lev 0 1.25
 vstp out lev pwl(0 0 5n 0 5.1n 10m)
 x1 out vmid vref ibias dvdd dvdd 0 ib_buf top vcm dvdd avdd 0 trackload
@@ -49,6 +45,9 @@ let k = 0
 while k < 4
   alter vlev dc = levels[k]
   tran 0.01n 35n
+
+  * tau: the Elmore delay of the sampled charge, the integral of 1 - dQs(t)/dQs(end) from the step on, less half
+  * the edge
   let qs = 512*v(x1.bot9) + 256*v(x1.bot8) + 128*v(x1.bot7) + 64*v(x1.bot6) + 32*v(x1.bot5) + 16*v(x1.bot4) + 8*v(x1.bot3) + 4*v(x1.bot2) + 2*v(x1.bot1) + v(x1.bot0) + v(x1.botd) - 1024*v(top)
   let q0 = qs[0]
   let nq = length(qs)
