@@ -172,8 +172,9 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     of headroom and the zener shunt is nearly off, over a low mid-range UGF. A mend was found (cascodes XMN7/XMN8
     80/2.5 um and a 2.0 uA zener reference: 81.3 dB and 18.6 % at those crossings), but it lowered the least phase
     margin at fast from 63.4 to 57.3 deg and raised buf_step's overshoot at fast from 11.5 to 18.4 %, thin against
-    the rows at the specification's own corners before the core is even extracted. Not kept: the two crossings
-    stand in signoff/pending. Rejected on the way: MN5/MN6 at 128/2 um (79.3 dB, phase margin 48.6 deg at the
+    the rows at the specification's own corners before the core is even extracted. Not kept. On the extracted
+    core the UGF spread at that crossing reads 17.8 % (commit 9f927cb), so only the DC gain stands in
+    signoff/pending. Rejected on the way: MN5/MN6 at 128/2 um (79.3 dB, phase margin 48.6 deg at the
     crossing: the mirror pole), cascodes 96/3 um (82.1 dB, 53.4 deg), a higher vbn2 (79.5 dB).
 46. **buf_ac stopped at tt once the drivers shared one trk level shifter** (CI run of c4d7f00: the transient
     operating point failed at CM 2.7, 2.8 and 3.2 V with 'timestep too small', trouble with node vref, and the rows
