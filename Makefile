@@ -58,8 +58,19 @@ unit:
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, the last one in the foreground; the others' logs follow it.
 signoff: layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; mkdir -p build/logs; last=$(lastword $(CONFIGS)); \
+	for c in $(filter-out $(lastword $(CONFIGS)),$(CONFIGS)); do \
+		name=$$(basename $$c .toml); \
+		( if signoff run $$c > build/logs/$$name.log 2>&1; then echo 0; else echo 1; fi > build/logs/$$name.status ) & \
+	done; \
+	echo "== signoff run $$last"; status=0; signoff run $$last || status=$$?; wait; \
+	for c in $(filter-out $(lastword $(CONFIGS)),$(CONFIGS)); do \
+		name=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 lock:
 	signoff lock

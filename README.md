@@ -125,7 +125,7 @@ sample by the trim bench. rst_n is held low for at least 10 us after avdd, dvdd,
 (startup bench).
 
 ## Commands
-A fresh machine needs the kit, ngspice, Icarus and signoff.
+A fresh machine needs the kit, ngspice, Icarus, KLayout and signoff.
 
 - The main job, the whole converter with its sequencer on transistors at the typical corner, prints each input,
   its code and its code error (`conv*_vin_v`, `conv*_code`, `conv*_err_lsb`) and the adc figures. It takes about
@@ -135,9 +135,17 @@ A fresh machine needs the kit, ngspice, Icarus and signoff.
       make adc
 
 - The tests run the project's own tests of its measurement code, installing pytest where it is missing, then every
-  configuration in signoff/ through `signoff run`. CI runs them through `.ci/run`, which installs what it uses first.
+  configuration in signoff/ through `signoff run`, side by side. CI runs them through `.ci/run`, which installs
+  what it uses first.
 
       make test
+
+- The buffer core's layout, its picture, and the project's own LU.b and wide-line space check on it. `make test`
+  builds the layout and runs the check before the sign-off.
+
+      make layout
+      make layout-png
+      make rulecheck
 
 - Longer runs outside CI, with their results recorded in doc/: `make trim-full-all` (all 32 trim codes searched at
   each corner), `make adc-mismatch` (three mismatch samples of the converter at slow), `make crossings` (the
@@ -152,6 +160,7 @@ signoff/pending with its reason and best figure, and while it holds rows the ver
 `analog/` holds the leaf subcircuits and `rtl/` the sequencer. `tb/` holds the decks (buf_ac, buf_step,
 zener_step, startup and the block benches), trackload and the crossings configuration. `bench/` holds the command
 benches (adc, trim) and the measurement scripts, and `tests/` their tests with their cases and the planted faults.
-`signoff/` holds the configuration, the locked limits and the pending list. `doc/` holds the review table
-(design_review.rst), the design notes, the ports, the bench times, the solver check, the crossings and the records
-of attempts.
+`layout/` holds the buffer core's layout script, its picture script and the rule check. `signoff/` holds the
+configurations (sar10 for the converter, rrbuf for the drawn core), the locked limits and the pending list.
+`doc/` holds the review table (design_review.rst), the design notes, the ports, the bench times, the solver check,
+the crossings, the records of attempts and the pictures.
