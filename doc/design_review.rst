@@ -228,7 +228,9 @@ Review of the first landing
      - minor
      - The adc bench prints the largest excursion of the buffer output and of the bus beyond each rail. Every code is
        right at every corner, so no harm shows in simulation. ngspice does not model the substrate and well
-       currents of the forward-biased junctions, so the question goes with the layout
+       currents of the forward-biased junctions. In the drawn core the output nmos has a P+ substrate ring of its
+       own and the output pmos stands inside an N+ well-tie ring, which collect what the junctions inject. The
+       bus switches and drivers are not drawn yet
      - adc's bufout_over_mv, bufout_under_mv, bus_over_mv, bus_under_mv at every corner
    * - L16
      - The main job ends in an error after an hour
