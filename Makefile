@@ -15,7 +15,7 @@ adc-recal:
 	signoff sim signoff/sar10.toml adc_recal --corner tt
 
 # 0.1, 1.25 and 2.4 V at slow on three fixed-seed mismatch samples
-# signoff runs the samples beside the nominal run, four simulations at once.
+# signoff runs the samples beside the nominal run, each as two ngspice runs: eight simulations at once.
 adc-mismatch:
 	signoff sim signoff/sar10.toml adc --corner slow --samples 3
 

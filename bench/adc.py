@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -18,11 +19,15 @@ SYNC_CYCLES = 2
 CAL_CYCLES = 46                 # CAL_TRACK (40) + sample + settle + 5 decisions
 CONVERSION_CYCLES = 16
 
-# the input of each conversion
+# the input of each conversion, in two ngspice runs side by side
 # 1.25 V sits on a code edge and reads -0.50 LSB whatever the residual, so a bin centre near mid-scale is added.
+# Each run powers up and calibrates on its own. The input sits at 0.1 V through power-up in both, and the second
+# run moves it to 2.4 V while the inmux holds vmid, so that both runs calibrate alike.
 REFERENCE = 2.5
 MID_CENTRE = (512 + 0.5) * REFERENCE / 1024
 INPUTS = [0.1, 1.25, 2.4, MID_CENTRE]
+RUNS = [[0.1, 1.25], [2.4, MID_CENTRE]]
+POWER_UP_INPUT = 0.1
 NAMES = {0.1: "0v1", 1.25: "1v25", 2.4: "2v4"}
 RECAL_INPUT = 2.4
 RESET_CYCLE = 8                 # the conversion cycle that the short reset cuts
@@ -49,22 +54,29 @@ def cal_done_edge(release_edge):
     return release_edge + SYNC_CYCLES - 1 + CAL_CYCLES
 
 
-def schedule(recal=False):
-    """Input steps, reset pulses and the end of the run, from the sequencer's fixed timing.
+def schedule(inputs=None, recal=False):
+    """Input steps, reset pulses and the end of one run, from the sequencer's fixed timing.
 
     Conversion j (0-based) after a calibration that ends at edge k starts at edge k + 16 j, and its valid rises at
-    k + 16 (j + 1). Each next input is applied in cycle 9 of the conversion before it."""
+    k + 16 (j + 1). Each next input is applied in cycle 9 of the conversion before it, and the first in cycle 10
+    of the calibration's tracking when it is not the power-up input."""
     k_cal = cal_done_edge(first_release_edge())
+    t_cal_step = edge(first_release_edge() + 10) + 10e-9
     rst = [(0.0, 0), (RELEASE_TIME, 0), (RELEASE_TIME + 1e-9, 1)]
     if not recal:
-        steps = [(0.0, INPUTS[0])]
-        for j in range(1, len(INPUTS)):
-            steps.append((edge(k_cal + CONVERSION_CYCLES * (j - 1) + 10) + 10e-9, INPUTS[j]))
-        t_end = edge(k_cal + CONVERSION_CYCLES * len(INPUTS)) + PERIOD
-        return {"vin": steps, "rst": rst, "inputs": list(INPUTS), "releases": [RELEASE_TIME], "t_end": t_end}
+        inputs = list(RUNS[0] if inputs is None else inputs)
+        if not inputs:
+            raise ValueError("a conversion run needs an input")
+        steps = [(0.0, POWER_UP_INPUT)]
+        if inputs[0] != POWER_UP_INPUT:
+            steps.append((t_cal_step, inputs[0]))
+        for j in range(1, len(inputs)):
+            steps.append((edge(k_cal + CONVERSION_CYCLES * (j - 1) + 10) + 10e-9, inputs[j]))
+        t_end = edge(k_cal + CONVERSION_CYCLES * len(inputs)) + PERIOD
+        return {"vin": steps, "rst": rst, "inputs": inputs, "releases": [RELEASE_TIME], "t_end": t_end}
 
     # the input moves to 2.4 V while the inmux holds vmid, and the first conversion is cut by a one-cycle reset
-    steps = [(0.0, INPUTS[0]), (edge(first_release_edge() + 10) + 10e-9, RECAL_INPUT)]
+    steps = [(0.0, POWER_UP_INPUT), (t_cal_step, RECAL_INPUT)]
     t_low = edge(k_cal + RESET_CYCLE + 1) + 10e-9
     t_high = t_low + PERIOD
     rst += [(t_low, 1), (t_low + 1e-9, 0), (t_high, 0), (t_high + 1e-9, 1)]
@@ -220,30 +232,65 @@ def calibration_figures(values, releases):
     return out, cycles
 
 
-def figures(values, plan, vref):
-    """The adc bench's figures from the printed values; MeasureError on anything missing."""
+def figures(runs, vref):
+    """The adc bench's figures from the printed values of its runs, [(values, plan), ...] in the order of RUNS.
+
+    Conversions are numbered in the order of INPUTS. The first run gives the calibration figures, cal_cycles is the
+    slowest calibration of any run, and each later run's trim code is printed under its own name. MeasureError on
+    anything missing."""
+    if not runs:
+        raise am.MeasureError("no runs")
     out = {}
     errors = []
-    for k, vin in enumerate(plan["inputs"], start=1):
-        code = am.code_from_bits([am.need(values, f"c{k}b{b}") for b in range(9, -1, -1)], 1.0)
-        vpin = am.need(values, f"vi{k}")
-        error = am.code_error_lsb(code, vpin, vref)
-        errors.append(error)
-        out[f"conv{k}_vin_v"] = vpin
-        out[f"conv{k}_code"] = code
-        out[f"conv{k}_err_lsb"] = error
+    inputs = []
+    for values, plan in runs:
+        for j, vin in enumerate(plan["inputs"], start=1):
+            if vin not in INPUTS or vin in inputs:
+                raise am.MeasureError(f"a conversion of {vin} V is not in the bench's inputs or comes twice")
+            k = INPUTS.index(vin) + 1
+            code = am.code_from_bits([am.need(values, f"c{j}b{b}") for b in range(9, -1, -1)], 1.0)
+            vpin = am.need(values, f"vi{j}")
+            error = am.code_error_lsb(code, vpin, vref)
+            errors.append(error)
+            inputs.append(vin)
+            out[f"conv{k}_vin_v"] = vpin
+            out[f"conv{k}_code"] = code
+            out[f"conv{k}_err_lsb"] = error
+    if sorted(inputs) != sorted(INPUTS):
+        raise am.MeasureError("a conversion of the bench's inputs is missing")
+    out = {key: out[key] for k in range(1, len(INPUTS) + 1) for key in (f"conv{k}_vin_v", f"conv{k}_code",
+                                                                          f"conv{k}_err_lsb")}
     for v, name in NAMES.items():
-        out[f"code_err_{name}_lsb"] = out[f"conv{plan['inputs'].index(v) + 1}_err_lsb"]
+        out[f"code_err_{name}_lsb"] = out[f"conv{INPUTS.index(v) + 1}_err_lsb"]
     out["err_max_lsb"] = am.largest_abs(errors)
-    calibration, _ = calibration_figures(values, plan["releases"])
-    out.update(calibration)
-    n = len(plan["inputs"])
-    out["iavdd_ma"] = abs(am.mean_current_ma(am.need(values, "qdd"), am.need(values, "tcal1"),
-                                             am.need(values, f"tv{n}")))
-    out["bufout_over_mv"], out["bufout_under_mv"] = am.excursion_mv(am.need(values, "bufout_top"),
-                                                                    am.need(values, "bufout_bottom"))
-    out["bus_over_mv"], out["bus_under_mv"] = am.excursion_mv(am.need(values, "bus_top"),
-                                                              am.need(values, "bus_bottom"))
+
+    cycles = []
+    for n, (values, plan) in enumerate(runs, start=1):
+        calibration, run_cycles = calibration_figures(values, plan["releases"])
+        cycles += run_cycles
+        if n == 1:
+            out["trim_cal1"] = calibration["trim_cal1"]
+        else:
+            out[f"run{n}_trim_cal1"] = calibration["trim_cal1"]
+    out["cal_cycles"] = am.slowest(cycles)
+
+    # the mean over every conversion of every run
+    charge = 0.0
+    duration = 0.0
+    extremes = {"bufout_top": [], "bufout_bottom": [], "bus_top": [], "bus_bottom": []}
+    for values, plan in runs:
+        n = len(plan["inputs"])
+        t_from, t_to = am.need(values, "tcal1"), am.need(values, f"tv{n}")
+        if t_to <= t_from:
+            raise am.MeasureError("the last valid comes before calibration done")
+        charge += am.need(values, "qdd")
+        duration += t_to - t_from
+        for name in extremes:
+            extremes[name].append(am.need(values, name))
+    out["iavdd_ma"] = abs(am.mean_current_ma(charge, 0.0, duration))
+    out["bufout_over_mv"], out["bufout_under_mv"] = am.excursion_mv(max(extremes["bufout_top"]),
+                                                                    min(extremes["bufout_bottom"]))
+    out["bus_over_mv"], out["bus_under_mv"] = am.excursion_mv(max(extremes["bus_top"]), min(extremes["bus_bottom"]))
     return out
 
 
@@ -262,6 +309,34 @@ def failed(text):
     if "simulation interrupted" in lower or "timestep too small" in lower:
         return True
     return any(line.strip().lower().startswith("error") for line in text.splitlines())
+
+
+def simulate(folders, deck_name, log_name):
+    """Run ngspice in each folder side by side; the wall time of each run, or None where it failed.
+
+    A failed run stops the others."""
+    logs = [open(os.path.join(folder, log_name), "w") for folder in folders]
+    start = time.time()
+    processes = [subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+                 for folder, log in zip(folders, logs)]
+    walls = [None] * len(processes)
+    try:
+        while None in walls:
+            for i, process in enumerate(processes):
+                if walls[i] is None and process.poll() is not None:
+                    walls[i] = time.time() - start
+            if any(process.returncode not in (None, 0) for process in processes):
+                break
+            if None in walls:
+                time.sleep(0.5)
+    finally:
+        for process in processes:
+            if process.poll() is None:
+                process.terminate()
+                process.wait()
+        for log in logs:
+            log.close()
+    return [wall if process.returncode == 0 else None for wall, process in zip(walls, processes)]
 
 
 def main():
@@ -285,38 +360,55 @@ def main():
     if result.returncode != 0:
         print(result.stdout + result.stderr, file=sys.stderr)
         return 1
-    plan = schedule(recal)
-    path = os.path.join(directory, f"{name}.sp")
-    with open(path, "w") as f:
-        # ngspice lower-cases the paths in a model line, so the sequencer is named relative to the run folder
-        f.write(deck(header, netlist, root, os.path.basename(vvp), plan))
-    spiceinit.write(os.path.join(directory, ".spiceinit"))
+
+    # one folder a run, each with its deck, start-up file and sequencer
+    if recal:
+        plans = [schedule(recal=True)]
+        folders = [directory]
+    else:
+        plans = [schedule(inputs) for inputs in RUNS]
+        folders = [os.path.join(directory, f"run{n}") for n in range(1, len(RUNS) + 1)]
+    deck_name = f"{name}.sp"
+    for folder, plan in zip(folders, plans):
+        os.makedirs(folder, exist_ok=True)
+        if folder != directory:
+            shutil.copy(vvp, folder)
+        with open(os.path.join(folder, deck_name), "w") as f:
+            # ngspice lower-cases the paths in a model line, so the sequencer is named relative to the run folder
+            f.write(deck(header, netlist, root, os.path.basename(vvp), plan))
+        spiceinit.write(os.path.join(folder, ".spiceinit"))
     if "--deck-only" in sys.argv:
-        print(path)
+        for folder in folders:
+            print(os.path.join(folder, deck_name))
         return 0
 
-    start = time.time()
-    log = os.path.join(directory, f"{name}.log")
-    with open(log, "w") as f:
-        result = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=f, stderr=subprocess.STDOUT)
-    wall = time.time() - start
-    text = open(log).read()
-    if result.returncode != 0 or failed(text):
-        print(f"{name}: ngspice failed (exit {result.returncode}); see {log}", file=sys.stderr)
-        return 1
+    log_name = f"{name}.log"
+    walls = simulate(folders, deck_name, log_name)
+    runs = []
+    for folder, plan, wall in zip(folders, plans, walls):
+        log = os.path.join(folder, log_name)
+        text = open(log).read()
+        if wall is None or failed(text):
+            print(f"{name}: ngspice failed; see {log}", file=sys.stderr)
+            return 1
+        try:
+            runs.append((am.parse_values(text), plan))
+        except am.MeasureError as e:
+            print(f"{name}: {e}; see {log}", file=sys.stderr)
+            return 1
     try:
-        values = am.parse_values(text)
-        figs = recal_figures(values, plan) if recal else figures(values, plan, vref)
+        figs = recal_figures(*runs[0]) if recal else figures(runs, vref)
     except am.MeasureError as e:
-        print(f"{name}: {e}; see {log}", file=sys.stderr)
+        print(f"{name}: {e}; see {', '.join(os.path.join(f, log_name) for f in folders)}", file=sys.stderr)
         return 1
 
-    for k in range(1, len(plan["inputs"]) + 1):
+    conversions = 0 if recal else len(INPUTS)
+    for k in range(1, conversions + 1):
         print(f"# conversion {k}: vin {figs[f'conv{k}_vin_v']:.4f} V, code {figs[f'conv{k}_code']}, "
               f"code error {figs[f'conv{k}_err_lsb']:+.3f} LSB")
     for key, v in figs.items():
         print(f"{key} = {v:.6g}")
-    print(f"# ngspice took {wall:.0f} s")
+    print(f"# ngspice took {', '.join(f'{wall:.0f} s' for wall in walls)}")
     return 0
 
 

@@ -1,5 +1,6 @@
 import os
 import sys
+import time
 
 import pytest
 
@@ -126,41 +127,51 @@ def test_garbled_log_gives_no_figures():
     text = open(os.path.join(CASES, "adc_log_garbled.txt")).read()
     values = am.parse_values(text)
     with pytest.raises(am.MeasureError):
-        adc.figures(values, adc.schedule(), 2.5)
+        adc.figures([(values, adc.schedule())], 2.5)
 
 
-def known_run(codes, excursions=(0.2, -0.1, 0.3, -0.25)):
-    """Printed values of a made-up adc run with the given codes; each input is the value adc applies."""
-    plan = adc.schedule()
-    values = {}
+def run_values(plan, codes, first=1, excursions=(0.2, -0.1, 0.3, -0.25), trim=16, cal_cycles=48, current_ma=0.8):
+    """Printed values of one made-up run with the given codes; each input is the value adc applies."""
+    values = {"tcal1": plan["releases"][0] + (cal_cycles - 0.24) * PERIOD}
     for k, (vin, code) in enumerate(zip(plan["inputs"], codes), start=1):
         values[f"vi{k}"] = vin
-        values[f"tv{k}"] = 19e-6 + 4e-6 * (k - 1)
+        values[f"tv{k}"] = values["tcal1"] + 16 * k * PERIOD
         for b in range(10):
             values[f"c{k}b{b}"] = float((code >> b) & 1)
-    values["tcal1"] = 15e-6
     for b in range(5):
-        values[f"tr1b{b}"] = 1.0 if b == 4 else 0.0
-    # 16 us at 0.8 mA, drawn from the supply: negative in ngspice
-    values["qdd"] = -12.8e-9
+        values[f"tr1b{b}"] = float((trim >> b) & 1)
+    # drawn from the supply: negative in ngspice
+    values["qdd"] = -current_ma * 1e-3 * (values[f"tv{len(codes)}"] - values["tcal1"])
     values["vrefm"] = 2.5
     for name, v in zip(("bufout_top", "bufout_bottom", "bus_top", "bus_bottom"), excursions):
         values[name] = v
-    return plan, values
+    return values
+
+
+def known_run(codes, **second):
+    """The adc bench's two runs, with the codes in the order of INPUTS; keywords change the second run."""
+    runs = []
+    for n, inputs in enumerate(adc.RUNS):
+        plan = adc.schedule(inputs)
+        part = [codes[adc.INPUTS.index(v)] for v in inputs]
+        runs.append((run_values(plan, part, **(second if n == 1 else {})), plan))
+    return runs
 
 
 def test_figures_from_a_known_run():
     # conversion 1 reads 40 for 0.1 V (+0.54 LSB), conversion 3 reads 981 for 2.4 V (-1.26 LSB): the worst
-    plan, values = known_run([40, 512, 981, 512])
-    f = adc.figures(values, plan, 2.5)
+    runs = known_run([40, 512, 981, 512])
+    f = adc.figures(runs, 2.5)
     assert f["code_err_0v1_lsb"] == pytest.approx(40.5 - 0.1 * 1024 / 2.5)
     assert f["code_err_1v25_lsb"] == pytest.approx(0.5)
     assert f["code_err_2v4_lsb"] == pytest.approx(981.5 - 2.4 * 1024 / 2.5)
+    assert f["conv3_code"] == 981
     assert f["conv4_err_lsb"] == pytest.approx(0.0, abs=1e-9)       # the bin centre near mid-scale
     assert f["err_max_lsb"] == pytest.approx(2.4 * 1024 / 2.5 - 981.5)
     # reset released at 3.06 us, cal_done 47.76 cycles later
     assert f["cal_cycles"] == 48
     assert f["trim_cal1"] == 16
+    assert f["run2_trim_cal1"] == 16
     assert f["iavdd_ma"] == pytest.approx(0.8)
     assert f["bufout_over_mv"] == pytest.approx(200.0)
     assert f["bufout_under_mv"] == pytest.approx(100.0)
@@ -168,19 +179,61 @@ def test_figures_from_a_known_run():
     assert f["bus_under_mv"] == pytest.approx(250.0)
 
 
+def test_runs_combine_their_worst_and_their_mean():
+    # the second run calibrates slower, with another trim code, draws 1.2 mA over the same time and goes further
+    # beyond both rails; then the same numbers in the first run
+    f = adc.figures(known_run([41, 512, 983, 512], excursions=(0.25, -0.05, 0.1, -0.4), trim=18, cal_cycles=50,
+                              current_ma=1.2), 2.5)
+    assert (f["trim_cal1"], f["run2_trim_cal1"]) == (16, 18)
+    assert f["cal_cycles"] == 50
+    assert f["iavdd_ma"] == pytest.approx(1.0)
+    assert (f["bufout_over_mv"], f["bufout_under_mv"]) == pytest.approx((250.0, 100.0))
+    assert (f["bus_over_mv"], f["bus_under_mv"]) == pytest.approx((300.0, 400.0))
+    (first, plan1), (second, plan2) = known_run([41, 512, 983, 512], excursions=(0.25, -0.05, 0.1, -0.4), trim=18,
+                                                cal_cycles=50, current_ma=1.2)
+    f = adc.figures([(first, plan1), (second, plan2)], 2.5)
+    g = adc.figures([(second, plan1), (first, plan2)], 2.5)
+    assert g["cal_cycles"] == f["cal_cycles"]
+    assert g["iavdd_ma"] == pytest.approx(f["iavdd_ma"])
+    for name in ("bufout_over_mv", "bufout_under_mv", "bus_over_mv", "bus_under_mv"):
+        assert g[name] == pytest.approx(f[name])
+    assert (g["trim_cal1"], g["run2_trim_cal1"]) == (18, 16)
+
+
+def test_conversions_keep_their_numbers_whatever_run_makes_them():
+    runs = known_run([40, 511, 981, 513])
+    for order in (runs, runs[::-1]):
+        f = adc.figures(order, 2.5)
+        assert [f[f"conv{k}_code"] for k in range(1, 5)] == [40, 511, 981, 513]
+        assert f["conv3_vin_v"] == 2.4 and f["conv4_vin_v"] == adc.MID_CENTRE
+        assert list(f)[:6] == ["conv1_vin_v", "conv1_code", "conv1_err_lsb", "conv2_vin_v", "conv2_code",
+                               "conv2_err_lsb"]
+    with pytest.raises(am.MeasureError):
+        adc.figures([runs[0], runs[0]], 2.5)     # 0.1 V twice, 2.4 V never
+
+
 def test_err_max_takes_either_sign():
     # the worst conversion is high in one run and low in the other, by unequal amounts
-    plan, values = known_run([41, 512, 983, 512])
-    assert adc.figures(values, plan, 2.5)["err_max_lsb"] == pytest.approx(41.5 - 0.1 * 1024 / 2.5)
-    plan, values = known_run([38, 512, 983, 512])
-    assert adc.figures(values, plan, 2.5)["err_max_lsb"] == pytest.approx(0.1 * 1024 / 2.5 - 38.5)
+    runs = known_run([41, 512, 983, 512])
+    assert adc.figures(runs, 2.5)["err_max_lsb"] == pytest.approx(41.5 - 0.1 * 1024 / 2.5)
+    runs = known_run([38, 512, 983, 512])
+    assert adc.figures(runs, 2.5)["err_max_lsb"] == pytest.approx(0.1 * 1024 / 2.5 - 38.5)
 
 
-def test_figures_fail_on_a_missing_excursion():
-    plan, values = known_run([40, 512, 983, 512])
-    del values["bus_bottom"]
+def test_figures_fail_on_a_missing_excursion_or_run():
+    runs = known_run([40, 512, 983, 512])
+    del runs[1][0]["bus_bottom"]
     with pytest.raises(am.MeasureError):
-        adc.figures(values, plan, 2.5)
+        adc.figures(runs, 2.5)
+    runs = known_run([40, 512, 983, 512])
+    runs[1][0]["tv2"] = runs[1][0]["tcal1"] - PERIOD
+    with pytest.raises(am.MeasureError):
+        adc.figures(runs, 2.5)              # conversions end before calibration
+    runs = known_run([40, 512, 983, 512])
+    with pytest.raises(am.MeasureError):
+        adc.figures(runs[:1], 2.5)          # no conversion of 2.4 V
+    with pytest.raises(am.MeasureError):
+        adc.figures([], 2.5)
 
 
 def recal_values(first_cycles, second_cycles, first_trim, second_trim):
@@ -225,13 +278,60 @@ def test_recal_garbled_log_fails():
 
 
 def test_schedule_is_consistent():
-    plan = adc.schedule()
-    assert [v for _, v in plan["vin"]] == plan["inputs"]             # one step per conversion, in order
-    times = [t for t, _ in plan["vin"]]
-    assert times == sorted(times)
-    assert plan["rst"][0][1] == 0 and plan["rst"][-1][1] == 1
+    assert adc.INPUTS == [0.1, 1.25, 2.4, adc.MID_CENTRE]
+    k_cal = adc.cal_done_edge(adc.first_release_edge())
+    first, second = (adc.schedule(inputs) for inputs in adc.RUNS)
+    assert [v for _, v in first["vin"]] == [0.1, 1.25]               # one step per conversion, in order
+    assert [v for _, v in second["vin"]] == [0.1, 2.4, adc.MID_CENTRE]
+    # the second run's first input comes while the inmux holds vmid, its second in cycle 9 of its first conversion
+    assert adc.RELEASE_TIME < second["vin"][1][0] < adc.edge(k_cal)
+    assert second["vin"][2][0] == pytest.approx(adc.edge(k_cal + 10) + 10e-9)
+    for plan in (first, second):
+        times = [t for t, _ in plan["vin"]]
+        assert times == sorted(times)
+        assert plan["rst"][0][1] == 0 and plan["rst"][-1][1] == 1
+        assert plan["t_end"] == pytest.approx(adc.edge(k_cal + 32) + PERIOD)
     # the mid-scale input sits at the centre of code 512's bin
     assert adc.MID_CENTRE == pytest.approx(1.25 + 0.5 * 2.5 / 1024)
+    with pytest.raises(ValueError):
+        adc.schedule([])
+
+
+def fake_ngspice(folder, monkeypatch):
+    """An ngspice on PATH that fails on a deck holding 'fail' and otherwise sleeps as long as the deck says."""
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\ngrep -q fail \"$2\" && exit 1\nsleep $(cat \"$2\")\necho done\n")
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def run_folders(tmp_path, decks):
+    folders = []
+    for n, text in enumerate(decks, start=1):
+        folder = tmp_path / f"run{n}"
+        folder.mkdir(parents=True)
+        (folder / "adc.sp").write_text(text)
+        folders.append(str(folder))
+    return folders
+
+
+def test_simulate_runs_side_by_side(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    folders = run_folders(tmp_path, ["2", "2"])
+    start = time.time()
+    walls = adc.simulate(folders, "adc.sp", "adc.log")
+    assert time.time() - start < 3.5
+    assert all(wall is not None and wall >= 2 for wall in walls)
+    assert open(os.path.join(folders[1], "adc.log")).read() == "done\n"
+
+
+def test_a_failed_run_fails_and_stops_the_other(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    for decks in (["fail", "30"], ["30", "fail"]):
+        folders = run_folders(tmp_path / decks[0], decks)
+        start = time.time()
+        assert adc.simulate(folders, "adc.sp", "adc.log") == [None, None]
+        assert time.time() - start < 10
 
 
 def test_recal_schedule():
