@@ -240,29 +240,22 @@ def figures(runs, vref):
     anything missing."""
     if not runs:
         raise am.MeasureError("no runs")
-    out = {}
-    errors = []
-    inputs = []
+    conversions = {}
     for values, plan in runs:
         for j, vin in enumerate(plan["inputs"], start=1):
-            if vin not in INPUTS or vin in inputs:
+            if vin not in INPUTS or vin in conversions:
                 raise am.MeasureError(f"a conversion of {vin} V is not in the bench's inputs or comes twice")
-            k = INPUTS.index(vin) + 1
             code = am.code_from_bits([am.need(values, f"c{j}b{b}") for b in range(9, -1, -1)], 1.0)
             vpin = am.need(values, f"vi{j}")
-            error = am.code_error_lsb(code, vpin, vref)
-            errors.append(error)
-            inputs.append(vin)
-            out[f"conv{k}_vin_v"] = vpin
-            out[f"conv{k}_code"] = code
-            out[f"conv{k}_err_lsb"] = error
-    if sorted(inputs) != sorted(INPUTS):
+            conversions[vin] = (vpin, code, am.code_error_lsb(code, vpin, vref))
+    if len(conversions) != len(INPUTS):
         raise am.MeasureError("a conversion of the bench's inputs is missing")
-    out = {key: out[key] for k in range(1, len(INPUTS) + 1) for key in (f"conv{k}_vin_v", f"conv{k}_code",
-                                                                          f"conv{k}_err_lsb")}
+    out = {}
+    for k, vin in enumerate(INPUTS, start=1):
+        out[f"conv{k}_vin_v"], out[f"conv{k}_code"], out[f"conv{k}_err_lsb"] = conversions[vin]
     for v, name in NAMES.items():
-        out[f"code_err_{name}_lsb"] = out[f"conv{INPUTS.index(v) + 1}_err_lsb"]
-    out["err_max_lsb"] = am.largest_abs(errors)
+        out[f"code_err_{name}_lsb"] = conversions[v][2]
+    out["err_max_lsb"] = am.largest_abs([error for _, _, error in conversions.values()])
 
     cycles = []
     for n, (values, plan) in enumerate(runs, start=1):
