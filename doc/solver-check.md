@@ -1,11 +1,14 @@
 # Solver settings of the adc benches
 
-The adc and adc_recal benches run with gear integration, the KLU solver and ngspice's default trtol of 7.
-ngspice lowers trtol to 1 for the whole circuit whenever the deck holds XSPICE devices (the sequencer's d_cosim
-and its bridges), which roughly doubles the time points of every bit cycle. The control variable `xtrtol` keeps
-the default. The tolerances are unchanged: reltol 1e-4, vntol 1e-5, chgtol 1e-15 and rshunt 1e12.
+The adc and adc_recal benches run with gear integration, the KLU solver and a trtol of 14, twice ngspice's
+default. ngspice lowers trtol to 1 for the whole circuit whenever the deck holds XSPICE devices (the sequencer's
+d_cosim and its bridges), which roughly doubles the time points of every bit cycle. The control variable `xtrtol`
+sets it. The tolerances are unchanged: reltol 1e-4, vntol 1e-5, chgtol 1e-15 and rshunt 1e12.
 
-## Check
+The adc bench converts in two ngspice runs side by side, each of which powers up and calibrates on its own. The
+first converts 0.1 V and 1.25 V, the second 2.4 V and the bin centre near mid-scale.
+
+## Check of trtol 7
 
 Each setting ran the same deck, written by `bench/adc.py --deck-only` at tt from the schematic with the shared
 trk shifter. The runs shared the 8-core machine with other simulations at a load average of 5 to 7, so the
@@ -33,9 +36,44 @@ within 1 mV.
 C was the fastest, but it stopped the second of three mismatch samples at slow (seed 2) 1.26 us into the supply
 ramp with 'timestep too small'. The same sample passes the ramp with A, with B and with D, and converts with D.
 
+## Check of the two runs and trtol 14
+
+Each setting ran the decks written by `bench/adc.py --deck-only` at tt from the schematic, one ngspice process a
+deck, three at a time on the shared 8-core machine. Iterations are ngspice's count of Newton iterations, which does
+not depend on the machine's load; the CPU times compare only roughly.
+
+| Setting | Runs | trtol | Iterations | CPU time a run |
+|---|---|---|---|---|
+| D, before | one run of four conversions | 7 | 169056 | 958 s |
+| E | 0.1 and 1.25 V / 2.4 V and the bin centre | 7 | 102188 / 129775 | 612 s / 745 s |
+| F, chosen | 0.1 and 1.25 V / 2.4 V and the bin centre | 14 | 86963 / 89376 | 509 s / 535 s |
+
+| Conversion | Input (V) | Code D | Code E | Code F | Error D (LSB) | Error E (LSB) | Error F (LSB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.1001 | 41 | 41 | 41 | +0.5043 | +0.5043 | +0.5056 |
+| 2 | 1.2500 | 512 | 512 | 512 | +0.4996 | +0.4996 | +0.4996 |
+| 3 | 2.4001 | 983 | 983 | 983 | +0.4297 | +0.4297 | +0.4305 |
+| 4 | 1.2512 | 512 | 512 | 512 | -0.0001 | -0.0001 | -0.0001 |
+
+Every code is the same and the code errors differ from D by at most 0.0013 LSB. Both runs of E and F find trim
+code 17 in 48 cycles. bufout and the bus reach the same excursions within 0.6 mV. The AVDD current while
+converting reads 0.4114 mA with two runs against 0.4133 mA with one: in the second run 2.4 V follows calibration,
+so the buffer slews to it while tracking, where in one run it slewed in the conversion before.
+
+Three other changes were tried on the two runs and not kept. A longest time step of 25 ns in place of 5 ns saved
+no iterations in the first run and 8 % in the second, and it moved the input read at the sampling instant by up
+to 0.25 mV (0.1 LSB), because that read falls 1 ns after the sampling edge. Converting the bin centre before
+2.4 V in the second run took 119351 iterations at trtol 7, and it read the inputs up to 70 uV apart from D.
+`itl4=30` left the iteration count unchanged: the rejected time points are rejected for their truncation error,
+not for Newton failures.
+
 ## Where the time goes
 
 A bit cycle costs about 900 time points with trtol 1 (trap and KLU), against about 70 for a cycle of tracking. About
 550 of them fall in the 3 ns after the rising clock edge, while the drivers move the bottom plates. About 280 follow
-the falling edge, while the comparator decides. With trtol 7 these counts fall to about 290 and 150. The ramp and
-calibration take about 30 % of the adc run, and the four conversions take the rest.
+the falling edge, while the comparator decides. With trtol 7 these counts fall to about 290 and 150.
+
+Runs cut short at tt with trtol 7 divide a run's 52531 time points and 169056 iterations as follows. The supply
+ramp up to reset release takes 7135 iterations (42 s), and calibration 24851 more (ramp and calibration 182 s,
+19 % of the time points). A conversion takes 33000 to 50000 iterations, so each of the two runs spends about
+30 % of its time on the ramp and calibration that the one run did once.
