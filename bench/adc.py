@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -375,6 +376,8 @@ def main():
             print(os.path.join(folder, deck_name))
         return 0
 
+    # a time-out ends the bench with SIGTERM, which must end its ngspice runs as well
+    signal.signal(signal.SIGTERM, lambda signum, frame: sys.exit(1))
     log_name = f"{name}.log"
     walls = simulate(folders, deck_name, log_name)
     runs = []

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 import time
 
@@ -300,7 +301,7 @@ def test_schedule_is_consistent():
 def fake_ngspice(folder, monkeypatch):
     """An ngspice on PATH that fails on a deck holding 'fail' and otherwise sleeps as long as the deck says."""
     path = folder / "ngspice"
-    path.write_text("#!/bin/sh\ngrep -q fail \"$2\" && exit 1\nsleep $(cat \"$2\")\necho done\n")
+    path.write_text("#!/bin/sh\ngrep -q fail \"$2\" && exit 1\necho started\nexec sleep $(cat \"$2\")\n")
     path.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
 
@@ -322,7 +323,24 @@ def test_simulate_runs_side_by_side(tmp_path, monkeypatch):
     walls = adc.simulate(folders, "adc.sp", "adc.log")
     assert time.time() - start < 3.5
     assert all(wall is not None and wall >= 2 for wall in walls)
-    assert open(os.path.join(folders[1], "adc.log")).read() == "done\n"
+    assert open(os.path.join(folders[1], "adc.log")).read() == "started\n"
+
+
+def test_a_terminated_bench_stops_its_runs(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    folders = run_folders(tmp_path, ["30", "30"])
+    code = (f"import signal, sys; sys.path.insert(0, {os.path.dirname(adc.__file__)!r}); import adc; "
+            f"signal.signal(signal.SIGTERM, lambda s, f: sys.exit(1)); adc.simulate({folders!r}, 'adc.sp', 'adc.log')")
+    bench = subprocess.Popen([sys.executable, "-c", code])
+    time.sleep(1.5)
+    runs = [int(pid) for pid in subprocess.run(["pgrep", "-P", str(bench.pid)], capture_output=True,
+                                               text=True).stdout.split()]
+    assert len(runs) == 2
+    bench.terminate()
+    assert bench.wait(timeout=10) == 1
+    for pid in runs:
+        with pytest.raises(ProcessLookupError):
+            os.kill(pid, 0)
 
 
 def test_a_failed_run_fails_and_stops_the_other(tmp_path, monkeypatch):
