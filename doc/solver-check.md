@@ -60,6 +60,13 @@ code 17 in 48 cycles. bufout and the bus reach the same excursions within 0.6 mV
 converting reads 0.4114 mA with two runs against 0.4133 mA with one: in the second run 2.4 V follows calibration,
 so the buffer slews to it while tracking, where in one run it slewed in the conversion before.
 
+At slow and fast, F gives the codes of the CI run of b643cd9 (one run, trtol 7) at every input. The code
+errors move by at most 0.0005 LSB at slow and 0.011 LSB at fast, where the input read at the sampling instant
+moves by up to 27 uV. The AVDD current reads 0.3547 and 0.4377 mA against 0.3562 and 0.4391 mA. The adc_recal
+bench with trtol 14 finds the same trim codes as that CI run at each corner (17 and 17 at tt and fast, 16 and 16
+at slow) in 48 cycles after each reset. The second of three mismatch samples at slow (seed 2), which stopped C in
+the supply ramp, passes the ramp with F.
+
 Three other changes were tried on the two runs and not kept. A longest time step of 25 ns in place of 5 ns saved
 no iterations in the first run and 8 % in the second, and it moved the input read at the sampling instant by up
 to 0.25 mV (0.1 LSB), because that read falls 1 ns after the sampling edge. Converting the bin centre before
