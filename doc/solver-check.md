@@ -67,10 +67,10 @@ bench with trtol 14 finds the same trim codes as that CI run at each corner (17 
 at slow) in 48 cycles after each reset. The second of three mismatch samples at slow (seed 2), which stopped C in
 the supply ramp, passes the ramp with F.
 
-Three other changes were tried on the two runs and not kept. A longest time step of 25 ns in place of 5 ns saved
-no iterations in the first run and 8 % in the second, and it moved the input read at the sampling instant by up
+Three other changes were tried on the two runs and not kept. A longest time step of 25 ns in place of 5 ns took
+3 % more iterations in the first run and 8 % fewer in the second, and it moved the input read at the sampling instant by up
 to 0.25 mV (0.1 LSB), because that read falls 1 ns after the sampling edge. Converting the bin centre before
-2.4 V in the second run took 119351 iterations at trtol 7, and it read the inputs up to 70 uV apart from D.
+2.4 V in the second run took 119351 iterations at trtol 7 against 129775, and it read the inputs up to 70 uV apart from D.
 `itl4=30` left the iteration count unchanged: the rejected time points are rejected for their truncation error,
 not for Newton failures.
 
