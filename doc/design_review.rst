@@ -126,8 +126,9 @@ Review of the first landing
      - serious
      - The whole-converter run is split into adc and adc_recal, which run side by side and keep only the
        conversions that rows read. The eleven trk level shifters of the DAC drivers are one. The adc decks run
-       gear with KLU and ngspice's own trtol (doc/solver-check.md). The trim bench searches two codes and reads the
-       rest through the multiplexers, and buf_ac walks 15 CM points
+       gear with KLU and a trtol of 14, and the adc bench converts in two runs side by side (doc/solver-check.md).
+       The trim bench searches two codes and reads the rest through the multiplexers, and buf_ac walks 15 CM
+       points. The configurations run side by side
      - doc/bench-times.md
    * - L2
      - rrbuf's offset step between pair regions is 2.5 times the plan

@@ -19,49 +19,57 @@ sequencer), -40 to 125 C. Sixteen 4 MHz clock cycles make one conversion.
         controls to AVDD: cal, trk, smp, ck, trim[4:0], bits[9:0]     code[9:0], valid, cal_done
 ```
 
-## Results (schematic)
+## Results (rrbuf extracted, other blocks schematic)
 
-Every figure below is from the schematic: each block on sg13_hv transistors with estimated wire loads, the sequencer
-in Icarus through ngspice's d_cosim. Nothing is drawn or extracted yet. **CI** is `signoff run signoff/sar10.toml`
-from `.ci/run` on a clean clone of commit b643cd9 with an empty HOME (8 cores, 33.4 minutes, 188 core-minutes; trim
-with 20 fixed-seed mismatch samples at each corner). Its verdict was SIGNOFF OPEN, every unmet or unbuilt item
-standing in signoff/pending. Limits are the specification's, or the project's where a row says so.
+Every figure below is from the CI run of commit bbaa2f7: `.ci/run` on a clean clone with an empty HOME, 8 cores,
+31.5 minutes and 217 core-minutes, trim with 20 fixed-seed mismatch samples at each corner. The buffer's core is
+simulated from its extracted layout (capacitance only) and every other block from its schematic on sg13_hv
+transistors with estimated wire loads, the sequencer in Icarus through ngspice's d_cosim. So every figure that
+passes through the buffer, which is all of them but the start-up bias currents, is the extracted core's. The
+verdicts were SIGNOFF OPEN for signoff/sar10.toml, every unmet or unbuilt item standing in signoff/pending, and
+SIGNOFF PASS for signoff/rrbuf.toml. Limits are the specification's, or the project's where a row says so.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
-| Code error at 0.1 V (LSB) | +-3 | +0.50 | +0.54 | +0.63 | met |
+| Code error at 0.1 V (LSB) | +-3 | +0.52 | +0.54 | +0.23 | met |
 | Code error at 1.25 V (LSB) | +-3 | +0.50 | +0.50 | -0.50 | met |
-| Code error at 2.4 V (LSB) | +-3 | +0.43 | +0.46 | +1.53 | met |
-| Largest code error over the run (LSB) | 3 | 0.50 | 0.54 | 1.53 | met |
+| Code error at 2.4 V (LSB) | +-3 | +0.44 | +0.46 | +1.27 | met |
+| Largest code error over the run (LSB) | 3 | 0.52 | 0.54 | 1.27 | met |
 | Calibration, cycles from reset release | 64 | 48 | 48 | 48 | met |
-| AVDD current while converting (mA, row at tt) | 1.0 | 0.413 | | | met |
+| AVDD current while converting (mA, row at tt) | 1.0 | 0.411 | | | met |
 | Trim code after a short reset less the first (codes, project row) | +-1 | 0 | 0 | 0 | met |
-| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | 14.6 | 14.1 | 18.5 | met |
-| Buffer phase margin, least over CM (deg) | 55 | 70.4 | 75.0 | 63.4 | met |
+| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | 13.1 | 14.6 | 15.6 | met |
+| Buffer phase margin, least over CM (deg) | 55 | 68.3 | 72.7 | 61.4 | met |
 | Buffer DC loop gain, least over CM 0.1..2.4 V (dB, project row) | 80 | 86.2 | 91.9 | 81.1 | met |
-| Buffer UGF at mid-range / least over CM (MHz, plan 15) | | 23.4 / 20.7 | 25.1 / 21.9 | 19.7 / 17.4 | printed |
-| Tracking delay tau = 1/(2 pi UGF) over CM (ns) | | 5.94..7.68 | 5.56..7.25 | 6.81..9.15 | printed |
-| Output quiescent current over CM (uA, designed 80) | | 120..221 | 85..164 | 133..230 | printed, pending |
-| Small-step overshoot (%) | 20 | 9.3 | 6.7 | 11.5 | met |
+| Buffer UGF at mid-range / least over CM (MHz, plan 15) | | 23.5 / 20.4 | 25.2 / 21.5 | 19.8 / 17.3 | printed |
+| Tracking delay tau = 1/(2 pi UGF) over CM (ns) | | 6.01..7.80 | 5.55..7.41 | 6.95..9.22 | printed |
+| Output quiescent current over CM (uA, designed 80) | | 120..221 | 85..164 | 133..229 | printed, pending |
+| Small-step overshoot (%) | 20 | 12.6 | 10.2 | 15.3 | met |
 | Zener regulator, overshoot after a 10 % bias step (%, project row) | 20 | 0 | 0 | 0 | met |
-| Start-up settling after the ramp (us) | 10 | 4.77 | 5.87 | 3.83 | met |
+| Start-up settling after the ramp (us) | 10 | 4.78 | 5.88 | 3.84 | met |
 | Start-up vcm less vmid (mV, project row) | -200..50 | -104 | -84 | -154 | met |
-| Start-up AVDD current in reset (uA, project row) | 200..740 | 404 | 348 | 431 | met |
-| Offset before trim without mismatch (mV, project row) | +-3 | 1.61 | 0.62 | 2.35 | met |
+| Start-up AVDD current in reset (uA, project row) | 200..740 | 404 | 349 | 431 | met |
+| Offset before trim without mismatch (mV, project row) | +-3 | 1.58 | 0.65 | 2.28 | met |
+
+The buffer's rows on the schematic with estimated wire loads, at commit b643cd9, were a UGF spread of 14.6 / 14.1
+/ 18.5 %, a least phase margin of 70.4 / 75.0 / 63.4 deg and an overshoot of 9.3 / 6.7 / 11.5 % at tt / slow /
+fast.
 
 Mismatch rows, 20 samples at each corner, least and greatest over the three corners:
 
 | Row | Limit | Least | Greatest | State |
 |---|---|---|---|---|
-| Trim coverage, sigma of offset / range | 0.25 | 0.096 | 0.132 | met |
+| Trim coverage, sigma of offset / range | 0.25 | 0.109 | 0.158 | met |
 | Largest trim step (mV) | 2.44 | 1.379 | 1.512 | met |
-| Offset before trim, sigma (mV) | printed | 2.19 | 2.83 | printed |
-| Offset left at 0.1 V after calibration, sigma (mV, project row) | 1.2 | 0.61 | 0.73 | met |
-| Offset left at 2.4 V after calibration, sigma (mV, project row) | 1.2 | 0.08 | 0.68 | met |
+| Offset before trim, sigma (mV) | printed | 2.47 | 3.40 | printed |
+| Offset left at 0.1 V after calibration, sigma (mV, project row) | 1.2 | 0.68 | 0.73 | met |
+| Offset left at 2.4 V after calibration, sigma (mV, project row) | 1.2 | 0.10 | 0.82 | met |
 | SNDR, model (dB) | 56 | | | not built |
 
-Two planted faults are caught in the same run: rrbuf's Miller capacitor for the output nmos wired to avss fails
-buf_phase_margin at every corner, and the vcm follower's bias mirror with its gate on avss fails startup_vcm.
+Three planted faults are caught in the same run. rrbuf's Miller capacitor for the output nmos wired to avss, drawn
+into the core by the fault's `make layout`, fails buf_phase_margin at every corner (31.6 to 40.2 deg). The vcm
+follower's bias mirror with its gate on avss fails startup_vcm. The input pmos pair drawn in an avdd well fails
+rrbuf's lvs.
 
 What is open, with reasons and best figures, is listed in signoff/pending. The design's failures and their fixes
 are in doc/design-notes.md, the review table in doc/design_review.rst, the crossings in doc/crossings.md and the
@@ -100,10 +108,11 @@ degrees of phase margin in a first drawing. Every port is labelled on Metal5 in 
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 24926 um2 (136.3 x 182.8 um) | `signoff run signoff/rrbuf.toml` |
+| Area | 24926 um2 (136.3 x 182.8 um) | `signoff run signoff/rrbuf.toml` in the CI run of bbaa2f7 |
 | DRC errors (the kit's KLayout deck) | 0 | same |
 | LVS | match, 52 devices and 28 nets | same |
-| Largest distance from N+ to a substrate tie (LU.b, 20 um) | 6.35 um | `make rulecheck` |
+| UGF spread over CM, extracted (row 20 %) | 13.1 / 14.6 / 15.6 % at tt / slow / fast | same |
+| Largest distance from N+ to a substrate tie (LU.b, 20 um) | 6.35 um | `make rulecheck` in the same run |
 
 The kit's LU.b check flags only an N+ area that lies wholly beyond 20 um of a tie, so `make rulecheck` measures
 every point of N+ as well, together with the space beside wide lines. A planted slip in the script, the input
