@@ -7,7 +7,6 @@ import klayout.db as db
 import pytest
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "rulecheck.py")
-CASES = os.path.join(os.path.dirname(__file__), "cases", "rulecheck")
 
 ACTIV = (1, 0)
 PSD = (14, 0)
@@ -162,8 +161,10 @@ def test_missing_gds_fails(tmp_path):
     assert "lu_b_worst_um" not in result.stdout
 
 
-def test_garbled_gds_fails():
-    result, _ = run(os.path.join(CASES, "garbled.gds"))
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_text("HEADER 600\nBGNLIB a text dump, not a GDS stream\n")
+    result, _ = run(path)
     assert result.returncode == 2
     assert "lu_b_worst_um" not in result.stdout
 
