@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import json
+import math
 import os
 import shutil
 import signal
@@ -6,8 +8,11 @@ import subprocess
 import sys
 import time
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+BENCH = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, BENCH)
+sys.path.insert(0, os.path.join(os.path.dirname(BENCH), "model"))
 import adcmeas as am  # noqa: E402
+import sar10  # noqa: E402
 import spiceinit  # noqa: E402
 
 # sequencer timing
@@ -31,6 +36,8 @@ RUNS = [[0.1, 1.25], [2.4, MID_CENTRE]]
 POWER_UP_INPUT = 0.1
 NAMES = {0.1: "0v1", 1.25: "1v25", 2.4: "2v4"}
 RECAL_INPUT = 2.4
+# Calibration leaves the DAC at mid-code, so the first conversion of a run tracks from there.
+AFTER_CALIBRATION = REFERENCE / 2
 RESET_CYCLE = 8                 # the conversion cycle that the short reset cuts
 
 # solver
@@ -84,6 +91,56 @@ def schedule(inputs=None, recal=False):
     k_release = k_cal + RESET_CYCLE + 3
     t_end = edge(cal_done_edge(k_release)) + PERIOD
     return {"vin": steps, "rst": rst, "inputs": [], "releases": [RELEASE_TIME, t_high], "t_end": t_end}
+
+
+# a -1 dBFS sine near Nyquist, fs x 2039/4096, sampled at its peaks in one run and at its steepest points in the other
+SINE_FREQUENCY = 250e3 * 2039 / 4096
+SINE_AMPLITUDE = 10 ** (-1 / 20) * REFERENCE / 2
+SINE_CONVERSIONS = 4
+SINE_RUNS = {"peaks": math.pi / 2, "steepest": 0.0}
+SAMPLE_AFTER_CAL = 5            # smp falls at the 5th rising edge after the one that raises cal_done
+
+
+def sampling_instant(j):
+    """The rising edge at which conversion j (0-based) of a run samples its input."""
+    return edge(cal_done_edge(first_release_edge()) + CONVERSION_CYCLES * j + SAMPLE_AFTER_CAL)
+
+
+def sine_schedule(phase):
+    """A run whose input is the sine, at the given phase at the first conversion's sampling instant."""
+    plan = schedule([POWER_UP_INPUT] * SINE_CONVERSIONS)
+    omega = 2 * math.pi * SINE_FREQUENCY
+    start = math.degrees(phase - omega * sampling_instant(0)) % 360
+    plan["source"] = (f"sin({REFERENCE / 2:.6g} {SINE_AMPLITUDE:.6g} {SINE_FREQUENCY:.9g} 0 0 {start:.6f})")
+    plan["sine_phase"] = phase
+    return plan
+
+
+def sine_figures(runs, vref, converter):
+    """Each sine conversion's code error against the source's value at its sampling instant, the model's, and the
+    largest difference in each run. The source leads the pin by the 1 kOhm source impedance's small delay."""
+    out = {}
+    for name, (values, plan) in runs.items():
+        omega = 2 * math.pi * SINE_FREQUENCY
+        previous = AFTER_CALIBRATION
+        differences = []
+        for j in range(SINE_CONVERSIONS):
+            angle = plan["sine_phase"] + omega * (sampling_instant(j) - sampling_instant(0))
+            v = REFERENCE / 2 + SINE_AMPLITUDE * math.sin(angle)
+            slope = SINE_AMPLITUDE * omega * math.cos(angle)
+            k = j + 1
+            code = am.code_from_bits([am.need(values, f"c{k}b{b}") for b in range(9, -1, -1)], 1.0)
+            error = am.code_error_lsb(code, v, vref)
+            model = float(converter.code_error_moving(v, slope, previous)[0])
+            out[f"{name}{k}_vin_v"] = v
+            out[f"{name}{k}_slope_v_per_us"] = slope * 1e-6
+            out[f"{name}{k}_code"] = code
+            out[f"{name}{k}_err_lsb"] = error
+            out[f"{name}{k}_model_err_lsb"] = model
+            differences.append(model - error)
+            previous = v
+        out[f"{name}_diff_lsb"] = am.largest_abs(differences)
+    return out
 
 
 def pwl(points, rise):
@@ -177,7 +234,7 @@ Vib ibs 0 pwl(0 0 {RAMP_TIME:.6g} {{vdd}})
 Iib ibs ibias pwl(0 0 {RAMP_TIME:.6g} 10u)
 
 * input, steps with 20 ns edges through 1 kOhm
-Vins vins 0 pwl({pwl(plan['vin'], 20e-9)})
+Vins vins 0 {plan.get('source') or 'pwl(' + pwl(plan['vin'], 20e-9) + ')'}
 Rin vins vin 1k
 
 * clock (4 MHz, 50 %, 1 ns edges) and reset at dvdd level
@@ -288,6 +345,50 @@ def figures(runs, vref):
     return out
 
 
+def previous_inputs():
+    """The input before each of INPUTS, whose code the DAC holds when that conversion starts to track."""
+    previous = {}
+    for inputs in RUNS:
+        for j, vin in enumerate(inputs):
+            previous[vin] = inputs[j - 1] if j else AFTER_CALIBRATION
+    return previous
+
+
+def model_figures(figs, converter):
+    """The model's code error for each conversion of the run, at the input the pin had when it was sampled, and
+    the largest difference from the transistors'."""
+    previous = previous_inputs()
+    out = {}
+    differences = []
+    for k, vin in enumerate(INPUTS, start=1):
+        vpin = figs[f"conv{k}_vin_v"]
+        error = float(converter.code_error(vpin, previous[vin])[0])
+        out[f"model_conv{k}_err_lsb"] = error
+        differences.append(error - figs[f"conv{k}_err_lsb"])
+    out["model_diff_lsb"] = am.largest_abs(differences)
+    return out
+
+
+def start_model(directory):
+    """The model's block simulations at this corner, in a folder of their own beside the conversions."""
+    folder = os.path.join(directory, "model")
+    os.makedirs(folder, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=folder)
+    log = open(os.path.join(folder, "model.log"), "w")
+    process = subprocess.Popen([sys.executable, os.path.join(BENCH, "model.py")], env=environment,
+                               stdout=log, stderr=subprocess.STDOUT)
+    return process, log, folder
+
+
+def read_model(folder, seed):
+    try:
+        with open(os.path.join(folder, "params.json")) as f:
+            params = json.load(f)
+        return sar10.Converter(params, seed)
+    except (OSError, ValueError, sar10.ModelError) as error:
+        raise am.MeasureError(f"the model's parameters: {error}") from None
+
+
 def recal_figures(values, plan):
     """The adc_recal bench's figures: trim code after the short reset less the first, and its cycles."""
     out, cycles = calibration_figures(values, plan["releases"])
@@ -336,7 +437,8 @@ def simulate(folders, deck_name, log_name):
 def main():
     root = os.getcwd()
     recal = "--recal" in sys.argv
-    name = "adc_recal" if recal else "adc"
+    sine = "--sine" in sys.argv
+    name = "adc_recal" if recal else "adc_sine" if sine else "adc"
     directory = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -359,6 +461,9 @@ def main():
     if recal:
         plans = [schedule(recal=True)]
         folders = [directory]
+    elif sine:
+        plans = [sine_schedule(phase) for phase in SINE_RUNS.values()]
+        folders = [os.path.join(directory, run) for run in SINE_RUNS]
     else:
         plans = [schedule(inputs) for inputs in RUNS]
         folders = [os.path.join(directory, f"run{n}") for n in range(1, len(RUNS) + 1)]
@@ -376,10 +481,20 @@ def main():
             print(os.path.join(folder, deck_name))
         return 0
 
-    # a time-out ends the bench with SIGTERM, which must end its ngspice runs as well
+    # a time-out ends the bench with SIGTERM, which must end its ngspice runs and the model's as well
     signal.signal(signal.SIGTERM, lambda signum, frame: sys.exit(1))
     log_name = f"{name}.log"
-    walls = simulate(folders, deck_name, log_name)
+    model = None if recal else start_model(directory)
+    try:
+        walls = simulate(folders, deck_name, log_name)
+        if model:
+            model[0].wait()
+    finally:
+        if model:
+            if model[0].poll() is None:
+                model[0].terminate()
+                model[0].wait()
+            model[1].close()
     runs = []
     for folder, plan, wall in zip(folders, plans, walls):
         log = os.path.join(folder, log_name)
@@ -392,13 +507,24 @@ def main():
         except am.MeasureError as e:
             print(f"{name}: {e}; see {log}", file=sys.stderr)
             return 1
+    if model and model[0].returncode != 0:
+        print(f"{name}: the model's block simulations failed; see {model[2]}/model.log", file=sys.stderr)
+        return 1
     try:
-        figs = recal_figures(*runs[0]) if recal else figures(runs, vref)
+        if recal:
+            figs = recal_figures(*runs[0])
+        else:
+            converter = read_model(model[2], int(os.environ.get("SIGNOFF_SEED", "1")))
+            if sine:
+                figs = sine_figures(dict(zip(SINE_RUNS, runs)), vref, converter)
+            else:
+                figs = figures(runs, vref)
+                figs.update(model_figures(figs, converter))
     except am.MeasureError as e:
         print(f"{name}: {e}; see {', '.join(os.path.join(f, log_name) for f in folders)}", file=sys.stderr)
         return 1
 
-    conversions = 0 if recal else len(INPUTS)
+    conversions = 0 if recal or sine else len(INPUTS)
     for k in range(1, conversions + 1):
         print(f"# conversion {k}: vin {figs[f'conv{k}_vin_v']:.4f} V, code {figs[f'conv{k}_code']}, "
               f"code error {figs[f'conv{k}_err_lsb']:+.3f} LSB")

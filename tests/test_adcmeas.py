@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -370,3 +371,90 @@ def test_failed_log_is_caught():
     assert adc.failed("doAnalyses: TRAN:  Timestep too small; time = 1.7e-05\n")
     assert adc.failed("tv1 = 1\nError: measure  c1b6  find: no such vector\n")
     assert not adc.failed("tv1 = 1.7e-05\nc1b9 = 0\n")
+
+
+def test_previous_inputs_follow_the_runs():
+    previous = adc.previous_inputs()
+    assert previous[0.1] == pytest.approx(1.25)
+    assert previous[1.25] == pytest.approx(0.1)
+    assert previous[2.4] == pytest.approx(1.25)
+    assert previous[adc.MID_CENTRE] == pytest.approx(2.4)
+
+
+def _model_case(errors):
+    sys.path.insert(0, os.path.dirname(__file__))
+    import test_model
+    converter = test_model.quiet(test_model.ideal())
+    figs = {}
+    for k, vin in enumerate(adc.INPUTS, start=1):
+        figs[f"conv{k}_vin_v"] = vin
+        figs[f"conv{k}_err_lsb"] = errors[k - 1]
+    return adc.model_figures(figs, converter)
+
+
+def test_model_difference_known_answer_and_sign():
+    # the ideal converter's errors at 0.1, 1.25, 2.4 V and the bin centre: +0.54, +0.5, +0.34, 0
+    ideal = [40.5 - 0.1 * 1024 / 2.5, 0.5, 983.5 - 2.4 * 1024 / 2.5, 0.0]
+    out = _model_case(ideal)
+    assert [out[f"model_conv{k}_err_lsb"] for k in range(1, 5)] == pytest.approx(ideal)
+    assert out["model_diff_lsb"] == pytest.approx(0.0, abs=1e-9)
+    # transistors one code low at 2.4 V and two high at 0.1 V: the larger difference, whatever its sign or place
+    assert _model_case([ideal[0] + 2, ideal[1], ideal[2] - 1, ideal[3]])["model_diff_lsb"] == pytest.approx(2.0)
+    assert _model_case([ideal[0] - 1, ideal[1], ideal[2] + 2, ideal[3]])["model_diff_lsb"] == pytest.approx(2.0)
+
+
+def test_model_parameters_missing_fail(tmp_path):
+    with pytest.raises(am.MeasureError):
+        adc.read_model(str(tmp_path), 1)
+    (tmp_path / "params.json").write_text('{"vref": 2.5}')
+    with pytest.raises(am.MeasureError):
+        adc.read_model(str(tmp_path), 1)
+    (tmp_path / "params.json").write_text('{"vref": 2.5')
+    with pytest.raises(am.MeasureError):
+        adc.read_model(str(tmp_path), 1)
+
+
+def _source_value(plan, t):
+    offset, amplitude, frequency, _, _, phase = (float(x) for x in plan["source"][4:-1].split())
+    return offset + amplitude * math.sin(2 * math.pi * frequency * t + math.radians(phase))
+
+
+@pytest.mark.parametrize("name, expected", [("peaks", 1.25 + adc.SINE_AMPLITUDE), ("steepest", 1.25)])
+def test_sine_source_sits_where_planned_at_the_first_sample(name, expected):
+    plan = adc.sine_schedule(adc.SINE_RUNS[name])
+    t0 = adc.sampling_instant(0)
+    assert _source_value(plan, t0) == pytest.approx(expected, abs=1e-4)
+    # rising at the steepest point, and the next sample near the other peak or a falling crossing
+    rise = _source_value(plan, t0 + 1e-9) - _source_value(plan, t0)
+    after = _source_value(plan, adc.sampling_instant(1))
+    if name == "steepest":
+        assert rise > 0.8e-3
+        assert _source_value(plan, adc.sampling_instant(1) + 1e-9) < after
+    else:
+        assert after == pytest.approx(1.25 - adc.SINE_AMPLITUDE, abs=0.01)
+    assert adc.sampling_instant(1) - t0 == pytest.approx(4e-6)
+    assert plan["t_end"] > adc.sampling_instant(adc.SINE_CONVERSIONS - 1) + 2.75e-6
+
+
+def test_sine_figures_known_answer():
+    sys.path.insert(0, os.path.dirname(__file__))
+    import test_model
+    converter = test_model.quiet(test_model.ideal())
+    runs = {}
+    for name, phase in adc.SINE_RUNS.items():
+        values = {}
+        for j in range(adc.SINE_CONVERSIONS):
+            angle = phase + 2 * math.pi * adc.SINE_FREQUENCY * 4e-6 * j
+            v = 1.25 + adc.SINE_AMPLITUDE * math.sin(angle)
+            code = int(v / (2.5 / 1024)) + (3 if (name, j) == ("steepest", 2) else 0)
+            for b in range(10):
+                values[f"c{j + 1}b{b}"] = float((code >> b) & 1)
+        runs[name] = (values, {"sine_phase": phase})
+    out = adc.sine_figures(runs, 2.5, converter)
+    # with tau 7 ns the ideal model lags the steepest points by 6 mV, 2.5 LSB, of the sign of the slope
+    assert out["steepest1_model_err_lsb"] - out["steepest1_err_lsb"] == pytest.approx(-2.5, abs=1.01)
+    assert out["steepest2_model_err_lsb"] - out["steepest2_err_lsb"] == pytest.approx(2.5, abs=1.01)
+    assert out["steepest_diff_lsb"] >= 4.0
+    assert out["peaks_diff_lsb"] <= 1.0
+    assert out["peaks1_slope_v_per_us"] == pytest.approx(0.0, abs=0.01)
+    assert abs(out["steepest1_slope_v_per_us"]) == pytest.approx(0.871, abs=0.01)
