@@ -6,7 +6,7 @@ TOP     ?= rrbuf
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCH   ?= adc
 
-.PHONY: all adc adc-recal adc-mismatch sim trim-full trim-full-all crossings layout layout-png rulecheck test unit signoff lock clean
+.PHONY: all adc adc-recal adc-mismatch sim trim-full trim-full-all crossings flow layout layout-png rulecheck test unit signoff lock clean
 
 all: test
 
@@ -37,6 +37,10 @@ trim-full-all:
 # the blocks' shortest benches at six crossings of process, supply, temperature and passives; not run by CI
 crossings:
 	signoff run tb/crossings.toml --out build/crossings
+
+# the sequencer through the stock OpenROAD flow, routed and timed alone at slow and at fast
+flow:
+	flow/run.sh build/flow
 
 # the drawn buffer core, and its picture for the docs
 layout:
