@@ -6,7 +6,7 @@ TOP     ?= rrbuf
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCH   ?= adc
 
-.PHONY: all adc adc-recal adc-mismatch sim trim-full trim-full-all crossings layout layout-png rulecheck test unit signoff lock clean
+.PHONY: all adc adc-recal adc-mismatch seq sim trim-full trim-full-all crossings layout layout-png rulecheck test unit signoff lock clean
 
 all: test
 
@@ -21,6 +21,10 @@ adc-recal:
 # signoff runs the samples beside the nominal run, each as two ngspice runs: eight simulations at once.
 adc-mismatch:
 	signoff sim signoff/sar10.toml adc --corner slow --samples 3
+
+# the sequencer's self-checking testbench and reset test, in Icarus
+seq:
+	signoff sim signoff/sar10.toml seq_tb --corner tt
 
 # one bench at one corner: make sim BENCH=buf_ac CORNER=slow
 sim:

@@ -31,57 +31,75 @@ module sar_seq #(
     logic [9:0]             trial;         // one-hot trial bit of the conversion, 0 when idle
     logic [4:0]             trim_trial;    // one-hot trial bit of the trim search, 0 when idle
 
+    // registered outputs
+    logic       cal_reg, trk_reg, smp_reg, valid_reg, cal_done_reg;
+    logic [4:0] trim_reg;
+    logic [9:0] bits_reg, code_reg;
+
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
             cal_count <= '0; cycle <= 4'd15; converting <= 1'b0;
-            cal <= 1'b1; smp <= 1'b1; trk_next <= 1'b1; ck_enable <= 1'b0;
-            trim <= 5'b10000; trim_trial <= 5'b10000; bits <= '0; trial <= '0;
-            code <= '0; valid <= 1'b0; cal_done <= 1'b0;
+            cal_reg <= 1'b1; smp_reg <= 1'b1; trk_next <= 1'b1; ck_enable <= 1'b0;
+            trim_reg <= 5'b10000; trim_trial <= 5'b10000; bits_reg <= '0; trial <= '0;
+            code_reg <= '0; valid_reg <= 1'b0; cal_done_reg <= 1'b0;
         end else if (!converting) begin
             // calibration: track vmid, sample at mid-code, settle, five trim decisions
             cal_count <= cal_count + 1'b1;
             if (cal_count == COUNT_WIDTH'(CAL_TRACK - 1)) begin
-                smp <= 1'b0; trk_next <= 1'b0; bits <= 10'b1000000000;
+                smp_reg <= 1'b0; trk_next <= 1'b0; bits_reg <= 10'b1000000000;
             end
             if (cal_count == COUNT_WIDTH'(CAL_TRACK)) ck_enable <= 1'b1;
             if (cal_count >= COUNT_WIDTH'(CAL_TRACK + 1) && trim_trial != 5'b0) begin
                 // comp = 1: the offset is above the threshold, keep the trial bit
-                trim       <= (comp ? trim : (trim & ~trim_trial)) | (trim_trial >> 1);
+                trim_reg   <= (comp ? trim_reg : (trim_reg & ~trim_trial)) | (trim_trial >> 1);
                 trim_trial <= trim_trial >> 1;
                 if (trim_trial == 5'b00001) begin
-                    ck_enable <= 1'b0; cal <= 1'b0; cal_done <= 1'b1; converting <= 1'b1;
-                    bits <= '0; smp <= 1'b1; trk_next <= 1'b1; cycle <= 4'd15;
+                    ck_enable <= 1'b0; cal_reg <= 1'b0; cal_done_reg <= 1'b1; converting <= 1'b1;
+                    bits_reg <= '0; smp_reg <= 1'b1; trk_next <= 1'b1; cycle <= 4'd15;
                 end
             end
         end else begin
             // conversion: track in cycles 15 and 0..3, sample at the rising edge of 4, one bit a cycle in 5..14
-            cycle <= cycle + 1'b1;
-            valid <= 1'b0;
+            cycle     <= cycle + 1'b1;
+            valid_reg <= 1'b0;
             case (cycle)
-                4'd3: begin smp <= 1'b0; trk_next <= 1'b0; bits <= 10'b1000000000; trial <= 10'b1000000000; end
+                4'd3: begin
+                    smp_reg <= 1'b0; trk_next <= 1'b0; bits_reg <= 10'b1000000000; trial <= 10'b1000000000;
+                end
                 4'd4: ck_enable <= 1'b1;
                 default: ;
             endcase
             if (cycle >= 4'd5 && cycle <= 4'd14) begin
                 // comp = 1: the trial code is above the input, clear the trial bit
-                bits  <= (comp ? (bits & ~trial) : bits) | (trial >> 1);
-                trial <= trial >> 1;
+                bits_reg <= (comp ? (bits_reg & ~trial) : bits_reg) | (trial >> 1);
+                trial    <= trial >> 1;
                 if (cycle == 4'd14) begin
-                    code      <= comp ? (bits & ~trial) : bits;
-                    valid     <= 1'b1;
+                    code_reg  <= comp ? (bits_reg & ~trial) : bits_reg;
+                    valid_reg <= 1'b1;
                     ck_enable <= 1'b0;
-                    smp       <= 1'b1; trk_next <= 1'b1;
+                    smp_reg   <= 1'b1; trk_next <= 1'b1;
                 end
             end
-            if (cycle == 4'd15) bits <= '0;
+            if (cycle == 4'd15) bits_reg <= '0;
         end
     end
 
     // trk moves at the falling edge, half a cycle after smp, so that smp opens first (bottom-plate sampling)
     always_ff @(negedge clk or negedge run_n)
-        if (!run_n) trk <= 1'b1;
-        else        trk <= trk_next;
+        if (!run_n) trk_reg <= 1'b1;
+        else        trk_reg <= trk_next;
+
+    // Every output also takes its reset value from rst_n directly. The registers reset on an edge of rst_n or of
+    // clk, so a reset held from power-up would otherwise leave the outputs unknown until the first clock edge.
+    assign cal      = cal_reg | ~rst_n;
+    assign trk      = trk_reg | ~rst_n;
+    assign smp      = smp_reg | ~rst_n;
+    assign trim     = rst_n ? trim_reg : 5'b10000;
+    assign bits     = bits_reg & {10{rst_n}};
+    assign code     = code_reg & {10{rst_n}};
+    assign valid    = valid_reg & rst_n;
+    assign cal_done = cal_done_reg & rst_n;
 
     // ck_enable changes only while clk is high
-    assign ck = ck_enable & ~clk;
+    assign ck = ck_enable & ~clk & rst_n;
 endmodule
