@@ -44,6 +44,7 @@ module seq_tb;
     end
 
     // expected figures
+    // the trim code whose conversion threshold, at (code - 15.5) steps, lies nearest the offset
     function automatic int nearest_trim(input real v);
         int k;
         k = $rtoi($floor(v / STEP + 16.0));
