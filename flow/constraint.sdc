@@ -22,6 +22,11 @@ set_input_delay -clock clk -clock_fall -min 2.0 [get_ports comp]
 set_input_delay -clock clk -max 50.0 [get_ports rst_n]
 set_input_delay -clock clk -min 1.0 [get_ports rst_n]
 
+# rst_n reaches each output through one gate so that reset asserts the outputs at once. While the registers
+# behind those gates are held in reset they carry the same values, so the release changes no output and these
+# paths are not timed. The release itself is timed into the synchroniser.
+set_false_path -from [get_ports rst_n] -to [all_outputs]
+
 # Every control passes an lvlup into AVDD, and the two together get 25 ns after the clock edge.
 # The sequencer is given 15 ns of it. trk moves at the falling edge, and so does ck's rising edge.
 set controls [get_ports {cal smp trim[*] bits[*]}]
