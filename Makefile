@@ -6,7 +6,7 @@ TOP     ?= rrbuf
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCH   ?= adc
 
-.PHONY: all adc adc-recal adc-mismatch seq sim trim-full trim-full-all crossings flow layout layout-png rulecheck test unit signoff lock clean
+.PHONY: all adc adc-recal adc-mismatch seq sim model plots sine trim-full trim-full-all crossings flow layout layout-png rulecheck test unit signoff lock clean
 
 all: test
 
@@ -37,6 +37,22 @@ trim-full:
 
 trim-full-all:
 	@set -e; for c in tt slow fast; do $(MAKE) --no-print-directory trim-full CORNER=$$c; done
+
+# The error model at one corner, its INL, DNL and spectrum plots, and the buffer's UGF and phase margin over CM
+# from the last buf_ac runs of `make signoff`, for the datasheet
+model:
+	signoff sim signoff/sar10.toml model --corner $(CORNER) --out build/model_$(CORNER)
+
+plots: model
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) model/plots.py build/model_$(CORNER)/spec/model/$(CORNER)/params.json \
+		--title "model, $(CORNER), from block simulations with the extracted buffer core"
+	$(PYTHON) bench/bufplot.py $(foreach c,tt slow fast,$(c)=build/signoff/sar10/spec/buf_ac/$(c)/run.log) \
+		--title "buf_ac, extracted buffer core"
+
+# a -1 dBFS sine near Nyquist on transistors at its peaks and steepest points, against the model
+sine:
+	signoff sim tb/sine.toml adc_sine --corner $(CORNER) --out build/sine_$(CORNER)
 
 # the blocks' shortest benches at six crossings of process, supply, temperature and passives; not run by CI
 crossings:
