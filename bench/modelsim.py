@@ -1,0 +1,589 @@
+import math
+import os
+import sys
+import threading
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import trim  # noqa: E402
+import trimstat as ts  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MeasureError = ts.MeasureError
+
+# sequencer timing
+CYCLE = 250e-9
+EDGE = 2e-9
+CONVERSION_CYCLES = 16
+TRACK_CYCLES = 4.5          # trk high to smp falling, as in rtl/sar_seq.sv; smp rises half a cycle before trk
+READ_AFTER_SAMPLE = 120e-9  # just before trk falls, half a cycle after smp
+
+# front end sampled once at mid-code with cal high, as in bench/trim.py's front-end deck
+FE_SAMPLE = trim.FE_SAMPLE
+FE_TRACK_END = trim.FE_TRACK_END
+FE_READ = trim.FE_READ
+
+# tracking ramp at the steepest slope of a -1 dBFS sine at Nyquist (2.5 V x 0.891 x pi x 125 kHz)
+SLOPE = 0.871e6
+RAMP_LOW = 0.05
+RAMP_HIGH = 2.45
+RAMP_POINTS = [0.15 + 2.2 * k / 24 for k in range(25)]
+CAL_END = 400e-9
+RAMP_START = 2.0e-6        # after cal falls, time for the buffer, vcm and vmid to settle at RAMP_LOW
+
+# memory steps: a conversion of vprev holds its code on the bottom plates, vin moves to vnew during it, then the
+# array tracks vnew for 4.5 cycles; each level's reference is sampled after a long track at that level. The steps
+# are split over two decks that run side by side: the first follows the ramp, the second starts from its own
+# operating point at 0.1 V with cal low
+LONG_TRACK = 1.0e-6
+INPUT_EDGE = 10e-9
+CHAINS = {"track": [0.1, 0.1, 2.4, 0.1], "steps": [0.1, 1.25, 2.4, 1.25, 0.1]}
+
+# noise band: from the bin of a 4096-point record at 250 kS/s to well beyond the preamplifier's pole
+NOISE_LOW = 60.0
+NOISE_HIGH = 10e9
+CDAC_FREQUENCY = 1e6
+BITS = 10
+
+
+def code_of(level, vref):
+    """The code a conversion of `level` ends on: the largest whose DAC level is not above it."""
+    return max(0, min(2 ** BITS - 1, int(math.floor(level / vref * 2 ** BITS))))
+
+
+def bits_of(code):
+    return [(code >> b) & 1 for b in range(BITS - 1, -1, -1)]
+
+
+class Wave:
+    """A PWL waveform built forward in time; each move ramps over its own edge from the level held before."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def move(self, start, level, edge=EDGE):
+        last_time, last_level = self.points[-1]
+        if start < last_time:
+            raise MeasureError(f"waveform move at {start:.4g} s before its last point at {last_time:.4g} s")
+        if level == last_level:
+            return
+        self.points += [(start, last_level), (start + edge, level)]
+
+    def hold(self, at):
+        """A point at the level held, which makes a breakpoint of ngspice's at `at`."""
+        last_time, last_level = self.points[-1]
+        if at < last_time:
+            raise MeasureError(f"waveform point at {at:.4g} s before its last point at {last_time:.4g} s")
+        self.points.append((at, last_level))
+
+    def ramp(self, start, level, slope):
+        last_time, last_level = self.points[-1]
+        self.points += [(start, last_level), (start + abs(level - last_level) / slope, level)]
+
+    def pwl(self, scale=1.0):
+        return " ".join(f"{t:.10g} {scale * v:.6g}" for t, v in self.points)
+
+
+def schedule(vref, part="track"):
+    """Every control and the input against time, with the instants the analysis reads.
+
+    Controls are in units of DVDD (0 or 1), the input in volts. Returns (waves, reads, t_end)."""
+    chain = CHAINS[part]
+    bits = [Wave(0.0) for _ in range(BITS)]
+    reads = {"memory": [], "reference": {}}
+    if part == "track":
+        bits[0] = Wave(1.0)
+        cal, trk, smp = Wave(1.0), Wave(1.0), Wave(1.0)
+        vin = Wave(RAMP_LOW)
+
+        # calibration sample at mid-code; b9 stays high until the first memory sample, since bits do not reach
+        # the bottom plates in track
+        reads["fe"] = FE_READ
+        smp.move(FE_SAMPLE, 0.0)
+        trk.move(FE_TRACK_END, 0.0)
+        back = FE_READ + 20e-9
+        smp.move(back, 1.0)
+        trk.move(back + 0.5 * CYCLE, 1.0)
+        cal.move(CAL_END, 0.0)
+        vin.hold(FE_READ)
+
+        # tracking ramp up and down
+        vin.ramp(RAMP_START, RAMP_HIGH, SLOPE)
+        top = vin.points[-1][0]
+        vin.ramp(top, RAMP_LOW, SLOPE)
+        bottom = vin.points[-1][0]
+        reads["ramp"] = (RAMP_START, top, bottom)
+        vin.move(bottom + 50e-9, chain[0], INPUT_EDGE)
+        t = bottom + 50e-9 + LONG_TRACK
+    else:
+        cal, trk, smp = Wave(0.0), Wave(1.0), Wave(1.0)
+        vin = Wave(chain[0])
+        t = LONG_TRACK
+
+    # memory chain; bits stay at the code through the next track, where the sequencer clears them, since they
+    # do not reach the bottom plates in track and each edge costs time points. A breakpoint at each read keeps
+    # the read off an interpolation across a long time step
+    reads["reference"][chain[0]] = t + READ_AFTER_SAMPLE
+    vin.hold(t + READ_AFTER_SAMPLE)
+    for k, level in enumerate(chain[1:]):
+        previous = chain[k]
+        smp.move(t, 0.0)
+        for wave, bit in zip(bits, bits_of(code_of(previous, vref))):
+            wave.move(t, float(bit))
+        trk.move(t + 0.5 * CYCLE, 0.0)
+        vin.move(t + CYCLE, level, INPUT_EDGE)
+        smp.move(t + (CONVERSION_CYCLES - TRACK_CYCLES - 0.5) * CYCLE, 1.0)
+        trk.move(t + (CONVERSION_CYCLES - TRACK_CYCLES) * CYCLE, 1.0)
+        t += CONVERSION_CYCLES * CYCLE
+        reads["memory"].append((previous, level, t + READ_AFTER_SAMPLE))
+        vin.hold(t + READ_AFTER_SAMPLE)
+        if level not in reads["reference"]:
+            smp.move(t, 0.0)
+            smp.move(t + 0.5 * CYCLE, 1.0)
+            t += 0.5 * CYCLE + LONG_TRACK
+            reads["reference"][level] = t + READ_AFTER_SAMPLE
+            vin.hold(t + READ_AFTER_SAMPLE)
+    smp.move(t, 0.0)
+    t_end = t + READ_AFTER_SAMPLE + 10e-9
+    waves = {"cal": cal, "trk": trk, "smp": smp, "vins": vin}
+    waves.update({f"b{BITS - 1 - i}": wave for i, wave in enumerate(bits)})
+    return waves, reads, t_end
+
+
+TRACK_NODES = ("v(vins)", "v(xload.bot9)", "v(top)", "v(vcm)")
+TRACK_COLUMNS = ("time", "vins", "bot9", "top", "vcm")
+TITLES = {"track": "the front end's calibration sample, the tracking ramp and three memory steps",
+          "steps": "four memory steps"}
+# 50 ns steps where nothing moves: 5 ns took twice the time points and moved no figure by more than 15 uV. KLU
+# took a third less time than Sparse and moved the memory errors by 4 uV
+MAX_STEP = 50e-9
+
+
+def deck_track(header, netlist, stdinc, dvdd, vref, part, solver=trim.SOLVERS[0]):
+    waves, _, t_end = schedule(vref, part)
+    load = os.path.join(ROOT, "tb/model_load.spice")
+    controls = []
+    for name in ("cal", "trk", "smp") + tuple(f"b{b}" for b in range(BITS - 1, -1, -1)):
+        controls += [f"V{name} {name}s 0 pwl({waves[name].pwl(dvdd)})",
+                     f"Xb{name} {name} {name}s dvdd 0 sg13g2_buf_2"]
+    bitnames = " ".join(f"b{b}" for b in range(BITS - 1, -1, -1))
+    control_text = "\n".join(controls)
+    return f"""model bench, {TITLES[part]}
+.include {header}
+.include {netlist}
+.include {load}
+{stdinc}{trim.supplies()}
+* controls from kit buffers on dvdd
+{control_text}
+
+* the input through 1 kOhm and inmux; vmid from its divider
+Xvmid vref vmid 0 vmid
+Vins vins 0 pwl({waves["vins"].pwl()})
+Rin vins vin 1k
+Xmux  vin vmid cal bufin dvdd avdd 0 inmux
+Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
+Xload bufout vmid vref ibias trk smp {bitnames} ib_buf top vcm dvdd avdd 0 model_load
+
+.options klu
+
+.control
+{solver}
+save {" ".join(TRACK_NODES)}
+tran 1n {t_end:.9g} 0 {MAX_STEP:.3g}
+set wr_singlescale
+set wr_vecnames
+wrdata {part}.txt {" ".join(TRACK_NODES)}
+let last = length(time) - 1
+let tend = time[last]
+echo "track_end_s = $&tend"
+.endc
+.end
+"""
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file (one time column, then one column a vector) as lists; a missing file, a header
+    that does not name `columns`, a short row or a value that is not a number fails."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    if len(names) != len(columns):
+        raise MeasureError(f"{path}: header {lines[0]!r} does not have the {len(columns)} columns expected")
+    table = [[] for _ in columns]
+    for n, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise MeasureError(f"{path} line {n}: {len(fields)} fields, expected {len(columns)}")
+        try:
+            row = [float(x) for x in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {n}: not a number: {line.strip()!r}") from None
+        if not all(math.isfinite(x) for x in row):
+            raise MeasureError(f"{path} line {n}: not finite: {line.strip()!r}")
+        for column, x in zip(table, row):
+            column.append(x)
+    if len(table[0]) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    if any(b < a for a, b in zip(table[0], table[0][1:])):
+        raise MeasureError(f"{path}: the first column does not rise")
+    return dict(zip(columns, table))
+
+
+def value_at(xs, ys, x):
+    """ys linearly interpolated at x over a rising xs; x outside xs fails."""
+    if not xs[0] <= x <= xs[-1]:
+        raise MeasureError(f"{x:.6g} outside the data's {xs[0]:.6g}..{xs[-1]:.6g}")
+    lo, hi = 0, len(xs) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if xs[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    if xs[hi] == xs[lo]:
+        return ys[hi]
+    return ys[lo] + (ys[hi] - ys[lo]) * (x - xs[lo]) / (xs[hi] - xs[lo])
+
+
+def segment(table, start, end):
+    """The rows of a table with start <= time <= end."""
+    times = table["time"]
+    keep = [i for i, t in enumerate(times) if start <= t <= end]
+    if len(keep) < 2:
+        raise MeasureError(f"fewer than two points between {start:.4g} and {end:.4g} s")
+    return {name: [column[i] for i in keep] for name, column in table.items()}
+
+
+def lag_against_input(vin, lag, levels):
+    """lag read at each input level along one monotonic sweep of vin; a level the sweep does not cross fails."""
+    if vin[-1] < vin[0]:
+        vin, lag = vin[::-1], lag[::-1]
+    if any(b < a for a, b in zip(vin, vin[1:])):
+        raise MeasureError("the input is not monotonic over the ramp")
+    return [value_at(vin, lag, v) for v in levels]
+
+
+def tracking(levels, up, down, slope):
+    """Time constant and offset at each level from the lag on the rising and falling ramp:
+    up = off - tau S and down = off + tau S."""
+    if slope <= 0:
+        raise MeasureError("the ramp's slope must be positive")
+    if not len(levels) == len(up) == len(down):
+        raise MeasureError("levels and lags differ in length")
+    tau = [(d - u) / (2 * slope) for u, d in zip(up, down)]
+    offset = [(u + d) / 2 for u, d in zip(up, down)]
+    if min(tau) <= 0:
+        raise MeasureError(f"tracking time constant {min(tau):.3g} s is not positive: the ramps are swapped")
+    return tau, offset
+
+
+def analyse_track(table, reads, t_end):
+    """The front end's offset (top less vcm after the calibration sample), the tracking ramp's time constant
+    and offset, and the memory errors, each where the schedule has it."""
+    if table["time"][-1] < t_end * (1 - 1e-9):
+        raise MeasureError(f"the transient ended at {table['time'][-1]:.4g} s, before {t_end:.4g} s")
+    times = table["time"]
+    sampled = [b - t for b, t in zip(table["bot9"], table["top"])]
+    found = {"memory": memory_errors(times, sampled, reads)}
+    if "fe" in reads:
+        found["offset_fe"] = value_at(times, table["top"], reads["fe"]) - value_at(times, table["vcm"], reads["fe"])
+    if "ramp" in reads:
+        start, top, bottom = reads["ramp"]
+        lags = {}
+        for name, a, b in (("up", start, top), ("down", top, bottom)):
+            part = segment(table, a, b)
+            lag = [bot - tp - v for bot, tp, v in zip(part["bot9"], part["top"], part["vins"])]
+            lags[name] = lag_against_input(part["vins"], lag, RAMP_POINTS)
+        tau, offset = tracking(RAMP_POINTS, lags["up"], lags["down"], SLOPE)
+        found["tracking"] = {"vin": list(RAMP_POINTS), "tau_s": tau, "offset_v": offset}
+    return found
+
+
+def memory_errors(times, sampled, reads):
+    """Each step's sampled value less the long-track reference at its new level."""
+    reference = {level: value_at(times, sampled, t) for level, t in reads["reference"].items()}
+    memory = {"vprev": [], "vnew": [], "error_v": []}
+    for previous, level, t in reads["memory"]:
+        if level not in reference:
+            raise MeasureError(f"no reference at {level} V")
+        memory["vprev"].append(previous)
+        memory["vnew"].append(level)
+        memory["error_v"].append(value_at(times, sampled, t) - reference[level])
+    return memory
+
+
+def deck_buffer(header, netlist, vdd):
+    return f"""model bench, vmid and the follower's DC transfer
+.include {header}
+.include {netlist}
+{trim.supplies()}Xb   ibias ib_buf ib_cmp ib_vcm avdd 0 bias
+Xvmid vref vmid 0 vmid
+Vins vins 0 dc 1.25
+Rin vins bufin 1k
+Xbuf bufin bufout bufout ib_buf avdd 0 rrbuf
+
+.control
+op
+let vmid_v = v(vmid)
+print vmid_v
+dc vins 0.05 {vdd - 0.1 + 1e-6:.6g} 0.01
+set wr_singlescale
+set wr_vecnames
+wrdata buffer.txt v(bufout)
+.endc
+.end
+"""
+
+
+def analyse_buffer(table, vdd):
+    vin, vout = table["vin"], table["vout"]
+    expected = int(round((vdd - 0.15) / 0.01)) + 1
+    if len(vin) != expected:
+        raise MeasureError(f"the buffer sweep has {len(vin)} points, expected {expected}")
+    if abs(vin[0] - 0.05) > 1e-6 or abs(vin[-1] - (vdd - 0.1)) > 1e-6:
+        raise MeasureError(f"the buffer sweep runs {vin[0]:.4g}..{vin[-1]:.4g} V, not 0.05..{vdd - 0.1:.4g} V")
+    return {"vin": list(vin), "vout": list(vout)}
+
+
+CDAC_DRIVES = [f"b{b}" for b in range(BITS - 1, -1, -1)] + ["bd", "top"]
+
+
+def deck_cdac(header, netlist):
+    sources = "\n".join(f"V{name} {name} 0 dc 0 ac 0" for name in CDAC_DRIVES)
+    runs = []
+    for name in CDAC_DRIVES:
+        runs += [f"alter @v{name}[acmag] = 1", f"ac lin 1 {CDAC_FREQUENCY:g} {CDAC_FREQUENCY:g}",
+                 "let ir = real(i(vtop))", "let ii = imag(i(vtop))", f'echo "cap {name} $&ir $&ii"',
+                 f"alter @v{name}[acmag] = 0"]
+    body = "\n".join(runs)
+    return f"""model bench, the array's capacitances from the top plate's current
+.include {header}
+.include {netlist}
+Xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd cdac
+{sources}
+
+.control
+{body}
+.endc
+.end
+"""
+
+
+def parse_caps(text):
+    """Lines `cap NAME REAL IMAG`: the top plate's current in A at 1 V; later lines win; garbled lines fail."""
+    currents = {}
+    for line in text.splitlines():
+        if not line.lstrip().startswith("cap "):
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise MeasureError(f"garbled cap line: {line.strip()!r}")
+        try:
+            currents[fields[1]] = (float(fields[2]), float(fields[3]))
+        except ValueError:
+            raise MeasureError(f"garbled cap line: {line.strip()!r}") from None
+    return currents
+
+
+def capacitances(currents, frequency):
+    """Each bit's, the dummy's and the top plate's own capacitance from the current into the held top plate:
+    a driven bottom plate pushes +j w C in, the driven top plate draws -j w (every bit + Cp)."""
+    omega = 2 * math.pi * frequency
+    values = {}
+    for name in CDAC_DRIVES:
+        if name not in currents:
+            raise MeasureError(f"no top-plate current with {name} driven")
+        real, imag = currents[name]
+        sign = -1 if name == "top" else 1
+        c = sign * imag / omega
+        if c <= 0 or abs(real) > 0.01 * abs(imag):
+            raise MeasureError(f"{name}: current {real:.4g} + j {imag:.4g} A is not a capacitor's")
+        values[name] = c
+    weights = [values[f"b{b}"] for b in range(BITS - 1, -1, -1)]
+    top = values["top"] - sum(weights) - values["bd"]
+    if top < 0:
+        raise MeasureError(f"the top plate's own capacitance {top:.4g} F is negative")
+    return {"weights_f": weights, "dummy_f": values["bd"], "top_f": top}
+
+
+def deck_noise(header, netlist, stdinc):
+    return f"""model bench, the comparator's noise with its preamplifier balanced and the latch in reset
+.include {header}
+.include {netlist}
+{stdinc}{trim.supplies()}
+* ngspice's KLU breaks .noise
+.options sparse
+Xbias ibias ib_buf ib_cmp ib_vcm avdd 0 bias
+XMbl ib_buf ib_buf avdd avdd sg13_hv_pmos w=8u l=2u ng=2
+Xvmid vref vmid 0 vmid
+Xvcm vmid vcm ib_vcm avdd 0 vcm
+Vinp inp 0 dc 1.2 ac 1
+Vck ck 0 dc 0
+Vcal cal 0 dc 0
+Vt4 t4 0 dc {{dvdd}}
+Vt3 t3 0 dc 0
+Vt2 t2 0 dc 0
+Vt1 t1 0 dc 0
+Vt0 t0 0 dc 0
+Xcmp inp vcm ck cal t4 t3 t2 t1 t0 q ib_cmp dvdd avdd 0 sacomp
+
+.control
+* inp at vcm, then moved by one secant step to where the preamplifier's outputs balance; vectors do not cross
+* plots, so values pass through shell variables
+op
+let vc = v(vcm)
+set vc = "$&vc"
+alter vinp dc = vc
+op
+let d0 = v(xcmp.dm) - v(xcmp.dp)
+set d0 = "$&d0"
+let vt = ($vc) + 1e-3
+alter vinp dc = vt
+op
+let d1 = v(xcmp.dm) - v(xcmp.dp)
+let vt = ($vc) - ($d0) * 1e-3 / (d1 - ($d0))
+alter vinp dc = vt
+op
+let dd = v(xcmp.dm) - v(xcmp.dp)
+echo "preamp_balance_v = $&dd"
+noise v(xcmp.dm, xcmp.dp) vinp dec 20 {NOISE_LOW / 10:g} {NOISE_HIGH * 10:g}
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum inoise_spectrum
+.endc
+.end
+"""
+
+
+def integrate_noise(frequency, density, low, high):
+    """rms of a noise density (V/sqrt(Hz)) over low..high, trapezoids in log frequency on S(f) f."""
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise MeasureError(f"the band {low:g}..{high:g} Hz is outside the spectrum's "
+                           f"{frequency[0]:g}..{frequency[-1]:g} Hz")
+    points = [(f, d * d * f) for f, d in zip(frequency, density) if low <= f <= high]
+    edges = [(low, value_at(frequency, [d * d for d in density], low) * low),
+             (high, value_at(frequency, [d * d for d in density], high) * high)]
+    points = sorted(set(points + edges))
+    total = 0.0
+    for (f0, y0), (f1, y1) in zip(points, points[1:]):
+        total += 0.5 * (y0 + y1) * math.log(f1 / f0)
+    return math.sqrt(total)
+
+
+def comparator_noise(table):
+    frequency, output, inputs = table["frequency"], table["onoise"], table["inoise"]
+    if min(inputs) <= 0 or min(output) <= 0:
+        raise MeasureError("a noise density is not positive")
+    gain = output[0] / inputs[0]
+    if not 1 < gain < 1e4:
+        raise MeasureError(f"preamplifier gain {gain:.4g} at {frequency[0]:g} Hz is not a preamplifier's")
+    return integrate_noise(frequency, output, NOISE_LOW, NOISE_HIGH) / gain, gain
+
+
+def check_solver(text):
+    """The noise deck must have run on Sparse, not KLU."""
+    low = text.lower()
+    if "klu" in low and "sparse" not in low:
+        raise MeasureError("the noise deck ran on KLU")
+    if "sparse" not in low:
+        raise MeasureError("the noise log does not say which solver ran")
+
+
+def trim_figures(offset_fe, found, inputs, preamp):
+    """What the calibration leaves, input-referred: the threshold at 10000 while calibrating is the anchor and
+    every other code follows from the multiplexers' reads and the preamplifier's trim gain."""
+    attenuation = preamp["attenuation"]
+    anchor = found[(ts.MID, 1)]
+    gain = preamp["trim_gain"]
+    calibration = ts.thresholds_all(anchor, gain, inputs, 1)
+    conversion = ts.thresholds_all(anchor, gain, inputs, 0)
+    largest, _, _, _ = ts.step_stats(conversion)
+    cal_largest, _, _, _ = ts.step_stats(calibration)
+    code = ts.calibrate(offset_fe, calibration)
+    thresholds = [t / attenuation for t in conversion]
+    return {
+        "step_v": max(largest, cal_largest) / attenuation,
+        "steps_v": [b - a for a, b in zip(thresholds, thresholds[1:])],
+        "offset_fe_v": offset_fe / attenuation,
+        "threshold_v": thresholds,
+        "cal_code": code,
+        "residual_v": (offset_fe - conversion[code]) / attenuation,
+        "attenuation": attenuation,
+    }
+
+
+def background(results, name, work):
+    """Run work() in a thread; its result or its exception lands in results[name]."""
+    def target():
+        try:
+            results[name] = work()
+        except Exception as error:  # noqa: BLE001 - handed back to the caller
+            results[name] = error
+    thread = threading.Thread(target=target)
+    thread.start()
+    return thread
+
+
+def simulate(folder, header, netlist, environ):
+    vdd = float(environ["SIGNOFF_VDD"])
+    dvdd = float(environ["SIGNOFF_DVDD"])
+    vref = float(environ["SIGNOFF_VREF"])
+    os.makedirs(folder, exist_ok=True)
+    with open(header) as f:
+        stdinc = trim.stdcell_include(f.read())
+    walls = {}
+
+    def transient(part):
+        text, walls[part] = trim.run_solvers(
+            folder, part, lambda solver: deck_track(header, netlist, stdinc, dvdd, vref, part, solver))
+        ts.need(ts.parse_values(text), "track_end_s")
+        table = read_table(os.path.join(folder, f"{part}.txt"), TRACK_COLUMNS)
+        return analyse_track(table, *schedule(vref, part)[1:])
+
+    def track_and_comparator():
+        found = transient("track")
+        found["comparator"] = trim.comparator(folder, header, netlist, stdinc, dvdd, trim.PLAN[:1])
+        return found
+
+    # two ngspice runs at a time: the first transient and then the comparator in a thread, the second transient
+    # and the small decks here
+    results = {}
+    thread = background(results, "track", track_and_comparator)
+    try:
+        steps = transient("steps")
+
+        text, walls["buffer"] = trim.run(folder, "buffer", deck_buffer(header, netlist, vdd))
+        vmid = ts.need(ts.parse_values(text), "vmid_v")
+        buffer = analyse_buffer(read_table(os.path.join(folder, "buffer.txt"), ("vin", "vout")), vdd)
+
+        text, walls["cdac"] = trim.run(folder, "cdac", deck_cdac(header, netlist))
+        cdac = capacitances(parse_caps(text), CDAC_FREQUENCY)
+
+        text, walls["noise"] = trim.run(folder, "noise", deck_noise(header, netlist, stdinc))
+        check_solver(text)
+        noise, _ = comparator_noise(read_table(os.path.join(folder, "noise.txt"),
+                                               ("frequency", "onoise", "inoise")))
+    finally:
+        thread.join()
+    if isinstance(results["track"], Exception):
+        raise results["track"]
+    track = results["track"]
+    found, _, inputs, preamp, walls["cmp"] = track["comparator"]
+    memory = {name: track["memory"][name] + steps["memory"][name] for name in ("vprev", "vnew", "error_v")}
+    return {
+        "vdd": vdd,
+        "vref": vref,
+        "vmid_v": vmid,
+        "buffer": buffer,
+        "tracking": track["tracking"],
+        "memory": memory,
+        "cdac": cdac,
+        "comparator": {"noise_v": noise, "noise_estimate": True},
+        "trim": trim_figures(track["offset_fe"], found, inputs, preamp),
+        "wall_s": walls,
+    }
