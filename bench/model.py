@@ -4,8 +4,11 @@ import os
 import sys
 import time
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+BENCH = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, BENCH)
+sys.path.insert(0, os.path.join(os.path.dirname(BENCH), "model"))
 import modelsim  # noqa: E402
+import sar10  # noqa: E402
 import spiceinit  # noqa: E402
 
 
@@ -41,9 +44,17 @@ def main():
     except (modelsim.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    params["temp_c"] = float(os.environ.get("SIGNOFF_TEMP", "27"))
     with open(os.path.join(folder, "params.json"), "w") as f:
         json.dump(params, f, indent=1)
+    try:
+        figures = sar10.figures(params, int(os.environ.get("SIGNOFF_SEED", "1")))
+    except sar10.ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
     for name, value in scalars(params).items():
+        print(f"{name} = {value:.6g}")
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     walls = ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["wall_s"].items())
     print(f"# wall time {time.time() - start:.0f} s: {walls}")
