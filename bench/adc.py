@@ -514,7 +514,7 @@ def main():
         if recal:
             figs = recal_figures(*runs[0])
         else:
-            converter = read_model(model[2], int(os.environ.get("SIGNOFF_SEED", "1")))
+            converter = read_model(model[2], int(os.environ.get("SIGNOFF_SEED") or 1))
             if sine:
                 figs = sine_figures(dict(zip(SINE_RUNS, runs)), vref, converter)
             else:

@@ -48,7 +48,7 @@ def main():
     with open(os.path.join(folder, "params.json"), "w") as f:
         json.dump(params, f, indent=1)
     try:
-        figures = sar10.figures(params, int(os.environ.get("SIGNOFF_SEED", "1")))
+        figures = sar10.figures(params, int(os.environ.get("SIGNOFF_SEED") or 1))
     except sar10.ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
