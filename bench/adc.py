@@ -106,12 +106,26 @@ def sampling_instant(j):
     return edge(cal_done_edge(first_release_edge()) + CONVERSION_CYCLES * j + SAMPLE_AFTER_CAL)
 
 
+SINE_POINT = 10e-9             # the sine as straight pieces, 9 uV from the curve at most
+
+
+def sine_value(phase, t):
+    return REFERENCE / 2 + SINE_AMPLITUDE * math.sin(phase + 2 * math.pi * SINE_FREQUENCY * (t - sampling_instant(0)))
+
+
 def sine_schedule(phase):
-    """A run whose input is the sine, at the given phase at the first conversion's sampling instant."""
+    """A run whose input is the sine, at the given phase at the first conversion's sampling instant.
+
+    The input sits at the power-up level until calibration tracks vmid, and then moves onto the sine in 20 ns: a
+    sine source from time zero stopped the supply ramp with 'timestep too small' at vin."""
     plan = schedule([POWER_UP_INPUT] * SINE_CONVERSIONS)
-    omega = 2 * math.pi * SINE_FREQUENCY
-    start = math.degrees(phase - omega * sampling_instant(0)) % 360
-    plan["source"] = (f"sin({REFERENCE / 2:.6g} {SINE_AMPLITUDE:.6g} {SINE_FREQUENCY:.9g} 0 0 {start:.6f})")
+    start = edge(first_release_edge() + 10) + 10e-9
+    points = [(0.0, POWER_UP_INPUT), (start, POWER_UP_INPUT)]
+    t = start + 20e-9
+    while t < plan["t_end"] + SINE_POINT:
+        points.append((t, sine_value(phase, t)))
+        t += SINE_POINT
+    plan["source"] = "pwl(" + " ".join(f"{t:.10g} {v:.7g}" for t, v in points) + ")"
     plan["sine_phase"] = phase
     return plan
 

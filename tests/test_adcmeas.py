@@ -4,6 +4,7 @@ import subprocess
 import sys
 import time
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
@@ -415,8 +416,9 @@ def test_model_parameters_missing_fail(tmp_path):
 
 
 def _source_value(plan, t):
-    offset, amplitude, frequency, _, _, phase = (float(x) for x in plan["source"][4:-1].split())
-    return offset + amplitude * math.sin(2 * math.pi * frequency * t + math.radians(phase))
+    words = plan["source"][4:-1].split()
+    times, values = [float(x) for x in words[0::2]], [float(x) for x in words[1::2]]
+    return float(np.interp(t, times, values))
 
 
 @pytest.mark.parametrize("name, expected", [("peaks", 1.25 + adc.SINE_AMPLITUDE), ("steepest", 1.25)])
@@ -458,3 +460,11 @@ def test_sine_figures_known_answer():
     assert out["peaks_diff_lsb"] <= 1.0
     assert out["peaks1_slope_v_per_us"] == pytest.approx(0.0, abs=0.01)
     assert abs(out["steepest1_slope_v_per_us"]) == pytest.approx(0.871, abs=0.01)
+
+
+def test_sine_source_waits_at_the_power_up_level():
+    plan = adc.sine_schedule(adc.SINE_RUNS["peaks"])
+    assert _source_value(plan, 0.0) == pytest.approx(adc.POWER_UP_INPUT)
+    assert _source_value(plan, adc.RELEASE_TIME) == pytest.approx(adc.POWER_UP_INPUT)
+    t = adc.sampling_instant(0) - 1e-6
+    assert _source_value(plan, t) == pytest.approx(adc.sine_value(adc.SINE_RUNS["peaks"], t), abs=2e-5)
