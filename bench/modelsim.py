@@ -29,6 +29,9 @@ RAMP_HIGH = 2.45
 RAMP_POINTS = [0.15 + 2.2 * k / 24 for k in range(25)]
 CAL_END = 400e-9
 RAMP_START = 2.0e-6        # after cal falls, time for the buffer, vcm and vmid to settle at RAMP_LOW
+# The lag overshoots by 0.5 mV for 200 ns after an abrupt turn of the ramp, which reached the levels read at each
+# end; the speed eases in and out over 160 ns instead, reaching full slope 30 mV short of them
+EASE = 160e-9
 
 # memory steps: a conversion of vprev holds its code on the bottom plates, vin moves to vnew during it, then the
 # array tracks vnew for 4.5 cycles; each level's reference is sampled after a long track at that level. The steps
@@ -54,6 +57,16 @@ def bits_of(code):
     return [(code >> b) & 1 for b in range(BITS - 1, -1, -1)]
 
 
+def eased(tau, ease, slope):
+    """Distance covered `tau` into a start from rest whose speed rises to `slope` as a half cosine over `ease`."""
+    return slope / 2 * (tau - ease / math.pi * math.sin(math.pi * tau / ease))
+
+
+def rising(tau, ease, slope):
+    """Distance covered `tau` into a stop from `slope` to rest, the start's mirror image."""
+    return slope * ease / 2 - eased(ease - tau, ease, slope)
+
+
 class Wave:
     """A PWL waveform built forward in time; each move ramps over its own edge from the level held before."""
 
@@ -75,9 +88,26 @@ class Wave:
             raise MeasureError(f"waveform point at {at:.4g} s before its last point at {last_time:.4g} s")
         self.points.append((at, last_level))
 
-    def ramp(self, start, level, slope):
+    def ramp(self, start, level, slope, ease=0.0, pieces=8):
+        """From rest to rest at `slope`, the speed rising and falling as a half cosine over `ease` at each end,
+        in `pieces` straight pieces an end."""
         last_time, last_level = self.points[-1]
-        self.points += [(start, last_level), (start + abs(level - last_level) / slope, level)]
+        if start < last_time:
+            raise MeasureError(f"ramp at {start:.4g} s before the waveform's last point at {last_time:.4g} s")
+        sign = 1 if level > last_level else -1
+        span = abs(level - last_level)
+        if span < slope * ease:
+            raise MeasureError(f"a ramp of {span:.3g} V is too short to ease in and out over {ease:.3g} s")
+        steady = (span - slope * ease) / slope
+        if start > last_time:
+            self.points.append((start, last_level))
+        ends = [k * ease / pieces for k in range(1, pieces + 1)] if ease > 0 else []
+        for tau in ends:
+            self.points.append((start + tau, last_level + sign * eased(tau, ease, slope)))
+        middle = start + ease + steady
+        self.points.append((middle, level - sign * slope * ease / 2))
+        for tau in ends:
+            self.points.append((middle + tau, level - sign * (slope * ease / 2 - rising(tau, ease, slope))))
 
     def pwl(self, scale=1.0):
         return " ".join(f"{t:.10g} {scale * v:.6g}" for t, v in self.points)
@@ -107,9 +137,9 @@ def schedule(vref, part="track"):
         vin.hold(FE_READ)
 
         # tracking ramp up and down
-        vin.ramp(RAMP_START, RAMP_HIGH, SLOPE)
+        vin.ramp(RAMP_START, RAMP_HIGH, SLOPE, EASE)
         top = vin.points[-1][0]
-        vin.ramp(top, RAMP_LOW, SLOPE)
+        vin.ramp(top, RAMP_LOW, SLOPE, EASE)
         bottom = vin.points[-1][0]
         reads["ramp"] = (RAMP_START, top, bottom)
         vin.move(bottom + 50e-9, chain[0], INPUT_EDGE)
@@ -153,8 +183,9 @@ TRACK_NODES = ("v(vins)", "v(xload.bot9)", "v(top)", "v(vcm)")
 TRACK_COLUMNS = ("time", "vins", "bot9", "top", "vcm")
 TITLES = {"track": "the front end's calibration sample, the tracking ramp and three memory steps",
           "steps": "four memory steps"}
-# 50 ns steps where nothing moves: 5 ns took twice the time points and moved no figure by more than 15 uV. KLU
-# took a third less time than Sparse and moved the memory errors by 4 uV
+# 50 ns steps where nothing moves: 5 ns took twice the time points and moved no figure by more than 15 uV.
+# Sparse, not KLU: KLU took a third less time but stopped both of two mismatch samples at tt ('timestep too
+# small' at avdd, at a track start and in the operating point), which Sparse solved
 MAX_STEP = 50e-9
 
 
@@ -182,8 +213,6 @@ Rin vins vin 1k
 Xmux  vin vmid cal bufin dvdd avdd 0 inmux
 Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
 Xload bufout vmid vref ibias trk smp {bitnames} ib_buf top vcm dvdd avdd 0 model_load
-
-.options klu
 
 .control
 {solver}
@@ -486,12 +515,13 @@ def comparator_noise(table):
 
 
 def check_solver(text):
-    """The noise deck must have run on Sparse, not KLU."""
-    low = text.lower()
-    if "klu" in low and "sparse" not in low:
-        raise MeasureError("the noise deck ran on KLU")
-    if "sparse" not in low:
+    """The noise deck must have run on Sparse: every analysis names its solver, and none may be KLU."""
+    solvers = [line for line in text.splitlines() if "direct linear solver" in line.lower()]
+    if not solvers:
         raise MeasureError("the noise log does not say which solver ran")
+    for line in solvers:
+        if "sparse" not in line.lower():
+            raise MeasureError(f"the noise deck ran on another solver than Sparse: {line.strip()!r}")
 
 
 def trim_figures(offset_fe, found, inputs, preamp):

@@ -224,6 +224,8 @@ def test_noise_solver_check():
         ms.check_solver("Using KLU as Direct Linear Solver\n")
     with pytest.raises(ms.MeasureError):
         ms.check_solver("No. of Data Rows : 205\n")
+    with pytest.raises(ms.MeasureError):
+        ms.check_solver("Using SPARSE 1.3 as Direct Linear Solver\nUsing KLU as Direct Linear Solver\n")
 
 
 def test_read_table_rejects_short_rows_and_nan(tmp_path):
@@ -286,3 +288,59 @@ def test_schedule_puts_a_breakpoint_at_every_read():
         times += [reads["fe"]] if "fe" in reads else []
         for t in times:
             assert any(abs(p - t) < 1e-15 for p in points)
+
+
+def uniform_inputs(segment=2.8e-3):
+    return {(k, cal): segment * (k - 15.5 - 0.5 * cal) for cal in (0, 1) for k in range(32)}
+
+
+@pytest.mark.parametrize("wide", [3, 28])
+def test_trim_step_is_the_largest_wherever_it_lies(wide):
+    inputs = uniform_inputs()
+    for cal in (0, 1):
+        for k in range(wide + 1, 32):
+            inputs[(k, cal)] += 1.2e-3                             # one step 1.2 mV wider at the input
+    figures = ms.trim_figures(0.0, {(16, 1): 0.0}, inputs, {"attenuation": 0.95, "trim_gain": 0.5})
+    assert figures["step_v"] == pytest.approx((1.4e-3 + 0.6e-3) / 0.95)
+    assert figures["steps_v"][wide] == pytest.approx((1.4e-3 + 0.6e-3) / 0.95)
+    assert max(figures["steps_v"]) == figures["steps_v"][wide]
+
+
+def test_model_scalars_pick_the_worst_memory_error_by_magnitude():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+    import model
+    params = {"vmid_v": 1.25, "comparator": {"noise_v": 200e-6},
+              "tracking": {"tau_s": [7e-9, 9e-9, 6e-9]},
+              "trim": {"step_v": 1.4e-3, "residual_v": -0.5e-3, "cal_code": 17}}
+    for errors, worst in (([0.02e-3, -0.05e-3, 0.03e-3], -0.05), ([0.05e-3, -0.02e-3, -0.03e-3], 0.05)):
+        params["memory"] = {"error_v": errors}
+        values = model.scalars(params)
+        assert values["memory_worst_mv"] == pytest.approx(worst)
+    assert values["tau_min_ns"] == pytest.approx(6.0) and values["tau_max_ns"] == pytest.approx(9.0)
+    assert values["cmp_noise_uv"] == pytest.approx(200.0)
+    assert values["trim_residual_mv"] == pytest.approx(-0.5)
+
+
+def test_ramp_eases_to_full_slope_and_back():
+    wave = ms.Wave(0.05)
+    wave.ramp(1e-6, 2.45, ms.SLOPE, 160e-9)
+    top = wave.points[-1][0]
+    wave.ramp(top, 0.05, ms.SLOPE, 160e-9)
+    points = wave.points
+    assert points[-1][1] == pytest.approx(0.05) and max(v for _, v in points) == pytest.approx(2.45)
+    slopes = [(v1 - v0) / (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:])]
+    assert max(slopes) == pytest.approx(ms.SLOPE, rel=1e-6)
+    assert min(slopes) == pytest.approx(-ms.SLOPE, rel=1e-6)
+    assert abs(slopes[1]) < 0.05 * ms.SLOPE                   # starts from rest
+    assert abs(slopes[-1]) < 0.05 * ms.SLOPE
+    with pytest.raises(ms.MeasureError):
+        ms.Wave(0.0).ramp(0.0, 0.1, ms.SLOPE, 1e-6)           # too short to ease in and out
+
+
+def test_schedule_times_rise_strictly():
+    for part in ms.CHAINS:
+        waves, _, t_end = ms.schedule(2.5, part)
+        for name, wave in waves.items():
+            times = [float(f"{t:.10g}") for t, _ in wave.points]
+            assert all(b > a for a, b in zip(times, times[1:])), name
+            assert times[-1] < t_end
