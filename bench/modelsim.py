@@ -62,7 +62,7 @@ def eased(tau, ease, slope):
     return slope / 2 * (tau - ease / math.pi * math.sin(math.pi * tau / ease))
 
 
-def rising(tau, ease, slope):
+def stopping(tau, ease, slope):
     """Distance covered `tau` into a stop from `slope` to rest, the start's mirror image."""
     return slope * ease / 2 - eased(ease - tau, ease, slope)
 
@@ -107,7 +107,7 @@ class Wave:
         middle = start + ease + steady
         self.points.append((middle, level - sign * slope * ease / 2))
         for tau in ends:
-            self.points.append((middle + tau, level - sign * (slope * ease / 2 - rising(tau, ease, slope))))
+            self.points.append((middle + tau, level - sign * (slope * ease / 2 - stopping(tau, ease, slope))))
 
     def pwl(self, scale=1.0):
         return " ".join(f"{t:.10g} {scale * v:.6g}" for t, v in self.points)
@@ -187,9 +187,13 @@ TITLES = {"track": "the front end's calibration sample, the tracking ramp and th
 # Sparse, not KLU: KLU took a third less time but stopped both of two mismatch samples at tt ('timestep too
 # small' at avdd, at a track start and in the operating point), which Sparse solved
 MAX_STEP = 50e-9
+# bench/trim.py's solver settings with the tight tolerances first: under the defaults the transients stopped
+# with 'timestep too small' at avdd at a trk edge in 2 of 5 runs (fast, and a tt mismatch sample), and the tight
+# tolerances solved every run they were given
+TRANSIENT_SOLVERS = [trim.SOLVERS[1], trim.SOLVERS[0], trim.SOLVERS[2]]
 
 
-def deck_track(header, netlist, stdinc, dvdd, vref, part, solver=trim.SOLVERS[0]):
+def deck_track(header, netlist, stdinc, dvdd, vref, part, solver=TRANSIENT_SOLVERS[0]):
     waves, _, t_end = schedule(vref, part)
     load = os.path.join(ROOT, "tb/model_load.spice")
     controls = []
@@ -569,8 +573,17 @@ def simulate(folder, header, netlist, environ):
     walls = {}
 
     def transient(part):
-        text, walls[part] = trim.run_solvers(
-            folder, part, lambda solver: deck_track(header, netlist, stdinc, dvdd, vref, part, solver))
+        failure = None
+        for k, solver in enumerate(TRANSIENT_SOLVERS):
+            name = part if k == 0 else f"{part}_s{k}"
+            try:
+                text, walls[name] = trim.run(folder, name,
+                                             deck_track(header, netlist, stdinc, dvdd, vref, part, solver))
+                break
+            except MeasureError as error:
+                failure = error
+        else:
+            raise failure
         ts.need(ts.parse_values(text), "track_end_s")
         table = read_table(os.path.join(folder, f"{part}.txt"), TRACK_COLUMNS)
         return analyse_track(table, *schedule(vref, part)[1:])
