@@ -187,13 +187,12 @@ TITLES = {"track": "the front end's calibration sample, the tracking ramp and th
 # Sparse, not KLU: KLU took a third less time but stopped both of two mismatch samples at tt ('timestep too
 # small' at avdd, at a track start and in the operating point), which Sparse solved
 MAX_STEP = 50e-9
-# bench/trim.py's solver settings with the tight tolerances first: under the defaults the transients stopped
-# with 'timestep too small' at avdd at a trk edge in 2 of 5 runs (fast, and a tt mismatch sample), and the tight
-# tolerances solved every run they were given
-TRANSIENT_SOLVERS = [trim.SOLVERS[1], trim.SOLVERS[0], trim.SOLVERS[2]]
+# bench/trim.py's solver settings in its order. Under the defaults 2 of 5 transient runs stopped with 'timestep
+# too small' at avdd at a trk edge and took a second run under the tight tolerances, but the tight tolerances
+# first took 1.6 to 1.8 times as long on every run
 
 
-def deck_track(header, netlist, stdinc, dvdd, vref, part, solver=TRANSIENT_SOLVERS[0]):
+def deck_track(header, netlist, stdinc, dvdd, vref, part, solver=trim.SOLVERS[0]):
     waves, _, t_end = schedule(vref, part)
     load = os.path.join(ROOT, "tb/model_load.spice")
     controls = []
@@ -573,17 +572,8 @@ def simulate(folder, header, netlist, environ):
     walls = {}
 
     def transient(part):
-        failure = None
-        for k, solver in enumerate(TRANSIENT_SOLVERS):
-            name = part if k == 0 else f"{part}_s{k}"
-            try:
-                text, walls[name] = trim.run(folder, name,
-                                             deck_track(header, netlist, stdinc, dvdd, vref, part, solver))
-                break
-            except MeasureError as error:
-                failure = error
-        else:
-            raise failure
+        text, walls[part] = trim.run_solvers(
+            folder, part, lambda solver: deck_track(header, netlist, stdinc, dvdd, vref, part, solver))
         ts.need(ts.parse_values(text), "track_end_s")
         table = read_table(os.path.join(folder, f"{part}.txt"), TRACK_COLUMNS)
         return analyse_track(table, *schedule(vref, part)[1:])
