@@ -34,12 +34,11 @@ RAMP_START = 2.0e-6        # after cal falls, time for the buffer, vcm and vmid 
 EASE = 160e-9
 
 # memory steps: a conversion of vprev holds its code on the bottom plates, vin moves to vnew during it, then the
-# array tracks vnew for 4.5 cycles; each level's reference is sampled after a long track at that level. The steps
-# are split over two decks that run side by side: the first follows the ramp, the second starts from its own
-# operating point at 0.1 V with cal low
+# array tracks vnew for 4.5 cycles; each level's reference is sampled after a long track at that level. Only the
+# two largest steps are taken, each way, since each costs 800 to 1000 time points of the whole track load
 LONG_TRACK = 1.0e-6
 INPUT_EDGE = 10e-9
-CHAINS = {"track": [0.1, 0.1, 2.4, 0.1], "steps": [0.1, 1.25, 2.4, 1.25, 0.1]}
+CHAINS = {"track": [0.1, 2.4, 0.1]}
 
 # noise band: from the bin of a 4096-point record at 250 kS/s to well beyond the preamplifier's pole
 NOISE_LOW = 60.0
@@ -120,34 +119,29 @@ def schedule(vref, part="track"):
     chain = CHAINS[part]
     bits = [Wave(0.0) for _ in range(BITS)]
     reads = {"memory": [], "reference": {}}
-    if part == "track":
-        bits[0] = Wave(1.0)
-        cal, trk, smp = Wave(1.0), Wave(1.0), Wave(1.0)
-        vin = Wave(RAMP_LOW)
+    bits[0] = Wave(1.0)
+    cal, trk, smp = Wave(1.0), Wave(1.0), Wave(1.0)
+    vin = Wave(RAMP_LOW)
 
-        # calibration sample at mid-code; b9 stays high until the first memory sample, since bits do not reach
-        # the bottom plates in track
-        reads["fe"] = FE_READ
-        smp.move(FE_SAMPLE, 0.0)
-        trk.move(FE_TRACK_END, 0.0)
-        back = FE_READ + 20e-9
-        smp.move(back, 1.0)
-        trk.move(back + 0.5 * CYCLE, 1.0)
-        cal.move(CAL_END, 0.0)
-        vin.hold(FE_READ)
+    # calibration sample at mid-code; b9 stays high until the first memory sample, since bits do not reach
+    # the bottom plates in track
+    reads["fe"] = FE_READ
+    smp.move(FE_SAMPLE, 0.0)
+    trk.move(FE_TRACK_END, 0.0)
+    back = FE_READ + 20e-9
+    smp.move(back, 1.0)
+    trk.move(back + 0.5 * CYCLE, 1.0)
+    cal.move(CAL_END, 0.0)
+    vin.hold(FE_READ)
 
-        # tracking ramp up and down
-        vin.ramp(RAMP_START, RAMP_HIGH, SLOPE, EASE)
-        top = vin.points[-1][0]
-        vin.ramp(top, RAMP_LOW, SLOPE, EASE)
-        bottom = vin.points[-1][0]
-        reads["ramp"] = (RAMP_START, top, bottom)
-        vin.move(bottom + 50e-9, chain[0], INPUT_EDGE)
-        t = bottom + 50e-9 + LONG_TRACK
-    else:
-        cal, trk, smp = Wave(0.0), Wave(1.0), Wave(1.0)
-        vin = Wave(chain[0])
-        t = LONG_TRACK
+    # tracking ramp up and down
+    vin.ramp(RAMP_START, RAMP_HIGH, SLOPE, EASE)
+    top = vin.points[-1][0]
+    vin.ramp(top, RAMP_LOW, SLOPE, EASE)
+    bottom = vin.points[-1][0]
+    reads["ramp"] = (RAMP_START, top, bottom)
+    vin.move(bottom + 50e-9, chain[0], INPUT_EDGE)
+    t = bottom + 50e-9 + LONG_TRACK
 
     # memory chain; bits stay at the code through the next track, where the sequencer clears them, since they
     # do not reach the bottom plates in track and each edge costs time points. A breakpoint at each read keeps
@@ -181,8 +175,7 @@ def schedule(vref, part="track"):
 
 TRACK_NODES = ("v(vins)", "v(xload.bot9)", "v(top)", "v(vcm)")
 TRACK_COLUMNS = ("time", "vins", "bot9", "top", "vcm")
-TITLES = {"track": "the front end's calibration sample, the tracking ramp and three memory steps",
-          "steps": "four memory steps"}
+TITLES = {"track": "the front end's calibration sample, the tracking ramp and two memory steps"}
 # 50 ns steps where nothing moves: 5 ns took twice the time points and moved no figure by more than 15 uV.
 # Sparse, not KLU: KLU took a third less time but stopped both of two mismatch samples at tt ('timestep too
 # small' at avdd, at a track start and in the operating point), which Sparse solved
@@ -578,17 +571,11 @@ def simulate(folder, header, netlist, environ):
         table = read_table(os.path.join(folder, f"{part}.txt"), TRACK_COLUMNS)
         return analyse_track(table, *schedule(vref, part)[1:])
 
-    def track_and_comparator():
-        found = transient("track")
-        found["comparator"] = trim.comparator(folder, header, netlist, stdinc, dvdd, trim.PLAN[:1])
-        return found
-
-    # two ngspice runs at a time: the first transient and then the comparator in a thread, the second transient
-    # and the small decks here
+    # two ngspice runs at a time: the transient in a thread, the comparator and the small decks here
     results = {}
-    thread = background(results, "track", track_and_comparator)
+    thread = background(results, "track", lambda: transient("track"))
     try:
-        steps = transient("steps")
+        comparator = trim.comparator(folder, header, netlist, stdinc, dvdd, trim.PLAN[:1])
 
         text, walls["buffer"] = trim.run(folder, "buffer", deck_buffer(header, netlist, vdd))
         vmid = ts.need(ts.parse_values(text), "vmid_v")
@@ -606,8 +593,8 @@ def simulate(folder, header, netlist, environ):
     if isinstance(results["track"], Exception):
         raise results["track"]
     track = results["track"]
-    found, _, inputs, preamp, walls["cmp"] = track["comparator"]
-    memory = {name: track["memory"][name] + steps["memory"][name] for name in ("vprev", "vnew", "error_v")}
+    found, _, inputs, preamp, walls["cmp"] = comparator
+    memory = track["memory"]
     return {
         "vdd": vdd,
         "vref": vref,

@@ -93,7 +93,11 @@ class Converter:
 
         self.vmid = float(need(params, "vmid_v"))
         self.residual = float(need(params, "trim", "residual_v"))
-        self.noise = float(need(params, "comparator", "noise_v"))
+        # the comparator's noise is at its own input, behind the top plate's division
+        attenuation = float(need(params, "trim", "attenuation"))
+        if not 0 < attenuation <= 1:
+            raise ModelError("trim.attenuation must lie in (0, 1]")
+        self.noise = float(need(params, "comparator", "noise_v")) / attenuation
         if not self.noise >= 0:
             raise ModelError("comparator.noise_v must not be negative")
         temp = float(params.get("temp_c", 27.0))

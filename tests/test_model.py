@@ -21,7 +21,7 @@ def ideal():
         "memory": {"vprev": [0.1, 2.4], "vnew": [2.4, 0.1], "error_v": [0.0, 0.0]},
         "cdac": {"weights_f": [UNIT * 2 ** k for k in range(9, -1, -1)], "dummy_f": UNIT, "top_f": 0.1e-12},
         "comparator": {"noise_v": 0.0, "noise_estimate": True},
-        "trim": {"residual_v": 0.0},
+        "trim": {"residual_v": 0.0, "attenuation": 1.0},
     }
 
 
@@ -105,8 +105,10 @@ def test_tracking_delay_change_makes_distortion():
 
 
 def test_comparator_noise_lowers_sndr():
+    # 0.5 mV at the comparator behind an attenuation of 0.5 is 1 mV at the input
     params = ideal()
-    params["comparator"]["noise_v"] = 1e-3
+    params["comparator"]["noise_v"] = 0.5e-3
+    params["trim"]["attenuation"] = 0.5
     converter = sar10.Converter(params, seed=3)
     sndr = sar10.spectrum(converter.sine()[0])["sndr_db"]
     amplitude = 10 ** (-1 / 20) * 1.25
@@ -130,7 +132,8 @@ def test_spectrum_nyquist_bin_counts_once():
 
 
 @pytest.mark.parametrize("path", [("cdac", "weights_f"), ("buffer", "vout"), ("trim", "residual_v"),
-                                  ("comparator", "noise_v"), ("memory", "error_v"), ("vmid_v",)])
+                                  ("comparator", "noise_v"), ("memory", "error_v"), ("vmid_v",),
+                                  ("trim", "attenuation")])
 def test_missing_parameter_fails(path):
     params = ideal()
     table = params
@@ -146,7 +149,9 @@ def test_garbled_parameters_fail():
                    lambda p: p["buffer"].update(vout=[0.05]),
                    lambda p: p["buffer"].update(vin=[0.05, 0.05], vout=[0.05, 0.05]),
                    lambda p: p["tracking"].update(tau_s=[float("nan"), 7e-9]),
-                   lambda p: p["comparator"].update(noise_v=-1e-3)):
+                   lambda p: p["comparator"].update(noise_v=-1e-3),
+                   lambda p: p["trim"].update(attenuation=0.0),
+                   lambda p: p["trim"].update(attenuation=1.5)):
         params = copy.deepcopy(ideal())
         change(params)
         with pytest.raises(sar10.ModelError):

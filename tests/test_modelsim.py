@@ -109,13 +109,12 @@ def test_schedule_covers_every_step():
             assert sample - rises[-1] == pytest.approx(ms.TRACK_CYCLES * ms.CYCLE)
             assert any(abs(t - sample) < 1e-15 and v == 1.0 for t, v in smp)
     assert "fe" in ms.schedule(2.5, "track")[1] and "ramp" in ms.schedule(2.5, "track")[1]
-    for pair in ((0.1, 2.4), (2.4, 0.1), (0.1, 1.25), (1.25, 2.4), (2.4, 1.25), (1.25, 0.1), (0.1, 0.1)):
-        assert pair in steps
+    assert steps == {(0.1, 2.4), (2.4, 0.1)}
 
 
 def test_schedule_holds_the_previous_code():
     waves, reads, _ = ms.schedule(2.5, "track")
-    previous, level, at = reads["memory"][1]
+    previous, level, at = reads["memory"][0]
     assert (previous, level) == (0.1, 2.4)
     sample = at - ms.READ_AFTER_SAMPLE
     before = sample - 5 * ms.CYCLE
