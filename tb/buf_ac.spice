@@ -44,6 +44,12 @@ set num_threads=1
 * source at zero. vntol and chgtol are tightened because with the defaults that transient stopped at slow.
 option vntol=1e-5 chgtol=1e-15
 optran 1 1 1 10n 10u 0
+* Each AC analysis solves its own operating point from scratch. keepopinfo keeps that solution as the plot just
+* before the AC plot, and the quiescent currents are read there rather than from a second operating point of the
+* whole load, which doubled the bench's time.
+option keepopinfo
+* only what the figures read
+save out inn xbuf.b vqp#branch vqn#branch
 let vs = @vavdd[dc]
 
 * points, in ascending order
@@ -64,12 +70,14 @@ echo "buf_ac_mid_v $&cmid"
 * loop gain at each point
 foreach cmv $&pts
   alter vin dc = $cmv
-  op
+  ac dec 20 1 1g
+  set acplot = $curplot
+  setplot previous
   let iq_p = 1e6*abs(i(vqp))
   let iq_n = 1e6*abs(i(vqn))
   set iqp = $&iq_p
   set iqn = $&iq_n
-  ac dec 20 1 1g
+  setplot $acplot
   let t = -v(out)/v(inn)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
