@@ -376,9 +376,11 @@ def model_figures(figs, converter):
     differences = []
     for k, vin in enumerate(INPUTS, start=1):
         vpin = figs[f"conv{k}_vin_v"]
-        error = float(converter.code_error(vpin, previous[vin])[0])
-        out[f"model_conv{k}_err_lsb"] = error
-        differences.append(error - figs[f"conv{k}_err_lsb"])
+        code = int(converter.code(vpin, previous[vin])[0])
+        out[f"model_conv{k}_code"] = code
+        out[f"model_conv{k}_err_lsb"] = float(converter.code_error(vpin, previous[vin])[0])
+        # both errors are taken at the same input, so they differ by the codes alone
+        differences.append(code - figs[f"conv{k}_code"])
     out["model_diff_lsb"] = am.largest_abs(differences)
     return out
 

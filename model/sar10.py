@@ -149,13 +149,17 @@ class Converter:
             code = np.where(above, code, trial)
         return code
 
-    def code_error(self, v, previous=None):
-        """Calibrated code error (code + 0.5) - v / LSB of a DC input v, without noise; previous is the input
-        before it, whose code the DAC holds when tracking starts."""
+    def code(self, v, previous=None):
+        """Code of a DC input v without noise; previous is the input before it, whose code the DAC holds when
+        tracking starts."""
         v = np.atleast_1d(np.asarray(v, dtype=float))
         prev = None if previous is None else np.atleast_1d(np.asarray(previous, dtype=float))
-        code = self.convert(self.sample(v, previous=prev))
-        return code + 0.5 - v / self.lsb
+        return self.convert(self.sample(v, previous=prev))
+
+    def code_error(self, v, previous=None):
+        """Calibrated code error (code + 0.5) - v / LSB of a DC input v, without noise."""
+        v = np.atleast_1d(np.asarray(v, dtype=float))
+        return self.code(v, previous) + 0.5 - v / self.lsb
 
     def code_error_moving(self, v, slope, previous):
         """Code error of an input sampled at level v while moving at slope (V/s), without noise."""

@@ -390,6 +390,7 @@ def _model_case(errors):
     for k, vin in enumerate(adc.INPUTS, start=1):
         figs[f"conv{k}_vin_v"] = vin
         figs[f"conv{k}_err_lsb"] = errors[k - 1]
+        figs[f"conv{k}_code"] = round(errors[k - 1] - 0.5 + vin * 1024 / 2.5)
     return adc.model_figures(figs, converter)
 
 
