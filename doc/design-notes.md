@@ -201,4 +201,40 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     near its net's stubs with no signal spine in the next slot, and a drain's stub leaves from its device's middle.
     f1 now carries 84 fF with less than 3 fF to f2, and the margin at fast is 61.4 deg.
 
+## Sequencer, flow and error model
+
+50. **The sequencer's outputs were unknown until the first clock edge.** The reset test (tb/seq_reset_tb.sv, rst_n
+    low from time zero) found all 9 outputs unknown at 2 ns on commit 3f02686: every register resets on an edge of
+    rst_n or clk, and a reset held low from power-up makes no edge. Fix: each output also takes its reset value
+    from rst_n through one gate (`cal = cal_reg | ~rst_n`, `ck = ck_enable & ~clk & rst_n`), with no cycle of the
+    timing changed. The adc bench at tt gave the same codes, calibration cycles and current afterwards.
+51. **The flow timed ck as data against the rising edge** and stopped in CTS (RSZ-0060) after hold repair had
+    inserted 103 buffers, with -110.8 ns of setup slack on ck. Cause: ck = ck_enable & ~clk carries clk itself to
+    the port. Fix: ck is timed from the falling edge like trk, and paths launched by the rising edge to ck are
+    false; the hold uncertainty is 0.05 ns. The clock root then drove 16 buffers against the Liberty's fanout
+    limit of 8; CTS_BUF_DISTANCE 50 gives 21 buffers in 4 levels.
+52. **The reset gates of note 50 showed -160.6 ns of setup slack** in the flow, from rst_n's input delay through
+    one gate to trk and the bits. These paths matter only when reset asserts, which is asynchronous, and the
+    registers behind the gates hold the reset values until the synchroniser releases them, so the release
+    changes no output. Fix: the paths from rst_n to the outputs are false; the release into the synchroniser is
+    still timed. Setup slack 13.56 ns, hold slack 0.127 ns (seq_flow).
+53. **The model bench took 294 s a sample** in its first form: one transient of the whole track load with the
+    ramp and seven memory steps. Every sample and every start of track costs 400 to 550 time points at about 26
+    ms each. Fix: the two largest steps only, each way, in one transient beside the comparator and small decks:
+    about 95 s. KLU was a third faster but stopped both of two mismatch samples with 'timestep too small' at
+    avdd, so the transients use Sparse. Records in doc/attempts/model_sim_time/.
+54. **The model bench's tracking ramp read its end points wrong.** After an abrupt turn of the ramp the lag
+    overshoots by 0.5 mV for about 200 ns, which reached the levels read at each end (18.90 ns at 0.15 V against
+    18.63 ns at 0.24 V). Fix: the ramp's speed eases in and out over 160 ns at each end (18.70 ns at 0.15 V).
+55. **The comparator's noise deck found no spectrum**: its plot was noise2, numbered after three op plots, and a
+    vector made in one op plot was gone after the next. Fix: `setplot previous`, and values carried in shell
+    variables.
+56. **buf_ac solved every CM point's operating point twice**, once in `op` for the quiescent current and again in
+    `ac`, each by about 1000 Newton iterations of gmin stepping from zero. Fix: `option keepopinfo` and the
+    currents read from the ac's own operating point, with only the read vectors saved: 79 s at tt against 153 s,
+    every figure the same (records in doc/attempts/buf_ac_time/).
+57. **A sine source from time zero stopped the sine bench** with 'timestep too small' at vin 10 ps into the supply
+    ramp, since the sine began at 2.35 V with every supply at zero. Fix: the input waits at the power-up level
+    and moves onto the sine in 20 ns while calibration holds the buffer on vmid.
+
 Figures in this file are from the schematic unless marked extracted; each names its bench, or the trim or adc bench where none is named.
