@@ -41,7 +41,7 @@ trim-full-all:
 # The error model at one corner, its INL, DNL and spectrum plots, and the buffer's UGF and phase margin over CM
 # from the last buf_ac runs of `make signoff`, for the datasheet
 model:
-	signoff sim signoff/sar10.toml model --corner $(CORNER) --out build/model_$(CORNER)
+	signoff sim signoff/sar10.toml model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
 
 plots: model
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib

@@ -24,8 +24,10 @@ Review of the plan
      - -1 dBFS at 124.4 kHz with the buffer's tau changing by 10 % over the swing gives SNDR 54.3 dB
      - serious
      - Buffer UGF at least 15 MHz and flat over CM, sampling switches with tau at most 1.5 ns changing by at most
-       0.4 ns. The model's delay term and the sine make target are not built yet.
-     - buf_ac prints tau_ns at each CM; tb/blk_track.spice; pending rows sndr_model and tracking_delay_target
+       0.4 ns. The model takes the tracking time constant at 25 levels from a ramp at the sine's steepest slope
+       through the whole track load, and ``make sine`` converts the sine on transistors at its steepest points
+     - rows sndr_model and sndr_model_59 (model, 10 samples, every corner); tb/blk_track.spice; ``make sine``
+       (doc/sine.md)
    * - R2
      - The output range stopped short of the follower's sweep to VDD-0.1 V
      - buf_ac at CM VDD-0.2 and VDD-0.1 V, every corner
@@ -42,8 +44,10 @@ Review of the plan
      - The pair-region offset step was budgeted below its own sigma
      - sndr_model's worst of 10 samples
      - serious
-     - The summing stage is sized so that what calibration leaves at the ends stays small; see L2
-     - rows end_offset_low and end_offset_high; pending row sndr_model
+     - The summing stage is sized so that what calibration leaves at the ends stays small; see L2. The model takes
+       each sample's follower transfer over 0.05 V to VDD-0.1 V
+     - rows trim_end_offset_low and trim_end_offset_high; row sndr_model and project rows model_code_err_0v1 and
+       model_code_err_2v4 (10 samples, every corner)
    * - R5
      - Controls other than the DAC bits had no level shifter
      - an nmos topsw with its gate at 1.2 V never closes
@@ -73,7 +77,7 @@ Review of the plan
      - bridges at their default levels cannot read a 1.08 V high
      - minor
      - Bridges set from dvdd; valid on every conversion; reset state track, cal = 1, trim = 10000, ck low
-     - adc bench; the sequencer's own bench is not built yet (pending row seq_failures)
+     - adc bench; seq_tb (row seq_failures), which checks the reset state and valid on every conversion
 
 Second review of the plan
 -------------------------
@@ -96,10 +100,11 @@ Second review of the plan
      - project row cal_repeat (adc_recal.trim_shift_codes within one code)
    * - 2
      - The SNDR row omits vcm recovery, and the transistor check picks points with no kick
-     - not checked yet: the model is not built
+     - the model without the sampled error after an input change
      - serious
-     - The sampled error against input change and conversions at a sine's peaks come with the model
-     - pending rows vcm_memory and tracking_delay_target
+     - The model bench measures the sampled error after a step of 2.3 V each way through the whole track load, and
+       the model adds it to every sample of the sine by the step from the sample before
+     - row sndr_model; ``make sine`` converts successive samples at the sine's peaks (doc/sine.md)
    * - 3
      - trim_coverage ignores the mean offset
      - a mean offset near the trim range passes trim_coverage
@@ -128,7 +133,8 @@ Review of the first landing
        conversions that rows read. The eleven trk level shifters of the DAC drivers are one. The adc decks run
        gear with KLU and a trtol of 14, and the adc bench converts in two runs side by side (doc/solver-check.md).
        The trim bench searches two codes and reads the rest through the multiplexers, and buf_ac walks 15 CM
-       points. The configurations run side by side
+       points with one operating point each. The configurations run side by side, and the faults are aimed at
+       the shortest bench that catches each
      - doc/bench-times.md
    * - L2
      - rrbuf's offset step between pair regions is 2.5 times the plan
@@ -190,8 +196,9 @@ Review of the first landing
      - rrbuf_miller_to_avss at slow: buf_ac's operating point stops at CM 0.8 V
      - minor
      - buf_ac solves each of its 15 points from its own operating point, and the bench fails when a point repeats
-       the last one's AC data; under the fault every point solves at every corner
-     - the fault rrbuf_miller_to_avss in CI
+       the last one's AC data; under the fault every point solves at every corner. The fault is now aimed at
+       buf_step, the shorter bench, whose overshoot it raises to 36.5 to 47.7 %
+     - the fault rrbuf_miller_to_avss in CI (row buf_step_overshoot)
    * - L10
      - A fresh machine's test command fails; records not current
      - ``make test`` without pytest
@@ -221,8 +228,9 @@ Review of the first landing
      - The sequencer's outputs are unknown until the first clock edge
      - rst_n low from time 0 with no edge: every output X at 5 ns in Icarus
      - minor
-     - Not fixed yet: it comes with the sequencer's reset test
-     - pending row seq_unknown
+     - Each output takes its reset value from rst_n through one gate, so reset reaches the outputs without a clock
+       edge. The reset test holds rst_n low from time zero and checks every output from 2 ns on
+     - row seq_unknown (tb/seq_reset_tb.sv)
    * - L15
      - The buffer output and the floating bus leave the rails
      - bufout at 3.4 V and -0.3 V for about 10 ns at the start of track
@@ -237,6 +245,6 @@ Review of the first landing
      - The main job ends in an error after an hour
      - ``make adc`` exited 2 after 56 min because model_agree has no value yet
      - minor
-     - ``make adc`` runs the adc part alone. It prints every figure and exits non-zero while model_agree has no
-       value, which the README says
+     - ``make adc`` runs the adc part alone, with the model's block simulations beside it, and prints every
+       figure with model_diff_lsb
      - README, Commands

@@ -133,15 +133,66 @@ is trimmed out. What each input pair's own offset leaves at the ends of the rang
 sample by the trim bench. rst_n is held low for at least 10 us after avdd, dvdd, vref and ibias are in range
 (startup bench).
 
+## Sequencer
+rtl/sar_seq.sv is checked in Icarus by two testbenches, which the seq_tb bench compiles and runs. tb/seq_tb.sv
+puts the sequencer around a behavioural analog half (tb/seq_analog.sv: the DAC's arithmetic and a comparator whose
+offset the trim code moves by 1.4 mV a step) and checks the codes at both ends, at bin centres and on either side of
+code edges, the trim code found for 18 offsets of either sign within and beyond the trim range, valid on every
+conversion, cal_done within 64 cycles, the reset state, and a reset in the middle of a conversion followed by a fresh
+calibration. It prints `failures`. tb/seq_reset_tb.sv holds rst_n low from time zero and checks every output for X
+or Z from 2 ns on, before the first clock edge, through calibration, conversions and a second reset. It prints
+`unknown_outputs`. Every output takes its reset value from rst_n through one gate, so reset reaches the outputs
+without a clock edge.
+
+flow/run.sh takes the sequencer through the kit's stock OpenROAD flow scripts (platform ihp-sg13g2,
+sg13g2_stdcell) on two threads. Yosys reads the SystemVerilog through its slang front end, and the flow repairs
+timing at the Liberty's slow and fast corners together. flow/constraint.sdc gives a 4 MHz clock and a 5 % derate on
+every delay, early and late. Every control must settle within 15 ns of its clock edge, which leaves the rest of the
+25 ns budget to its level shifter. The routed layout is then timed at each corner alone with its own Liberty and the
+extracted parasitics, into build/flow/timing. The seq_flow bench runs the same script and prints the worst setup
+and hold slack of the two corners and the detailed router's violation count.
+
+## Error model
+model/sar10.py is the converter as its equations. A conversion compares the sampled input with the DAC's level plus
+the offset that calibration leaves, one decision a bit from the MSB, with the comparator's noise on each decision.
+The DAC's levels come from each bit's capacitance. The sampled input is the pin's input plus the follower's DC
+error at that level, less the tracking time constant at that level times the input's slope, plus the sampled error
+after a step from the sample before, plus kT/C noise. Calibration makes vmid's sample sit on the mid-code threshold,
+less the trim search's residual. From these the model gives the calibrated code error at 0.1, 1.25 and 2.4 V, INL
+and DNL over every code, and SNDR, SFDR and ENOB of a coherently sampled -1 dBFS sine at fs x 2039/4096.
+
+The model bench (bench/model.py, bench/modelsim.py) takes every parameter from block simulations at its own corner
+and mismatch sample. The follower's DC transfer over 0.05 V to VDD-0.1 V, vmid, the array's bit capacitances, the
+trim thresholds, the front end's offset at mid-code and the comparator's threshold at trim 10000 are simulated
+directly. The tracking time constant at 25 levels comes from a ramp up and down at the sine's steepest slope through
+inmux, the buffer and the whole track load, and the sampled error after an input change from steps of 2.3 V each
+way. The comparator's input-referred noise is an estimate from a .noise run of its preamplifier, since ngspice has
+no periodic noise analysis. The adc bench runs the same block simulations beside its conversions and prints the
+model's code for each conversion and the largest difference from the transistors' code (model_diff_lsb).
+
 ## Commands
-A fresh machine needs the kit, ngspice, Icarus, KLayout and signoff.
+A fresh machine needs the kit, ngspice, Icarus, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts in
+$FLOW_HOME, and signoff.
 
 - The main job, the whole converter with its sequencer on transistors at the typical corner, prints each input,
-  its code and its code error (`conv*_vin_v`, `conv*_code`, `conv*_err_lsb`) and the adc figures. It takes about
-  16 minutes. Its exit status is not zero while the row model_agree has no value, which comes with the error model;
-  every figure is printed before that.
+  its code and its code error (`conv*_vin_v`, `conv*_code`, `conv*_err_lsb`), the model's code error for the same
+  conversion (`model_conv*_err_lsb`) and the adc figures. It takes about 16 minutes, and its exit status is zero
+  when every row it reads is met.
 
       make adc
+
+- The sequencer's testbenches in Icarus, and its flow into build/flow (about a minute on two threads).
+
+      make seq
+      make flow
+
+- The error model at one corner, with its INL, DNL and spectrum plots and the buffer's UGF and phase margin
+  against CM from the last `make test`'s buf_ac runs, written to doc/img/ (matplotlib is installed where it is
+  missing), and the sine on transistors against the model (about 30 minutes).
+
+      make model CORNER=tt
+      make plots CORNER=tt
+      make sine CORNER=tt
 
 - The tests run the project's own tests of its measurement code, installing pytest where it is missing, then every
   configuration in signoff/ through `signoff run`, side by side. CI runs them through `.ci/run`, which installs
@@ -167,9 +218,11 @@ signoff/pending with its reason and best figure, and while it holds rows the ver
 
 ## Layout of the project
 `analog/` holds the leaf subcircuits and `rtl/` the sequencer. `tb/` holds the decks (buf_ac, buf_step,
-zener_step, startup and the block benches), trackload and the crossings configuration. `bench/` holds the command
-benches (adc, trim) and the measurement scripts, and `tests/` their tests with their cases and the planted faults.
+zener_step, startup and the block benches), trackload, the model's load, the sequencer's testbenches and the
+crossings and sine configurations. `bench/` holds the command benches (adc, trim, model, seq_tb, seq_flow) and the
+measurement scripts, and `tests/` their tests with their cases and the planted faults. `model/` holds the error
+model and its plot script, and `flow/` the sequencer's flow script and constraints.
 `layout/` holds the buffer core's layout script, its picture script and the rule check. `signoff/` holds the
 configurations (sar10 for the converter, rrbuf for the drawn core), the locked limits and the pending list.
-`doc/` holds the review table (design_review.rst), the design notes, the ports, the bench times, the solver check,
-the crossings, the records of attempts and the pictures.
+`doc/` holds the datasheet, the review table (design_review.rst), the design notes, the ports, the bench times,
+the solver check, the crossings, the sine's results, the records of attempts and the pictures.
