@@ -1,7 +1,6 @@
 import math
 import os
 import sys
-import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import trim  # noqa: E402
@@ -543,18 +542,6 @@ def trim_figures(offset_fe, found, inputs, preamp):
     }
 
 
-def background(results, name, work):
-    """Run work() in a thread; its result or its exception lands in results[name]."""
-    def target():
-        try:
-            results[name] = work()
-        except Exception as error:  # noqa: BLE001 - handed back to the caller
-            results[name] = error
-    thread = threading.Thread(target=target)
-    thread.start()
-    return thread
-
-
 def simulate(folder, header, netlist, environ):
     vdd = float(environ["SIGNOFF_VDD"])
     dvdd = float(environ["SIGNOFF_DVDD"])
@@ -571,28 +558,21 @@ def simulate(folder, header, netlist, environ):
         table = read_table(os.path.join(folder, f"{part}.txt"), TRACK_COLUMNS)
         return analyse_track(table, *schedule(vref, part)[1:])
 
-    # two ngspice runs at a time: the transient in a thread, the comparator and the small decks here
-    results = {}
-    thread = background(results, "track", lambda: transient("track"))
-    try:
-        comparator = trim.comparator(folder, header, netlist, stdinc, dvdd, trim.PLAN[:1])
+    # one ngspice run at a time, since signoff gives each sample one core
+    track = transient("track")
+    comparator = trim.comparator(folder, header, netlist, stdinc, dvdd, trim.PLAN[:1])
 
-        text, walls["buffer"] = trim.run(folder, "buffer", deck_buffer(header, netlist, vdd))
-        vmid = ts.need(ts.parse_values(text), "vmid_v")
-        buffer = analyse_buffer(read_table(os.path.join(folder, "buffer.txt"), ("vin", "vout")), vdd)
+    text, walls["buffer"] = trim.run(folder, "buffer", deck_buffer(header, netlist, vdd))
+    vmid = ts.need(ts.parse_values(text), "vmid_v")
+    buffer = analyse_buffer(read_table(os.path.join(folder, "buffer.txt"), ("vin", "vout")), vdd)
 
-        text, walls["cdac"] = trim.run(folder, "cdac", deck_cdac(header, netlist))
-        cdac = capacitances(parse_caps(text), CDAC_FREQUENCY)
+    text, walls["cdac"] = trim.run(folder, "cdac", deck_cdac(header, netlist))
+    cdac = capacitances(parse_caps(text), CDAC_FREQUENCY)
 
-        text, walls["noise"] = trim.run(folder, "noise", deck_noise(header, netlist, stdinc))
-        check_solver(text)
-        noise, _ = comparator_noise(read_table(os.path.join(folder, "noise.txt"),
-                                               ("frequency", "onoise", "inoise")))
-    finally:
-        thread.join()
-    if isinstance(results["track"], Exception):
-        raise results["track"]
-    track = results["track"]
+    text, walls["noise"] = trim.run(folder, "noise", deck_noise(header, netlist, stdinc))
+    check_solver(text)
+    noise, _ = comparator_noise(read_table(os.path.join(folder, "noise.txt"),
+                                           ("frequency", "onoise", "inoise")))
     found, _, inputs, preamp, walls["cmp"] = comparator
     memory = track["memory"]
     return {
