@@ -7,9 +7,10 @@
 * bus switch: 4.0k / 0.175 um x 6.95 fF (wcs) = 0.16 ns a bit, 0.11 ns change over 0..2.5 V; pmos 4x for the
 * flattest Ron. tau to the bus 0.36 / 0.27 ns at slow / fast (n = 512)
 .param wbn={max(0.3u, n*0.175u)} wbp={max(1.2u, n*0.7u)}
-* vref pmos: 6.6k / 0.0625 um x 6.95 fF = 0.73 ns into the bit's own cap (the series array makes the real load
-* smaller). tau to vref 0.85 / 0.82 ns at slow / fast (n = 512)
-.param wrp={max(0.6u, n*0.0625u)}
+* vref pmos: 6.6k / 0.078 um x 6.95 fF = 0.59 ns into the bit's own cap (the series array makes the real load
+* smaller). tau to vref 0.70 / 0.67 ns at slow / fast, and 0.91 ns at ss, 125 C, 2.7 V, the slowest crossing
+* (n = 512)
+.param wrp={max(0.6u, n*0.078u)}
 * avss nmos: 1.3k / 0.02 um x 6.95 fF = 0.45 ns. tau to avss 0.55 / 0.54 ns at slow / fast (n = 512)
 .param wgn={max(0.3u, n*0.02u)}
 * gate drivers: the final stage scales with the gate it drives (edges about 1..2 ns at n = 512)
