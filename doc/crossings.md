@@ -53,6 +53,10 @@ mid-scale to the end of the range is 0.2 mV. A mend that met it cost the fast co
 and was not kept. The UGF spread at the fast corner with wcs passives, 20.7 % on the schematic with estimated wire
 loads, is 17.8 % on the extracted core.
 
+The dacdrv line is from before the driver's vref pmos grew from 0.0625 to 0.078 um a unit. Since then
+`signoff sim tb/crossings.toml blk_dacdrv --corner ss_hot_2v7` reads 0.911 ns to vref at that crossing, and
+0.688 / 0.697 / 0.675 ns at tt / slow / fast; the other crossings were not run again.
+
 At ss, 125 C, 2.7 V the switches are slower than the plan's time constants, while the change over the input
 range, which is what makes distortion, still meets its 0.4 ns. The bit cycle gives the DAC 100 ns to settle, which
 is about 90 time constants of the slowest driver.
