@@ -179,12 +179,15 @@ TITLES = {"track": "the front end's calibration sample, the tracking ramp and tw
 # Sparse, not KLU: KLU took a third less time but stopped both of two mismatch samples at tt ('timestep too
 # small' at avdd, at a track start and in the operating point), which Sparse solved
 MAX_STEP = 50e-9
+# The solver settings of bench/trim.py in turn, then the first with 5 ns steps: a mismatch sample at fast stopped
+# at a start of track with 'timestep too small' at avdd under all three, and solved with the shorter step.
+TRACK_SOLVERS = [(solver, MAX_STEP) for solver in trim.SOLVERS] + [(trim.SOLVERS[0], 5e-9)]
 # bench/trim.py's solver settings in its order. Under the defaults 2 of 5 transient runs stopped with 'timestep
 # too small' at avdd at a trk edge and took a second run under the tight tolerances, but the tight tolerances
 # first took 1.6 to 1.8 times as long on every run
 
 
-def deck_track(header, netlist, stdinc, dvdd, vref, part, solver=trim.SOLVERS[0]):
+def deck_track(header, netlist, stdinc, dvdd, vref, part, solver=trim.SOLVERS[0], max_step=MAX_STEP):
     waves, _, t_end = schedule(vref, part)
     load = os.path.join(ROOT, "tb/model_load.spice")
     controls = []
@@ -212,7 +215,7 @@ Xload bufout vmid vref ibias trk smp {bitnames} ib_buf top vcm dvdd avdd 0 model
 .control
 {solver}
 save {" ".join(TRACK_NODES)}
-tran 1n {t_end:.9g} 0 {MAX_STEP:.3g}
+tran 1n {t_end:.9g} 0 {max_step:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata {part}.txt {" ".join(TRACK_NODES)}
@@ -552,8 +555,16 @@ def simulate(folder, header, netlist, environ):
     walls = {}
 
     def transient(part):
-        text, walls[part] = trim.run_solvers(
-            folder, part, lambda solver: deck_track(header, netlist, stdinc, dvdd, vref, part, solver))
+        failure = None
+        for k, (solver, step) in enumerate(TRACK_SOLVERS):
+            try:
+                text, walls[part] = trim.run(folder, part if k == 0 else f"{part}_s{k}",
+                                             deck_track(header, netlist, stdinc, dvdd, vref, part, solver, step))
+                break
+            except MeasureError as error:
+                failure = error
+        else:
+            raise failure
         ts.need(ts.parse_values(text), "track_end_s")
         table = read_table(os.path.join(folder, f"{part}.txt"), TRACK_COLUMNS)
         return analyse_track(table, *schedule(vref, part)[1:])

@@ -343,3 +343,12 @@ def test_schedule_times_rise_strictly():
             times = [float(f"{t:.10g}") for t, _ in wave.points]
             assert all(b > a for a, b in zip(times, times[1:])), name
             assert times[-1] < t_end
+
+
+def test_track_deck_takes_the_solver_and_step_in_turn():
+    assert ms.TRACK_SOLVERS[0] == (ms.trim.SOLVERS[0], ms.MAX_STEP)
+    assert ms.TRACK_SOLVERS[-1][1] == pytest.approx(5e-9)
+    deck = ms.deck_track("h.spice", "n.spice", "", 1.2, 2.5, "track", *ms.TRACK_SOLVERS[-1])
+    assert [line for line in deck.splitlines() if line.startswith("tran ")][0].endswith(" 5e-09")
+    deck = ms.deck_track("h.spice", "n.spice", "", 1.2, 2.5, "track")
+    assert [line for line in deck.splitlines() if line.startswith("tran ")][0].endswith(" 5e-08")
