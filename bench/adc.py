@@ -132,17 +132,22 @@ def sine_schedule(phase):
 
 def sine_figures(runs, vref, converter):
     """Each sine conversion's code error against the source's value at its sampling instant, the model's, and the
-    largest difference in each run. The source leads the pin by the 1 kOhm source impedance's small delay."""
+    largest difference in each run. The sampling instant is where topsw's gate falls through half of avdd, some ns
+    after the clock edge; the model's tracking lag is taken against the input at that same instant."""
     out = {}
     for name, (values, plan) in runs.items():
         omega = 2 * math.pi * SINE_FREQUENCY
         previous = AFTER_CALIBRATION
         differences = []
         for j in range(SINE_CONVERSIONS):
-            angle = plan["sine_phase"] + omega * (sampling_instant(j) - sampling_instant(0))
+            k = j + 1
+            instant = am.need(values, f"tsm{k}")
+            if not 0 <= instant - sampling_instant(j) < 20e-9:
+                raise am.MeasureError(f"the sine's conversion {k} sampled {instant:.6g} s, not just after its edge")
+            angle = plan["sine_phase"] + omega * (instant - sampling_instant(0))
             v = REFERENCE / 2 + SINE_AMPLITUDE * math.sin(angle)
             slope = SINE_AMPLITUDE * omega * math.cos(angle)
-            k = j + 1
+            out[f"{name}{k}_delay_ns"] = 1e9 * (instant - sampling_instant(j))
             code = am.code_from_bits([am.need(values, f"c{k}b{b}") for b in range(9, -1, -1)], 1.0)
             error = am.code_error_lsb(code, v, vref)
             model = float(converter.code_error_moving(v, slope, previous)[0])
@@ -181,6 +186,10 @@ def measures(plan):
         # cycle 4, the sampling instant
         lines.append(f"let tq{k} = tv{k} - {11 * PERIOD:.6g} + 1e-9")
         lines.append(f"meas tran vi{k} find v(vin) at=$&tq{k}")
+        if "sample_level" in plan:
+            # the sampling instant itself: topsw's gate falling through half of avdd, a few ns after the edge
+            lines.append(f"let te{k} = tv{k} - {11 * PERIOD:.6g}")
+            lines.append(f"meas tran tsm{k} when v(xana.xtop.sn)={plan['sample_level']:.6g} fall=1 td=$&te{k}")
     for n in range(1, len(plan["releases"]) + 1):
         lines.append(f"meas tran tcal{n} when v(mcald)=0.5 rise={n}")
         lines.append(f"let tt{n} = tcal{n} + 10e-9")
@@ -206,6 +215,8 @@ def prints(plan):
     out = []
     for k in range(1, len(plan["inputs"]) + 1):
         out.append(f"tv{k} ts{k} vi{k} " + " ".join(f"c{k}b{b}" for b in range(10)))
+        if "sample_level" in plan:
+            out.append(f"tsm{k}")
     calibrations = range(1, len(plan["releases"]) + 1)
     out.append(" ".join(f"tcal{n}" for n in calibrations))
     out.append(" ".join(f"tr{n}b{b}" for n in calibrations for b in range(5)))
@@ -479,6 +490,8 @@ def main():
         folders = [directory]
     elif sine:
         plans = [sine_schedule(phase) for phase in SINE_RUNS.values()]
+        for plan in plans:
+            plan["sample_level"] = 0.5 * float(os.environ["SIGNOFF_VDD"])
         folders = [os.path.join(directory, run) for run in SINE_RUNS]
     else:
         plans = [schedule(inputs) for inputs in RUNS]

@@ -447,7 +447,8 @@ def test_sine_figures_known_answer():
     for name, phase in adc.SINE_RUNS.items():
         values = {}
         for j in range(adc.SINE_CONVERSIONS):
-            angle = phase + 2 * math.pi * adc.SINE_FREQUENCY * 4e-6 * j
+            values[f"tsm{j + 1}"] = adc.sampling_instant(j) + 3e-9
+            angle = phase + 2 * math.pi * adc.SINE_FREQUENCY * (4e-6 * j + 3e-9)
             v = 1.25 + adc.SINE_AMPLITUDE * math.sin(angle)
             code = int(v / (2.5 / 1024)) + (3 if (name, j) == ("steepest", 2) else 0)
             for b in range(10):
@@ -461,6 +462,15 @@ def test_sine_figures_known_answer():
     assert out["peaks_diff_lsb"] <= 1.0
     assert out["peaks1_slope_v_per_us"] == pytest.approx(0.0, abs=0.01)
     assert abs(out["steepest1_slope_v_per_us"]) == pytest.approx(0.871, abs=0.01)
+    assert out["peaks2_delay_ns"] == pytest.approx(3.0)
+    # a sampling instant far from its edge is a measurement gone wrong
+    values, plan = runs["peaks"]
+    values["tsm2"] = adc.sampling_instant(1) - 5e-9
+    with pytest.raises(am.MeasureError):
+        adc.sine_figures(runs, 2.5, converter)
+    del values["tsm2"]
+    with pytest.raises(am.MeasureError):
+        adc.sine_figures(runs, 2.5, converter)
 
 
 def test_sine_source_waits_at_the_power_up_level():
@@ -469,3 +479,12 @@ def test_sine_source_waits_at_the_power_up_level():
     assert _source_value(plan, adc.RELEASE_TIME) == pytest.approx(adc.POWER_UP_INPUT)
     t = adc.sampling_instant(0) - 1e-6
     assert _source_value(plan, t) == pytest.approx(adc.sine_value(adc.SINE_RUNS["peaks"], t), abs=2e-5)
+
+
+def test_sine_runs_measure_the_sampling_instant():
+    plan = adc.sine_schedule(adc.SINE_RUNS["steepest"])
+    plan["sample_level"] = 1.65
+    lines = adc.measures(plan)
+    assert f"meas tran tsm1 when v(xana.xtop.sn)=1.65 fall=1 td=$&te1" in lines
+    assert "tsm4" in adc.prints(plan)
+    assert not any("tsm" in line for line in adc.measures(adc.schedule()))
