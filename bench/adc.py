@@ -235,6 +235,8 @@ def deck(header, netlist, root, vvp, plan):
     if plan["inputs"]:
         saves += [f"v(mc{b})" for b in range(10)]
         saves += ["v(avdd)", "v(xana.bufout)", "v(xana.bus)"]
+    if "sample_level" in plan:
+        saves.append("v(xana.xtop.sn)")
     return f"""adc bench: nukrail_sar10 on transistors with sar_seq in d_cosim
 .include {header}
 .include {netlist}

@@ -487,4 +487,6 @@ def test_sine_runs_measure_the_sampling_instant():
     lines = adc.measures(plan)
     assert f"meas tran tsm1 when v(xana.xtop.sn)=1.65 fall=1 td=$&te1" in lines
     assert "tsm4" in adc.prints(plan)
+    deck = adc.deck("h.spice", "n.spice", "/root", "s.vvp", plan)
+    assert "v(xana.xtop.sn)" in [line for line in deck.splitlines() if line.startswith("save ")][0]
     assert not any("tsm" in line for line in adc.measures(adc.schedule()))

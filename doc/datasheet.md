@@ -70,3 +70,44 @@ conversion begins at once. A reset during a conversion ends it and starts a fres
 Calibration removes the offset of the buffer, the sampling switches and the comparator at mid-scale, and the
 difference between vmid and the DAC's mid-code. It does not remove what each input pair's own offset adds at the
 ends of the range, where only one pair conducts.
+
+## Electrical characteristics
+
+CHARACTERISTICS
+
+## Linearity and spectrum
+INL, DNL and the spectrum are the error model's, since a full code sweep or a 4096-sample record on transistors is
+far beyond what a run can take. The model converts from each block's simulated parameters at the same corner, with
+rrbuf's extracted core in every block simulation that passes through the buffer.
+
+![INL and DNL, model](img/model_inl_dnl.png)
+
+![Spectrum of a -1 dBFS sine at 124.45 kHz, model](img/model_spectrum.png)
+
+The model's terms are the follower's DC error against level, the tracking time constant against level with the real
+track load, the sampled error after an input change, each bit's capacitance, the trim search's residual, vmid's error
+against mid-code, kT/C noise on the array and the comparator's noise. The comparator's noise is an estimate from a
+.noise run of its preamplifier, since ngspice has no periodic noise analysis, and the StrongARM latch's own noise is
+not in it. The buffer's and vmid's noise are not in the model. The model takes the sample at the instant topsw opens
+and does not know the delay from the clock edge to that instant, which is a constant delay of the input.
+
+## Buffer
+The buffer is a unity-gain follower whose loop gain was simulated with the real track load over input common mode
+from 0.1 V to VDD-0.1 V.
+
+![Buffer UGF and phase margin against input common mode, extracted core](img/buf_ugf_pm.png)
+
+![Buffer core layout](img/rrbuf.png)
+
+## Area
+
+AREA
+
+## Verification
+Every figure of this datasheet comes from `signoff run` on the project's two configurations. signoff/sar10.toml
+holds the specification's rows and the project's own, signoff/rrbuf.toml the drawn core's DRC, LVS and extraction.
+Rows at slow and fast corners, and the mismatch rows, are run at every corner listed in the tables above. The
+planted faults are a slip in the sequencer, caught by its testbench, a swap of two bits' unit trees in the array,
+caught by the model's SNDR, the buffer's Miller capacitor wired to avss, caught by buf_step's overshoot, and the
+input pmos pair drawn in an avdd well, caught by LVS. What is not met stands in signoff/pending with its best
+figure.
