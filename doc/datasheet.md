@@ -73,7 +73,77 @@ ends of the range, where only one pair conducts.
 
 ## Electrical characteristics
 
-CHARACTERISTICS
+Every figure in this section is from the CI run of commit 81d3e05 (`.ci/run` on a clean clone, `signoff run` on
+signoff/sar10.toml and signoff/rrbuf.toml). Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives)
+and fast (ff, 3.6 V, 125 C, bcs passives), with DVDD 1.2, 1.08 and 1.32 V and VREF 2.5 V. Figures marked
+transistors come from ngspice with rrbuf's extracted core (capacitance only) and every other analog block from its
+schematic, the sequencer in Icarus through d_cosim where the bench converts. Figures marked model come from the
+error model fed by block simulations at the same corner, with rrbuf's extracted core. Where a row has mismatch
+samples, the range over its samples is given.
+
+### Converter
+
+| Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Resolution | | 10 bits | | | |
+| Sample rate | | 250 kS/s | | | |
+| Code error at 0.1 V after calibration (LSB) | +-3 | +0.52 | +0.54 | +0.23 | transistors |
+| Code error at 1.25 V after calibration (LSB) | +-3 | +0.50 | +0.50 | -0.50 | transistors |
+| Code error at 2.4 V after calibration (LSB) | +-3 | +0.44 | +0.46 | +1.27 | transistors |
+| Largest code error of the run (LSB) | 3 | 0.52 | 0.54 | 1.27 | transistors |
+| Calibration, cycles from reset release to cal_done | 64 | 48 | 48 | 48 | transistors |
+| Trim code after a one-cycle reset less the first (codes) | +-1 | 0 | 0 | 0 | transistors |
+| AVDD current while converting (mA) | 1.0 at tt | 0.411 | | | transistors |
+| AVDD current in reset (uA) | 200..740 | 404 | 349 | 431 | transistors |
+| Start-up settling after the supply ramp (us) | 10 | 4.78 | 5.88 | 3.84 | transistors |
+| Model code against the transistors' at the same input (codes) | 1 | 0 | 0 | 1 | model and transistors |
+| SNDR at -1 dBFS, 124.45 kHz, 10 samples (dB) | 56 | 59.02..60.30 | 59.19..60.29 | 58.87..60.08 | model |
+| SNDR without mismatch (dB) | 56 at tt | 60.35 | | | model |
+| SFDR, 10 samples (dB) | | 66.4..81.5 | 67.4..75.5 | 65.9..79.6 | model |
+| ENOB, 10 samples (bits) | | 9.51..9.72 | 9.54..9.72 | 9.49..9.69 | model |
+| INL, largest over codes, 10 samples (LSB) | | 0.12..0.48 | 0.10..0.50 | 0.11..0.56 | model |
+| DNL, largest over codes, 10 samples (LSB) | | 0.08..0.27 | 0.08..0.27 | 0.08..0.27 | model |
+| Code error at 0.1 V, 10 samples (LSB) | +-3 | -0.46..+0.54 | -0.46..+0.54 | -0.46..+0.54 | model |
+| Code error at 2.4 V, 10 samples (LSB) | +-3 | -0.54..+0.46 | -0.54..+0.46 | -0.54..+0.46 | model |
+
+The SNDR stretch row of 59 dB is met by every sample at tt and slow and missed by one sample at fast (58.87 dB).
+At fast the pin reads about 2 mV below the source at the sampling instant of the first conversion after
+calibration, which sets the code errors of +0.23 and +1.27 LSB there and the one code between the model and the
+transistors at 2.4 V.
+
+### Offset trim
+
+| Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Trim coverage, sigma of offset before trim over the smaller trim excursion | 0.25 | 0.126 | 0.109 | 0.158 | transistors, 20 samples |
+| Largest trim step (mV) | 2.44 | 1.44..1.49 | 1.46..1.51 | 1.38..1.42 | transistors, 20 samples |
+| Offset before trim, sigma (mV) | | 2.82 | 2.47 | 3.39 | transistors, 20 samples |
+| Offset before trim without mismatch (mV) | +-3 | 1.52 | 0.65 | 2.28 | transistors |
+| Offset left at 0.1 V after calibration, sigma (mV) | 1.2 | 0.71 | 0.68 | 0.73 | transistors, 20 samples |
+| Offset left at 2.4 V after calibration, sigma (mV) | 1.2 | 0.11 | 0.82 | 0.10 | transistors, 20 samples |
+| Comparator noise, input-referred (uV rms, estimate from .noise) | | 227 | 197 | 260 | block simulation |
+| Tracking time constant over 0.15..2.35 V (ns) | | 18.0..18.9 | 20.8..22.1 | 17.0..18.4 | block simulation |
+
+### Buffer
+
+| Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| UGF spread over CM 0.1 V to VDD-0.1 V (%) | 20 | 13.1 | 14.6 | 15.6 | extracted core |
+| UGF spread, stretch (%) | 10 | 13.1 | 14.6 | 15.6 | extracted core, missed |
+| Phase margin, least over CM (deg) | 55 | 68.3 | 72.7 | 61.4 | extracted core |
+| DC loop gain, least over CM 0.1..2.4 V (dB) | 80 | 86.2 | 91.9 | 81.1 | extracted core |
+| Small-step overshoot (%) | 20 | 12.6 | 10.3 | 15.3 | extracted core |
+| Zener regulator overshoot after a 10 % bias step (%) | 20 | 0 | 0 | 0 | extracted core |
+
+### Sequencer
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| Failed checks of the self-checking testbench | 0 | 0 | RTL in Icarus |
+| Outputs unknown after reset, checked from 2 ns on | 0 | 0 | RTL in Icarus |
+| Setup slack, worst of slow and fast with a 5 % derate (ns) | 0 | 13.56 | routed layout, OpenSTA |
+| Hold slack, worst of slow and fast with a 5 % derate (ns) | 0 | 0.127 | routed layout, OpenSTA |
+| Detailed router violations | 0 | 0 | routed layout |
 
 ## Linearity and spectrum
 INL, DNL and the spectrum are the error model's, since a full code sweep or a 4096-sample record on transistors is
@@ -101,7 +171,21 @@ from 0.1 V to VDD-0.1 V.
 
 ## Area
 
-AREA
+The buffer core is drawn and its area is measured. The rest of the macro is not drawn, and its area is an estimate
+from the schematic netlists' device sizes, labelled as such in the table.
+
+| Part | Area (um2) | Basis |
+|---|---|---|
+| rrbuf core | 24926 | drawn, 136.3 x 182.8 um (signoff run signoff/rrbuf.toml in the CI run of 81d3e05) |
+| cdac, 1025 units of 2 x 2 um | 22500 | estimate: a 32 x 32 array about 150 um square with its top-plate mesh |
+| vref, vmid and vcm decoupling | 36600 | estimate: the cap_cmim areas, 2 x 81.6^2, 3 x 81.6^2 and 57.7^2 um2 |
+| vmid divider | 7200 | estimate: 32 rppd segments of 3 x 37.5 um, twice their area for spacing |
+| other analog blocks | 10000 | estimate: ten times their gate area, the ratio of rrbuf's drawn core to its gate area |
+| sar_seq | 26160 | die area of the routed sequencer (seq_flow) |
+| macro | about 127000 | estimate |
+
+The decoupling capacitors lie between Metal5 and TopMetal1 and could stand over other blocks in a drawn macro,
+which would save up to a third of the estimate.
 
 ## Verification
 Every figure of this datasheet comes from `signoff run` on the project's two configurations. signoff/sar10.toml
