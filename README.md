@@ -21,13 +21,14 @@ sequencer), -40 to 125 C. Sixteen 4 MHz clock cycles make one conversion.
 
 ## Results (rrbuf extracted, other blocks schematic)
 
-Every figure below is from the CI run of commit bbaa2f7: `.ci/run` on a clean clone with an empty HOME, 8 cores,
-31.5 minutes and 217 core-minutes, trim with 20 fixed-seed mismatch samples at each corner. The buffer's core is
-simulated from its extracted layout (capacitance only) and every other block from its schematic on sg13_hv
-transistors with estimated wire loads, the sequencer in Icarus through ngspice's d_cosim. So every figure that
-passes through the buffer, which is all of them but the start-up bias currents, is the extracted core's. The
-verdicts were SIGNOFF OPEN for signoff/sar10.toml, every unmet or unbuilt item standing in signoff/pending, and
-SIGNOFF PASS for signoff/rrbuf.toml. Limits are the specification's, or the project's where a row says so.
+Every figure below is from the CI run of commit 81d3e05: `.ci/run` on a clean clone with an empty HOME, 8 cores,
+58.3 minutes and 338 core-minutes, trim with 20 and the model with 10 fixed-seed mismatch samples at each corner.
+The buffer's core is simulated from its extracted layout (capacitance only) and every other block from its
+schematic on sg13_hv transistors with estimated wire loads, the sequencer in Icarus through ngspice's d_cosim. So
+every figure that passes through the buffer, which is all of them but the start-up bias currents, is the extracted
+core's. Model figures come from the error model fed by block simulations at the same corner and sample. The
+verdicts were SIGNOFF PASS for signoff/sar10.toml and for signoff/rrbuf.toml. Limits are the specification's, or the
+project's where a row says so. doc/datasheet.md gives every figure with its source.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
@@ -35,6 +36,7 @@ SIGNOFF PASS for signoff/rrbuf.toml. Limits are the specification's, or the proj
 | Code error at 1.25 V (LSB) | +-3 | +0.50 | +0.50 | -0.50 | met |
 | Code error at 2.4 V (LSB) | +-3 | +0.44 | +0.46 | +1.27 | met |
 | Largest code error over the run (LSB) | 3 | 0.52 | 0.54 | 1.27 | met |
+| Model's code less the transistors' at the same input (codes) | 1 | 0 | 0 | 1 | met |
 | Calibration, cycles from reset release | 64 | 48 | 48 | 48 | met |
 | AVDD current while converting (mA, row at tt) | 1.0 | 0.411 | | | met |
 | Trim code after a short reset less the first (codes, project row) | +-1 | 0 | 0 | 0 | met |
@@ -42,38 +44,44 @@ SIGNOFF PASS for signoff/rrbuf.toml. Limits are the specification's, or the proj
 | Buffer phase margin, least over CM (deg) | 55 | 68.3 | 72.7 | 61.4 | met |
 | Buffer DC loop gain, least over CM 0.1..2.4 V (dB, project row) | 80 | 86.2 | 91.9 | 81.1 | met |
 | Buffer UGF at mid-range / least over CM (MHz, plan 15) | | 23.5 / 20.4 | 25.2 / 21.5 | 19.8 / 17.3 | printed |
-| Tracking delay tau = 1/(2 pi UGF) over CM (ns) | | 6.01..7.80 | 5.55..7.41 | 6.95..9.22 | printed |
+| Buffer's closed-loop tau = 1/(2 pi UGF) over CM (ns) | | 6.01..7.80 | 5.55..7.41 | 6.95..9.22 | printed |
 | Output quiescent current over CM (uA, designed 80) | | 120..221 | 85..164 | 133..229 | printed, pending |
-| Small-step overshoot (%) | 20 | 12.6 | 10.2 | 15.3 | met |
+| Small-step overshoot (%) | 20 | 12.6 | 10.3 | 15.3 | met |
 | Zener regulator, overshoot after a 10 % bias step (%, project row) | 20 | 0 | 0 | 0 | met |
 | Start-up settling after the ramp (us) | 10 | 4.78 | 5.88 | 3.84 | met |
 | Start-up vcm less vmid (mV, project row) | -200..50 | -104 | -84 | -154 | met |
 | Start-up AVDD current in reset (uA, project row) | 200..740 | 404 | 349 | 431 | met |
-| Offset before trim without mismatch (mV, project row) | +-3 | 1.58 | 0.65 | 2.28 | met |
+| Offset before trim without mismatch (mV, project row) | +-3 | 1.52 | 0.65 | 2.28 | met |
+| SNDR without mismatch, model (dB, project row at tt) | 56 | 60.35 | | | met |
+| Sequencer testbench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | met |
+| Sequencer setup / hold slack, worst of slow and fast, 5 % derate (ns) | 0 / 0 | 13.56 / 0.127 | | | met |
+| Sequencer router violations | 0 | 0 | | | met |
 
-The buffer's rows on the schematic with estimated wire loads, at commit b643cd9, were a UGF spread of 14.6 / 14.1
-/ 18.5 %, a least phase margin of 70.4 / 75.0 / 63.4 deg and an overshoot of 9.3 / 6.7 / 11.5 % at tt / slow /
-fast.
+Mismatch rows, least and greatest over the three corners:
 
-Mismatch rows, 20 samples at each corner, least and greatest over the three corners:
+| Row | Samples | Limit | Least | Greatest | State |
+|---|---|---|---|---|---|
+| Trim coverage, sigma of offset / range | 20 | 0.25 | 0.109 | 0.158 | met |
+| Largest trim step (mV) | 20 | 2.44 | 1.379 | 1.512 | met |
+| Offset before trim, sigma (mV) | 20 | printed | 2.47 | 3.39 | printed |
+| Offset left at 0.1 V after calibration, sigma (mV, project row) | 20 | 1.2 | 0.68 | 0.73 | met |
+| Offset left at 2.4 V after calibration, sigma (mV, project row) | 20 | 1.2 | 0.10 | 0.82 | met |
+| SNDR at -1 dBFS near Nyquist, model (dB) | 10 | 56 | 58.87 | 60.30 | met |
+| SNDR, stretch (dB) | 10 | 59 | 58.87 | 60.30 | one sample at fast below |
+| Model's code error at 0.1 V (LSB, project row) | 10 | +-3 | -0.46 | +0.54 | met |
+| Model's code error at 2.4 V (LSB, project row) | 10 | +-3 | -0.54 | +0.46 | met |
 
-| Row | Limit | Least | Greatest | State |
-|---|---|---|---|---|
-| Trim coverage, sigma of offset / range | 0.25 | 0.109 | 0.158 | met |
-| Largest trim step (mV) | 2.44 | 1.379 | 1.512 | met |
-| Offset before trim, sigma (mV) | printed | 2.47 | 3.40 | printed |
-| Offset left at 0.1 V after calibration, sigma (mV, project row) | 1.2 | 0.68 | 0.73 | met |
-| Offset left at 2.4 V after calibration, sigma (mV, project row) | 1.2 | 0.10 | 0.82 | met |
-| SNDR, model (dB) | 56 | | | not built |
+Four planted faults are caught in the same run. A sequencer slip that loads the code before its last decision
+fails seq_failures (29 failed checks). Bits 2 and 1 of the array taking each other's unit trees drop the model's
+SNDR to 51.0 dB. rrbuf's Miller capacitor for the output nmos wired to avss, drawn into the core by the fault's
+`make layout`, raises buf_step's overshoot to 36.5 to 47.6 %. The vcm follower's bias mirror with its gate on avss
+fails startup_vcm. In signoff/rrbuf.toml the input pmos pair drawn in an avdd well fails lvs.
 
-Three planted faults are caught in the same run. rrbuf's Miller capacitor for the output nmos wired to avss, drawn
-into the core by the fault's `make layout`, fails buf_phase_margin at every corner (31.6 to 40.2 deg). The vcm
-follower's bias mirror with its gate on avss fails startup_vcm. The input pmos pair drawn in an avdd well fails
-rrbuf's lvs.
-
-What is open, with reasons and best figures, is listed in signoff/pending. The design's failures and their fixes
-are in doc/design-notes.md, the review table in doc/design_review.rst, the crossings in doc/crossings.md and the
-bench times in doc/bench-times.md.
+What is open, with reasons and best figures, is listed in signoff/pending: the CI time, three benches' times
+against the plan, two crossings outside the specification's corners, the output quiescent current and one 'tool:'
+row. The design's failures and their fixes are in doc/design-notes.md, the review table in doc/design_review.rst,
+the crossings in doc/crossings.md, the sine against the model in doc/sine.md and the bench times in
+doc/bench-times.md.
 
 ## Blocks
 | Block | File | Circuit |
@@ -108,9 +116,9 @@ degrees of phase margin in a first drawing. Every port is labelled on Metal5 in 
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 24926 um2 (136.3 x 182.8 um) | `signoff run signoff/rrbuf.toml` in the CI run of bbaa2f7 |
+| Area | 24926 um2 (136.3 x 182.8 um) | `signoff run signoff/rrbuf.toml` in the CI run of 81d3e05 |
 | DRC errors (the kit's KLayout deck) | 0 | same |
-| LVS | match, 52 devices and 28 nets | same |
+| LVS | match, 46 devices and 6 ports | same |
 | UGF spread over CM, extracted (row 20 %) | 13.1 / 14.6 / 15.6 % at tt / slow / fast | same |
 | Largest distance from N+ to a substrate tie (LU.b, 20 um) | 6.35 um | `make rulecheck` in the same run |
 
