@@ -154,12 +154,15 @@ rrbuf's extracted core in every block simulation that passes through the buffer.
 
 ![Spectrum of a -1 dBFS sine at 124.45 kHz, model](img/model_spectrum.png)
 
+A -1 dBFS sine near Nyquist converted on transistors at its peaks and at its steepest points gives the same code as
+the model at all eight samples (`make sine` at tt, doc/sine.md).
+
 The model's terms are the follower's DC error against level, the tracking time constant against level with the real
 track load, the sampled error after an input change, each bit's capacitance, the trim search's residual, vmid's error
 against mid-code, kT/C noise on the array and the comparator's noise. The comparator's noise is an estimate from a
 .noise run of its preamplifier, since ngspice has no periodic noise analysis, and the StrongARM latch's own noise is
-not in it. The buffer's and vmid's noise are not in the model. The model takes the sample at the instant topsw opens
-and does not know the delay from the clock edge to that instant, which is a constant delay of the input.
+not in it. The buffer's and vmid's noise are not in the model. The model takes the sample at the instant topsw opens,
+3.3 to 3.6 ns after the clock edge at tt, which delays the whole record alike.
 
 ## Buffer
 The buffer is a unity-gain follower whose loop gain was simulated with the real track load over input common mode

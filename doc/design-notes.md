@@ -236,5 +236,10 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
 57. **A sine source from time zero stopped the sine bench** with 'timestep too small' at vin 10 ps into the supply
     ramp, since the sine began at 2.35 V with every supply at zero. Fix: the input waits at the power-up level
     and moves onto the sine in 20 ns while calibration holds the buffer on vmid.
+58. **The sine's steepest samples differed from the model by 1 to 2 LSB** (`make sine` at tt, commit 03b3f61),
+    where the peaks agreed exactly. The bench took each sample's input at the clock edge, but the array freezes
+    its charge when topsw's gate falls, 3.3 to 3.6 ns later, and the input moves 0.36 LSB a nanosecond there. Fix:
+    the bench reads that instant in each conversion and takes the input and its slope there. Every code then
+    agrees (doc/sine.md).
 
 Figures in this file are from the schematic unless marked extracted; each names its bench, or the trim or adc bench where none is named.

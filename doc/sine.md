@@ -15,7 +15,25 @@ difference in each run to 1 LSB.
 
 ## Results at tt
 
-SINE_RESULTS
+The run is `make sine CORNER=tt` at commit 0dcf83f, alone on the machine, the two conversion runs taking 1680 s
+and 1641 s. The sampling instant is read where topsw's gate falls through half of avdd, 3.25 to 3.55 ns after the
+clock edge. Every code of the model equals the transistors', so both rows are met with a difference of 0 LSB.
+
+| Sample | Input at the sampling instant (V) | Slope (V/us) | Code | Code error, transistors (LSB) | Code error, model (LSB) |
+|---|---|---|---|---|---|
+| peak 1 | 2.36406 | -0.002 | 968 | +0.18 | +0.18 |
+| peak 2 | 0.13600 | -0.010 | 56 | +0.79 | +0.79 |
+| peak 3 | 2.36372 | +0.022 | 968 | +0.32 | +0.32 |
+| peak 4 | 0.13677 | -0.034 | 56 | +0.48 | +0.48 |
+| steepest 1 | 1.25283 | +0.871 | 506 | -6.66 | -6.66 |
+| steepest 2 | 1.26229 | -0.871 | 524 | +7.47 | +7.47 |
+| steepest 3 | 1.22233 | +0.871 | 494 | -6.17 | -6.17 |
+| steepest 4 | 1.29304 | -0.870 | 536 | +6.87 | +6.87 |
+
+At the peaks each sample follows a step of about 2.2 V, and the sampled error after it, 29 uV in the model's block
+simulation at tt, moves no code. At the steepest points the sample lags its input by the tracking time constant of
+18.0 to 18.9 ns at tt, 6.2 to 7.5 LSB at this slope, of the sign of the slope. That lag is a delay, the same at
+every level to within 0.9 ns, and so adds little distortion, which is what the model's SNDR says.
 
 ## First run: samples taken at the clock edge
 The first run of the bench, at commit 03b3f61, took each sample's input at the rising clock edge that starts it.
