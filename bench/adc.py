@@ -109,8 +109,11 @@ def sampling_instant(j):
 SINE_POINT = 10e-9             # the sine as straight pieces, 9 uV from the curve at most
 
 
-def sine_value(phase, t):
-    return REFERENCE / 2 + SINE_AMPLITUDE * math.sin(phase + 2 * math.pi * SINE_FREQUENCY * (t - sampling_instant(0)))
+def sine_at(phase, t):
+    """The source's value and slope (V/s) at time t, for a sine at `phase` at the first sampling instant."""
+    omega = 2 * math.pi * SINE_FREQUENCY
+    angle = phase + omega * (t - sampling_instant(0))
+    return REFERENCE / 2 + SINE_AMPLITUDE * math.sin(angle), SINE_AMPLITUDE * omega * math.cos(angle)
 
 
 def sine_schedule(phase):
@@ -123,7 +126,7 @@ def sine_schedule(phase):
     points = [(0.0, POWER_UP_INPUT), (start, POWER_UP_INPUT)]
     t = start + 20e-9
     while t < plan["t_end"] + SINE_POINT:
-        points.append((t, sine_value(phase, t)))
+        points.append((t, sine_at(phase, t)[0]))
         t += SINE_POINT
     plan["source"] = "pwl(" + " ".join(f"{t:.10g} {v:.7g}" for t, v in points) + ")"
     plan["sine_phase"] = phase
@@ -136,7 +139,6 @@ def sine_figures(runs, vref, converter):
     after the clock edge; the model's tracking lag is taken against the input at that same instant."""
     out = {}
     for name, (values, plan) in runs.items():
-        omega = 2 * math.pi * SINE_FREQUENCY
         previous = AFTER_CALIBRATION
         differences = []
         for j in range(SINE_CONVERSIONS):
@@ -144,9 +146,7 @@ def sine_figures(runs, vref, converter):
             instant = am.need(values, f"tsm{k}")
             if not 0 <= instant - sampling_instant(j) < 20e-9:
                 raise am.MeasureError(f"the sine's conversion {k} sampled {instant:.6g} s, not just after its edge")
-            angle = plan["sine_phase"] + omega * (instant - sampling_instant(0))
-            v = REFERENCE / 2 + SINE_AMPLITUDE * math.sin(angle)
-            slope = SINE_AMPLITUDE * omega * math.cos(angle)
+            v, slope = sine_at(plan["sine_phase"], instant)
             out[f"{name}{k}_delay_ns"] = 1e9 * (instant - sampling_instant(j))
             code = am.code_from_bits([am.need(values, f"c{k}b{b}") for b in range(9, -1, -1)], 1.0)
             error = am.code_error_lsb(code, v, vref)
@@ -391,7 +391,7 @@ def model_figures(figs, converter):
         vpin = figs[f"conv{k}_vin_v"]
         code = int(converter.code(vpin, previous[vin])[0])
         out[f"model_conv{k}_code"] = code
-        out[f"model_conv{k}_err_lsb"] = float(converter.code_error(vpin, previous[vin])[0])
+        out[f"model_conv{k}_err_lsb"] = code + 0.5 - vpin / converter.lsb
         # both errors are taken at the same input, so they differ by the codes alone
         differences.append(code - figs[f"conv{k}_code"])
     out["model_diff_lsb"] = am.largest_abs(differences)

@@ -478,7 +478,7 @@ def test_sine_source_waits_at_the_power_up_level():
     assert _source_value(plan, 0.0) == pytest.approx(adc.POWER_UP_INPUT)
     assert _source_value(plan, adc.RELEASE_TIME) == pytest.approx(adc.POWER_UP_INPUT)
     t = adc.sampling_instant(0) - 1e-6
-    assert _source_value(plan, t) == pytest.approx(adc.sine_value(adc.SINE_RUNS["peaks"], t), abs=2e-5)
+    assert _source_value(plan, t) == pytest.approx(adc.sine_at(adc.SINE_RUNS["peaks"], t)[0], abs=2e-5)
 
 
 def test_sine_runs_measure_the_sampling_instant():
