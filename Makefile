@@ -45,9 +45,9 @@ model:
 
 plots: model
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	$(PYTHON) model/plots.py build/model_$(CORNER)/spec/model/$(CORNER)/params.json \
+	$(PYTHON) -m model.plots build/model_$(CORNER)/spec/model/$(CORNER)/params.json \
 		--title "model, $(CORNER), from block simulations with the extracted buffer core"
-	$(PYTHON) bench/bufplot.py $(foreach c,tt slow fast,$(c)=build/signoff/sar10/spec/buf_ac/$(c)/run.log) \
+	$(PYTHON) -m bench.bufplot $(foreach c,tt slow fast,$(c)=build/signoff/sar10/spec/buf_ac/$(c)/run.log) \
 		--title "buf_ac, extracted buffer core"
 
 # a -1 dBFS sine near Nyquist on transistors at its peaks and steepest points, against the model
@@ -72,7 +72,7 @@ layout-png: layout
 
 # the project's own LU.b and wide-line space figures on a drawn core
 rulecheck: layout
-	$(PYTHON) layout/rulecheck.py $(GDS) --top $(TOP)
+	$(PYTHON) -m layout.rulecheck $(GDS) --top $(TOP)
 
 # measurement tests, then every configuration through the sign-off
 test: unit rulecheck signoff

@@ -8,12 +8,11 @@ import subprocess
 import sys
 import time
 
-BENCH = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, BENCH)
-sys.path.insert(0, os.path.join(os.path.dirname(BENCH), "model"))
-import adcmeas as am  # noqa: E402
-import sar10  # noqa: E402
-import spiceinit  # noqa: E402
+from bench import adcmeas as am
+from bench import timing
+from model import sar10
+from bench import spice
+from bench.spice import MeasureError
 
 # sequencer timing
 PERIOD = 250e-9
@@ -404,7 +403,7 @@ def start_model(directory):
     os.makedirs(folder, exist_ok=True)
     environment = dict(os.environ, SIGNOFF_DIR=folder)
     log = open(os.path.join(folder, "model.log"), "w")
-    process = subprocess.Popen([sys.executable, os.path.join(BENCH, "model.py")], env=environment,
+    process = subprocess.Popen([sys.executable, "-m", "bench.model"], env=environment,
                                stdout=log, stderr=subprocess.STDOUT)
     return process, log, folder
 
@@ -480,7 +479,7 @@ def main():
         return 2
 
     vvp = os.path.join(directory, "sar_seq.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(root, "rtl/sar_seq.sv")],
+    result = subprocess.run(["iverilog", "-g2012", "-o", vvp] + timing.SEQUENCER,
                             capture_output=True, text=True)
     if result.returncode != 0:
         print(result.stdout + result.stderr, file=sys.stderr)
@@ -506,7 +505,7 @@ def main():
         with open(os.path.join(folder, deck_name), "w") as f:
             # ngspice lower-cases the paths in a model line, so the sequencer is named relative to the run folder
             f.write(deck(header, netlist, root, os.path.basename(vvp), plan))
-        spiceinit.write(os.path.join(folder, ".spiceinit"))
+        spice.write_spiceinit(folder)
     if "--deck-only" in sys.argv:
         for folder in folders:
             print(os.path.join(folder, deck_name))

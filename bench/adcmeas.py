@@ -1,11 +1,10 @@
 import math
 import re
+from bench.spice import MeasureError
 
 BITS = 10
 
 
-class MeasureError(Exception):
-    """A measurement that cannot be made from what the simulation wrote."""
 
 
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

@@ -2,8 +2,7 @@ import argparse
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import bufac  # noqa: E402
+from bench import bufac
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")

@@ -4,16 +4,14 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import postlog  # noqa: E402
+from bench import postlog
+from bench.spice import MeasureError
 
 STEP_V = 0.02
 BLOCKS = 6
 DIRECTIONS = ("up", "down")
 
 
-class MeasureError(Exception):
-    pass
 
 
 def numbers(words, line):

@@ -5,11 +5,10 @@ import sys
 import time
 
 BENCH = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, BENCH)
-sys.path.insert(0, os.path.join(os.path.dirname(BENCH), "model"))
-import modelsim  # noqa: E402
-import sar10  # noqa: E402
-import spiceinit  # noqa: E402
+from bench import modelsim
+from model import sar10
+from bench import spice
+from bench.spice import MeasureError
 
 
 def scalars(params):
@@ -37,7 +36,7 @@ def main():
         print("model: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     os.makedirs(folder, exist_ok=True)
-    spiceinit.write(os.path.join(folder, ".spiceinit"))
+    spice.write_spiceinit(folder)
     start = time.time()
     try:
         params = modelsim.simulate(folder, header, netlist, os.environ)

@@ -2,9 +2,8 @@ import math
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import trim  # noqa: E402
-import trimstat as ts  # noqa: E402
+from bench import trim
+from bench import trimstat as ts
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MeasureError = ts.MeasureError
@@ -189,7 +188,7 @@ TRACK_SOLVERS = [(solver, MAX_STEP) for solver in trim.SOLVERS] + [(trim.SOLVERS
 
 def deck_track(header, netlist, stdinc, dvdd, vref, part, solver=trim.SOLVERS[0], max_step=MAX_STEP):
     waves, _, t_end = schedule(vref, part)
-    load = os.path.join(ROOT, "tb/model_load.spice")
+    load = os.path.join(ROOT, "tb/trackload.spice")
     controls = []
     for name in ("cal", "trk", "smp") + tuple(f"b{b}" for b in range(BITS - 1, -1, -1)):
         controls += [f"V{name} {name}s 0 pwl({waves[name].pwl(dvdd)})",
@@ -210,7 +209,7 @@ Vins vins 0 pwl({waves["vins"].pwl()})
 Rin vins vin 1k
 Xmux  vin vmid cal bufin dvdd avdd 0 inmux
 Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
-Xload bufout vmid vref ibias trk smp {bitnames} ib_buf top vcm dvdd avdd 0 model_load
+Xload bufout vmid vref ibias trk smp {bitnames} ib_buf top vcm dvdd avdd 0 trackload
 
 .control
 {solver}

@@ -6,6 +6,7 @@ import signal
 import subprocess
 import sys
 import time
+from bench.spice import MeasureError
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CORNERS = ("slow", "fast")
@@ -20,8 +21,6 @@ _VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+)\.$"
 _ROUTED = "[INFO DRT-0198] Complete detail routing."
 
 
-class MeasureError(Exception):
-    pass
 
 
 def number(text, what):

@@ -3,9 +3,10 @@ import os
 import re
 import subprocess
 import sys
+from bench.spice import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DESIGN = ["tb/seq_analog.sv", "rtl/sar_seq.sv"]
+DESIGN = ["rtl/sar_timing.sv", "tb/seq_analog.sv", "rtl/sar_seq.sv"]
 
 # testbench, the figure it prints, the prefix of each line behind that figure, and the count of what it looked at
 BENCHES = [
@@ -14,17 +15,15 @@ BENCHES = [
 ]
 
 
-class BenchError(Exception):
-    pass
 
 
 def count(text, name):
     """The whole number printed once as 'name = N'."""
     found = re.findall(rf"^{name} = (.*)$", text, re.MULTILINE)
     if len(found) != 1:
-        raise BenchError(f"{len(found)} lines '{name} = N', not one")
+        raise MeasureError(f"{len(found)} lines '{name} = N', not one")
     if not re.fullmatch(r"\d+", found[0].strip()):
-        raise BenchError(f"'{name} = {found[0]}' is not a count")
+        raise MeasureError(f"'{name} = {found[0]}' is not a count")
     return int(found[0])
 
 
@@ -33,13 +32,13 @@ def read(text, figure, prefix, effort):
 
     A time-out, a figure that disagrees with its lines, or a run that looked at nothing is an error."""
     if re.search(r"^(timeout|FATAL)", text, re.MULTILINE):
-        raise BenchError("the testbench timed out or stopped")
+        raise MeasureError("the testbench timed out or stopped")
     if count(text, effort) == 0:
-        raise BenchError(f"{effort} = 0: the testbench looked at nothing")
+        raise MeasureError(f"{effort} = 0: the testbench looked at nothing")
     value = count(text, figure)
     lines = [line for line in text.splitlines() if line.startswith(prefix + " ")]
     if len(lines) != value:
-        raise BenchError(f"{figure} = {value} with {len(lines)} {prefix} lines")
+        raise MeasureError(f"{figure} = {value} with {len(lines)} {prefix} lines")
     return value, lines
 
 
@@ -47,7 +46,7 @@ def compile_bench(sources, vvp, root=ROOT):
     result = subprocess.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(root, s) for s in sources],
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+        raise MeasureError(f"iverilog failed:\n{result.stdout}{result.stderr}")
 
 
 def simulate(vvp, log, directory):
@@ -55,7 +54,7 @@ def simulate(vvp, log, directory):
         result = subprocess.run(["vvp", "-n", vvp], cwd=directory, stdout=f, stderr=subprocess.STDOUT)
     text = open(log).read()
     if result.returncode != 0:
-        raise BenchError(f"vvp exited with {result.returncode}; see {log}")
+        raise MeasureError(f"vvp exited with {result.returncode}; see {log}")
     return text
 
 
@@ -65,13 +64,13 @@ def run(directory, root=ROOT):
     for testbench, figure, prefix, effort in BENCHES:
         name = os.path.splitext(os.path.basename(testbench))[0]
         vvp = os.path.join(directory, name + ".vvp")
-        compile_bench([testbench] + DESIGN, vvp, root)
+        compile_bench(DESIGN[:1] + [testbench] + DESIGN[1:], vvp, root)
         log = os.path.join(directory, name + ".log")
         text = simulate(vvp, log, directory)
         try:
             figures[figure], lines = read(text, figure, prefix, effort)
-        except BenchError as e:
-            raise BenchError(f"{name}: {e}; see {log}") from None
+        except MeasureError as e:
+            raise MeasureError(f"{name}: {e}; see {log}") from None
         notes += [f"{name}: {line}" for line in lines]
         notes.append(f"{name}: {effort} {count(text, effort)}")
     return figures, notes
@@ -85,7 +84,7 @@ def main():
     os.makedirs(directory, exist_ok=True)
     try:
         figures, notes = run(directory)
-    except BenchError as e:
+    except MeasureError as e:
         print(f"seq_tb: {e}", file=sys.stderr)
         return 1
     for note in notes:

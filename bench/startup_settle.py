@@ -3,14 +3,13 @@ import math
 import os
 import re
 import sys
+from bench.spice import MeasureError
 
 QUANTITIES = ("vmid", "vcm", "buf", "ib_buf", "ib_vcm", "ib_cmp", "iavdd")
 
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
-class MeasureError(Exception):
-    pass
 
 
 def settle_times(text):

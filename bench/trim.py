@@ -4,9 +4,9 @@ import subprocess
 import sys
 import time
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import trimstat as ts  # noqa: E402
-import spiceinit  # noqa: E402
+from bench import trimstat as ts
+from bench import spice
+from bench.spice import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -108,7 +108,7 @@ Vins vins 0 dc 0.3
 Rin vins vin 1k
 Xmux  vin vmid cal bufin dvdd avdd 0 inmux
 Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
-Xload bufout vmid vref ibias trk smp b9 ib_buf top vcm dvdd avdd 0 trackload
+Xload bufout vmid vref ibias trk smp b9 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload
 
 .control
 {solver}
@@ -553,7 +553,7 @@ def main(argv):
         print("trim: SIGNOFF_DVDD missing", file=sys.stderr)
         return 2
     os.makedirs(folder, exist_ok=True)
-    spiceinit.write(os.path.join(folder, ".spiceinit"))
+    spice.write_spiceinit(folder)
     with open(header) as f:
         stdinc = stdcell_include(f.read())
     plan = plan_full() if full else PLAN

@@ -1,13 +1,12 @@
 import math
 import re
+from bench.spice import MeasureError
 
 MID = 16
 CODES = 32
 STATES = (1, 0)        # cal = 1 while calibrating, 0 in conversion
 
 
-class MeasureError(Exception):
-    """A figure that can't be read, or a search that did not bracket its threshold."""
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

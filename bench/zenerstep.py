@@ -4,14 +4,12 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import postlog  # noqa: E402
+from bench import postlog
+from bench.spice import MeasureError
 
 EDGES = ("up", "down")
 
 
-class MeasureError(Exception):
-    pass
 
 
 def parse_edges(text):

@@ -3,7 +3,7 @@ export FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 export DESIGN_NAME = sar_seq
 export PLATFORM    = ihp-sg13g2
 
-export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/sar_seq.sv)
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/sar_timing.sv) $(abspath $(FLOW_DIR)/../rtl/sar_seq.sv)
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

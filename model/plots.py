@@ -6,8 +6,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import sar10  # noqa: E402
+from model import sar10
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 module sar_seq #(
-    parameter int CAL_TRACK = 40   // cycles of tracking vmid after reset release (the row allows 64 in all)
+    parameter int CAL_TRACK = sar_timing::CAL_TRACK
 ) (
     input  logic       clk,
     input  logic       rst_n,

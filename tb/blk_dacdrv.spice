@@ -1,4 +1,5 @@
 blk_dacdrv: bottom-plate drivers of the MSB and the LSB
+.include ../analog/trkbuf.spice
 
 * supplies, the bus behind 50 Ohm, controls at dvdd level behind 500 Ohm with 0.2 ns edges
 * Track (bot = bus) to 100 ns, then trk falls with bit = 1 (to vref), bit falls at 200 ns (to avss), bit rises at
@@ -15,13 +16,8 @@ rtk  tks  trk 500
 vbt  bts  0 pwl(0 {dvdd} 200n {dvdd} 200.2n 0 300n 0 300.2n {dvdd} 450n {dvdd} 450.2n 0)
 rbt  bts  bit 500
 
-* the shared trk shifter and buffer, as in sar_analog
-xltrk trk trk_up trkb_up dvdd avdd 0 lvlup
-xtb1 trk_buf trkb_up avdd avdd sg13_hv_pmos w=3u   l=0.40u ng=1
-xtb2 trk_buf trkb_up 0    0    sg13_hv_nmos w=1.5u l=0.45u ng=1
-xtb3 trkb    trk_buf avdd avdd sg13_hv_pmos w=10u  l=0.40u ng=2
-xtb4 trkb    trk_buf 0    0    sg13_hv_nmos w=5u   l=0.45u ng=1
-ctrkb trkb 0 30f
+* the shared trk shifter and buffer
+xtrk trk trkb dvdd avdd 0 trkbuf
 
 * drivers under test
 * Each drives its own bit's units with the top plate held at 1.25 V. The whole bit capacitance is the load: the

@@ -17,8 +17,8 @@ vtk  tks 0 pwl(0 {dvdd} 80n {dvdd} 80.2n 0)
 rtk  tks trk 500
 vlo  olo 0 0.1
 vhi  ohi 0 2.4
-x1 olo vmid vref ib1 trk smp 0 ibb1 top1 vcm1 dvdd avdd 0 trackload
-x2 ohi vmid vref ib2 trk smp 0 ibb2 top2 vcm2 dvdd avdd 0 trackload
+x1 olo vmid vref ib1 trk smp 0 0 0 0 0 0 0 0 0 0 ibb1 top1 vcm1 dvdd avdd 0 trackload
+x2 ohi vmid vref ib2 trk smp 0 0 0 0 0 0 0 0 0 0 ibb2 top2 vcm2 dvdd avdd 0 trackload
 .control
 set num_threads=1
 save v(top1) v(vcm1) v(top2) v(vcm2)

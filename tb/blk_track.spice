@@ -15,7 +15,7 @@ xbp  ib_buf ib_buf avdd avdd sg13_hv_pmos w=8u l=2u ng=2
 * on an ideal vcm (x2, the switches and the array alone)
 vlev lev 0 1.25
 vstp out lev pwl(0 0 5n 0 5.1n 10m)
-x1 out vmid vref ibias dvdd dvdd 0 ib_buf top vcm dvdd avdd 0 trackload
+x1 out vmid vref ibias dvdd dvdd 0 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload
 vcmi vcmi 0 {vref/2}
 xtg2 out bus2 dvdd dvdd avdd 0 tgsw
 x29 c9 bus2 vref 0 0 dvdd avdd 0 dacdrv n=512

@@ -23,7 +23,7 @@ Vsmp  smp 0 {dvdd}
 
 Vin   inp 0 dc 1.6
 Xbuf  inp inn out ib_buf avdd 0 rrbuf
-Xload out vmid vref ibias trk smp 0 ib_buf top vcm dvdd avdd 0 trackload
+Xload out vmid vref ibias trk smp 0 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload
 Vinj  inn out dc 0 ac 1
 
 * quiescent current: copies of the output devices at their bias

@@ -35,7 +35,7 @@ Rsrc  src inp 1k
 
 .nodeset v(out)=0.2 v(inp)=0.2 v(xload.bus)=0.2
 Xbuf  inp out out ib_buf avdd 0 rrbuf
-Xload out vmid vref ibias trk smp 0 ib_buf top vcm dvdd avdd 0 trackload
+Xload out vmid vref ibias trk smp 0 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload
 
 .tran 0.5n 14u 0 4n
 .save v(out) v(vcm) v(inp)

@@ -1,8 +1,9 @@
 `timescale 1ns/1ps
 module seq_reset_tb;
-    localparam real PERIOD      = 250.0;     // ns; the first rising edge comes at 125 ns
+    import sar_timing::*;
+    localparam real PERIOD      = PERIOD_NS;   // the first rising edge comes at half a period
     localparam real CHECK_FROM  = 2.0;       // ns: every output is known from here on
-    localparam real RELEASE     = 60.0;      // ns from a rising edge to a change of rst_n
+    localparam real RELEASE     = RELEASE_NS;
     localparam int  CYCLE_LIMIT = 400;       // the whole sequence takes about 190
 
     // rst_n is low from the start, with no edge for the registers to see

@@ -1,12 +1,13 @@
 `timescale 1ns/1ps
 module seq_tb;
-    localparam real PERIOD      = 250.0;          // ns, 4 MHz
-    localparam real RELEASE     = 60.0;           // ns from a rising edge to a change of rst_n, as in the adc bench
+    import sar_timing::*;
+    localparam real PERIOD      = PERIOD_NS;
+    localparam real RELEASE     = RELEASE_NS;
     localparam real REFERENCE   = 2.5;
     localparam real LSB         = REFERENCE / 1024.0;
     localparam real STEP        = 1.4e-3;
     localparam int  CAL_LIMIT   = 64;             // cycles from reset release to cal_done
-    localparam int  CONVERSION  = 16;             // cycles
+    localparam int  CONVERSION  = CONVERSION_CYCLES;
     localparam int  CYCLE_LIMIT = 20000;          // the whole sequence takes about 2300
 
     logic       clk = 1'b0;

@@ -19,7 +19,7 @@ Vsrc  src 0 dc 1.25
 Rsrc  src inp 1k
 .nodeset v(out)=1.25 v(inp)=1.25 v(xload.bus)=1.25
 Xbuf  inp out out ib_buf avdd 0 rrbuf
-Xload out vmid vref ibias trk smp 0 ib_buf top vcm dvdd avdd 0 trackload
+Xload out vmid vref ibias trk smp 0 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload
 
 .tran 1n 5.5u 0 2n
 .save v(xbuf.ps) v(xbuf.ns)

@@ -7,9 +7,10 @@ import time
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import adcmeas as am  # noqa: E402
-import adc  # noqa: E402
+from bench import adcmeas as am
+from bench import adc
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 250e-9
@@ -331,9 +332,9 @@ def test_simulate_runs_side_by_side(tmp_path, monkeypatch):
 def test_a_terminated_bench_stops_its_runs(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch)
     folders = run_folders(tmp_path, ["30", "30"])
-    code = (f"import signal, sys; sys.path.insert(0, {os.path.dirname(adc.__file__)!r}); import adc; "
+    code = ("import signal, sys; from bench import adc; "
             f"signal.signal(signal.SIGTERM, lambda s, f: sys.exit(1)); adc.simulate({folders!r}, 'adc.sp', 'adc.log')")
-    bench = subprocess.Popen([sys.executable, "-c", code])
+    bench = subprocess.Popen([sys.executable, "-c", code], cwd=ROOT)
     time.sleep(1.5)
     runs = [int(pid) for pid in subprocess.run(["pgrep", "-P", str(bench.pid)], capture_output=True,
                                                text=True).stdout.split()]
@@ -383,8 +384,7 @@ def test_previous_inputs_follow_the_runs():
 
 
 def _model_case(errors):
-    sys.path.insert(0, os.path.dirname(__file__))
-    import test_model
+    from tests import test_model
     converter = test_model.quiet(test_model.ideal())
     figs = {}
     for k, vin in enumerate(adc.INPUTS, start=1):
@@ -440,8 +440,7 @@ def test_sine_source_sits_where_planned_at_the_first_sample(name, expected):
 
 
 def test_sine_figures_known_answer():
-    sys.path.insert(0, os.path.dirname(__file__))
-    import test_model
+    from tests import test_model
     converter = test_model.quiet(test_model.ideal())
     runs = {}
     for name, phase in adc.SINE_RUNS.items():

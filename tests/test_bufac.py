@@ -4,8 +4,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import bufac  # noqa: E402
+from bench import bufac
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 

@@ -4,8 +4,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import bufstep as bs  # noqa: E402
+from bench import bufstep as bs
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 

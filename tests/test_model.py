@@ -6,8 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
-import sar10  # noqa: E402
+from model import sar10
 
 UNIT = 6.32e-15
 LSB = 2.5 / 1024

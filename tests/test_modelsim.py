@@ -4,8 +4,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import modelsim as ms  # noqa: E402
+from bench import modelsim as ms
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -306,8 +305,7 @@ def test_trim_step_is_the_largest_wherever_it_lies(wide):
 
 
 def test_model_scalars_pick_the_worst_memory_error_by_magnitude():
-    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-    import model
+    from bench import model
     params = {"vmid_v": 1.25, "comparator": {"noise_v": 200e-6},
               "tracking": {"tau_s": [7e-9, 9e-9, 6e-9]},
               "trim": {"step_v": 1.4e-3, "residual_v": -0.5e-3, "cal_code": 17}}

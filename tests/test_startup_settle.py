@@ -3,8 +3,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import startup_settle as ss  # noqa: E402
+from bench import startup_settle as ss
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 

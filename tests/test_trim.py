@@ -3,9 +3,8 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import trimstat as ts  # noqa: E402
-import trim  # noqa: E402
+from bench import trimstat as ts
+from bench import trim
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 SEGMENT = 1.37e-3

@@ -4,8 +4,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import zenerstep as zs  # noqa: E402
+from bench import zenerstep as zs
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
