@@ -11,28 +11,28 @@ BENCH   ?= adc
 all: test
 
 # main job: the converter at tt, each input with its code and code error
-adc:
+adc: layout
 	signoff sim signoff/sar10.toml adc --corner tt
 
-adc-recal:
+adc-recal: layout
 	signoff sim signoff/sar10.toml adc_recal --corner tt
 
 # 0.1, 1.25 and 2.4 V at slow on three fixed-seed mismatch samples
 # signoff runs the samples beside the nominal run, each as two ngspice runs: eight simulations at once.
-adc-mismatch:
+adc-mismatch: layout
 	signoff sim signoff/sar10.toml adc --corner slow --samples 3
 
 # the sequencer's self-checking testbench and reset test, in Icarus
-seq:
+seq: layout
 	signoff sim signoff/sar10.toml seq_tb --corner tt
 
 # one bench at one corner: make sim BENCH=buf_ac CORNER=slow
-sim:
+sim: layout
 	signoff sim signoff/sar10.toml $(BENCH) --corner $(CORNER)
 
 # The trim bench with every code searched in conversion, and the trimdac's settling deck, at one corner
 # (make trim-full CORNER=slow) or at all three
-trim-full:
+trim-full: layout
 	TRIM_FULL=1 signoff sim signoff/sar10.toml trim --corner $(CORNER) --samples 0
 
 trim-full-all:
@@ -40,7 +40,7 @@ trim-full-all:
 
 # The error model at one corner, its INL, DNL and spectrum plots, and the buffer's UGF and phase margin over CM
 # from the last buf_ac runs of `make signoff`, for the datasheet
-model:
+model: layout
 	signoff sim signoff/sar10.toml model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
 
 plots: model
@@ -51,11 +51,11 @@ plots: model
 		--title "buf_ac, extracted buffer core"
 
 # a -1 dBFS sine near Nyquist on transistors at its peaks and steepest points, against the model
-sine:
+sine: layout
 	signoff sim tb/sine.toml adc_sine --corner $(CORNER) --out build/sine_$(CORNER)
 
 # the blocks' shortest benches at six crossings of process, supply, temperature and passives; not run by CI
-crossings:
+crossings: layout
 	signoff run tb/crossings.toml --out build/crossings
 
 # the sequencer through the stock OpenROAD flow, routed and timed alone at slow and at fast

@@ -58,26 +58,16 @@ xd top bd cdac_u1
 * wire: top-plate mesh over the 32 x 32 array (TopMetal1 straps, ~150 um x 150 um) and its route to topsw and
 * the comparator: ~100 fF, 1.5 % of Ctot, which scales the DAC's full range by Ctot/(Ctot+Ctop)
 ctop top 0 100f
-* wire: bottom-plate routes from dacdrv into the array (Metal2/3), about 0.1 fF a unit plus 5 fF of trunk
+* wire: bottom-plate routes from dacdrv into the array (Metal2/3), about 0.1 fF a unit plus 5 fF of trunk each
 cb9 b9 0 56f
-* wire
 cb8 b8 0 31f
-* wire
 cb7 b7 0 18f
-* wire
 cb6 b6 0 11f
-* wire
 cb5 b5 0 8f
-* wire
 cb4 b4 0 6.6f
-* wire
 cb3 b3 0 5.8f
-* wire
 cb2 b2 0 5.4f
-* wire
 cb1 b1 0 5.2f
-* wire
 cb0 b0 0 5.1f
-* wire
 cbd bd 0 5.1f
 .ends cdac

@@ -1,9 +1,8 @@
 .subckt dacdrv bot bus vref bit trkb dvdd avdd avss n=1
-* Ron per um at ss, -40 C, AVDD 2.7 V: nmos to avss 1.3 kOhm.um, pmos from vref 2.5 V 6.6 kOhm.um, transmission
-* gate pmos:nmos = 4:1 1.3 .. 4.0 kOhm.um of nmos over 0..2.5 V (peak near 1.5 V). Sizes scale with n, the units
-* on bot (6.32 fF each), floored at the kit's practical minimum, fingers <= 8 um.
-
 * switch sizes
+* Each scales with n, the units on bot (6.32 fF each), floored at the kit's practical minimum, fingers <= 8 um. Ron
+* at ss, -40 C, AVDD 2.7 V: nmos to avss 1.3 kOhm.um, pmos from vref 2.5 V 6.6 kOhm.um, transmission gate with
+* pmos:nmos = 4:1 1.3 .. 4.0 kOhm.um of nmos over 0..2.5 V (peak near 1.5 V).
 * bus switch: 4.0k / 0.175 um x 6.95 fF (wcs) = 0.16 ns a bit, 0.11 ns change over 0..2.5 V; pmos 4x for the
 * flattest Ron. tau to the bus 0.36 / 0.27 ns at slow / fast (n = 512)
 .param wbn={max(0.3u, n*0.175u)} wbp={max(1.2u, n*0.7u)}

@@ -1,9 +1,3 @@
-* lvlup: DVDD-to-AVDD level shifter, cross-coupled, both polarities out.
-* in at DVDD level; out = in, outb = not in, both at AVDD level (0 .. avdd).
-* Topology: a DVDD inverter gives inb; nmos pull-downs n1 (in) and n2 (inb) fight two cross-coupled pmos loads
-* p1/p2, which are long and narrow so that a 1.08 V gate on the nmos wins against a full 3.6 V pmos gate at the
-* ss, -40 C corner; each internal node then drives an AVDD inverter, so out and outb see no fight and the cell
-* can drive a switch-driver input. Settled, every branch has one device off: no static current.
 .subckt lvlup in out outb dvdd avdd avss
 * DVDD input inverter: small, it only drives n2's gate (hv devices; Vth about 0.6 V at ss -40 C)
 xpi  inb in dvdd dvdd sg13_hv_pmos w=1.0u l=0.40u ng=1   ; 2x the nmos: hv pmos is weaker at |Vgs| 1.08 V

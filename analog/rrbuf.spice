@@ -54,7 +54,7 @@ XMN6  g2   n7b  avss avss sg13_hv_nmos w=64u l=1u ng=8
 XMPO  out  a    avdd avdd sg13_hv_pmos w=320u l=0.4u ng=32 ; near weak inversion at rest: swings to 0.1 V of avdd
 XMNO  out  b    avss avss sg13_hv_nmos w=120u l=0.45u ng=12 ; gm(MPO)+gm(MNO) ~ 2.5 mS: output pole above 2x UGF
 XRZA  a    ca   avss rppd w=1u l=12u                       ; ~3 kOhm nulling resistor: LHP zero near 2x UGF, +5 deg
-XCCA  ca   out  cap_cmim w=27u l=27u                       ; 1.1 pF Miller to MPO's gate: PM >= 64 deg at fast
+XCCA  ca   out  cap_cmim w=27u l=27u                       ; 1.1 pF Miller to MPO's gate
 XRZB  b    cb   avss rppd w=1u l=12u                       ; ~3 kOhm
 XCCB  cb   out  cap_cmim w=27u l=27u                       ; 1.1 pF Miller to MNO's gate
 .ends rrbuf

@@ -1,10 +1,4 @@
 buf_ac: rrbuf follower with its track-phase load, loop gain over the input common mode
-* The loop is opened for AC by a series voltage injection from out to inn (0 V at DC, 1 V AC), so it stays closed
-* at the operating point and T = -v(out)/v(inn) is the loop gain with the real load at the real bias. Each CM point
-* prints one line that bench/bufac.py reads: the UGF and phase margin of T, its gain at 1 Hz, the second stage's
-* gain v(out)/v(b) at 1 Hz and the output devices' quiescent current. The points are dense where either pair turns
-* off (0.3..1.0 V, and 0.9..0.3 V below avdd) and sparse between. The mid-range point, the reference of the UGF
-* spread, is the 0.1 V grid point at or just below VDD/2 (1.6 V at 3.3 V, 1.3 V at 2.7 V, 1.8 V at 3.6 V).
 .include trackload.spice
 
 Vavdd avdd 0 {vdd}
@@ -24,6 +18,8 @@ Vsmp  smp 0 {dvdd}
 Vin   inp 0 dc 1.6
 Xbuf  inp inn out ib_buf avdd 0 rrbuf
 Xload out vmid vref ibias trk smp 0 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload
+* The loop is opened for AC by a series injection from out to inn, 0 V at DC, so it stays closed at the operating
+* point and T = -v(out)/v(inn) is the loop gain with the real load at the real bias.
 Vinj  inn out dc 0 ac 1
 
 * quiescent current: copies of the output devices at their bias
@@ -52,7 +48,8 @@ option keepopinfo
 save out inn xbuf.b vqp#branch vqn#branch
 let vs = @vavdd[dc]
 
-* points, in ascending order
+* points, dense where either pair turns off
+* The mid-range point, the reference of the UGF spread, is the 0.1 V grid point at or just below VDD/2.
 let cmid = 0.1*floor(vs/0.2 + 1e-6)
 compose low values 0.1 0.3 0.5 0.6 0.7 0.8 1.0
 compose below values 0.9 0.7 0.6 0.5 0.4 0.3 0.1

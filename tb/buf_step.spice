@@ -1,12 +1,4 @@
 buf_step: rrbuf follower with its track-phase load, small steps in every CM region, and vcm's recovery
-* The input comes from a source with 2 ns edges through 1 kOhm. Six CM levels: 0.2 V (P pair alone), 0.7 V
-* (the lower transition), 1.25 V (both pairs, zener regulating), 1.9 V, 2.4 V (the upper transition at 2.7 V)
-* and VDD-0.2 V (N pair alone at 3.3 and 3.6 V). At each level, after 0.5 us of settling: +20 mV, then 0.4 us
-* later -20 mV. Each step prints the final value of v(out) (the mean over the last 40 ns before the next step) and
-* its extreme after the step; bench/bufstep.py turns them into overshoots.
-* Then the large step in track: 0.1 V -> 2.4 V and back, 2 ns edges. The bus and the bottom plates follow and
-* kick the top plates, which topsw holds on vcm; each edge prints vcm's final value (the mean over the last 100 ns
-* of its 1.5 us window), its extremes and their times.
 .include trackload.spice
 
 Vavdd avdd 0 {vdd}
@@ -20,7 +12,8 @@ Xvmid vref vmid 0 vmid
 Vtrk  trk 0 {dvdd}
 Vsmp  smp 0 {dvdd}
 
-* the input: blocks of 1.6 us (0.3 us ramp to the level, steps at 0.8 us and 1.2 us), then the large steps
+* the input through 1 kOhm: six CM levels, each a block of 1.6 us (0.3 us ramp to the level, +20 mV at
+* 0.8 us, back at 1.2 us), then 0.1 V to 2.4 V and back in track
 .param e=2n
 .param l5={vdd-0.2}
 Vsrc  src 0 pwl(

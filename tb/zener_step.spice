@@ -1,20 +1,18 @@
 zener_step: rrbuf's zener regulator loop, a step of the bias current with both pairs conducting
-* The follower with its track-phase load sits at 1.25 V, where the zener holds Vsg(P pair) + Vgs(N pair). ibias
-* steps from 10 uA to 11 uA and back with 2 ns edges; every current in rrbuf, the zener reference included, steps
-* by 10%, so the zener voltage v(ps) - v(ns) moves to a new value through the regulator's loop. Each edge prints one
-* line that bench/zenerstep.py reads: the zener voltage before the edge, its extremes after it and its final value.
 .include trackload.spice
 
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Vrefs vrefs 0 {vref}
 Rref  vrefs vref 1
+* ibias steps by 10 % and back, and with it every current in rrbuf, the zener's reference included
 Iib   avdd ibias pwl(0 10u 1.5u 10u 1.502u 11u 3.5u 11u 3.502u 10u)
 Xvmid vref vmid 0 vmid
 * track: trk and smp held at dvdd
 Vtrk  trk 0 {dvdd}
 Vsmp  smp 0 {dvdd}
 
+* both pairs conducting
 Vsrc  src 0 dc 1.25
 Rsrc  src inp 1k
 .nodeset v(out)=1.25 v(inp)=1.25 v(xload.bus)=1.25
