@@ -11,6 +11,7 @@ from bench.spice import MeasureError
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CORNERS = ("slow", "fast")
 ROUTE_LOG = os.path.join("logs", "ihp-sg13g2", "sar_seq", "base", "5_2_route.log")
+FINAL_DEF = os.path.join("results", "ihp-sg13g2", "sar_seq", "base", "6_final.def")
 
 # The flow takes about a minute on two threads: ten minutes means it is stuck.
 TIME_LIMIT_S = 600
@@ -77,6 +78,19 @@ def route_violations(text):
     return counts[-1]
 
 
+def die_area_um2(text):
+    """The routed block's die area from its DEF: one DIEAREA rectangle in the DEF's own distance units."""
+    units = re.findall(r"^UNITS DISTANCE MICRONS (\d+) ;$", text, re.M)
+    boxes = re.findall(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;$", text, re.M)
+    if len(units) != 1 or len(boxes) != 1:
+        raise MeasureError(f"{len(units)} UNITS and {len(boxes)} DIEAREA lines in the DEF, one of each expected")
+    scale = int(units[0])
+    left, bottom, right, top = (int(v) for v in boxes[0])
+    if scale <= 0 or right <= left or top <= bottom:
+        raise MeasureError("the DEF's die area is empty")
+    return (right - left) * (top - bottom) / scale ** 2
+
+
 def worst(values):
     """The corner with the least slack, and that slack."""
     if not values:
@@ -123,6 +137,7 @@ def main():
             setup[corner], hold[corner] = corner_slacks(read(os.path.join(out, "timing", f"{corner}.rpt")),
                                                         corner)
         violations = route_violations(read(os.path.join(out, ROUTE_LOG)))
+        area = die_area_um2(read(os.path.join(out, FINAL_DEF)))
         setup_corner, setup_worst = worst(setup)
         hold_corner, hold_worst = worst(hold)
     except MeasureError as e:
@@ -136,6 +151,7 @@ def main():
     print(f"setup_slack_ns = {setup_worst:.4g}")
     print(f"hold_slack_ns = {hold_worst:.4g}")
     print(f"route_violations = {violations}")
+    print(f"die_area_um2 = {area:.0f}")
     return 0
 
 

@@ -74,3 +74,19 @@ def test_unfinished_or_empty_route_log_fails():
         seqflow.route_violations(read("seqflow_route_unfinished.log"))
     with pytest.raises(seqflow.MeasureError):
         seqflow.route_violations("")
+
+
+def test_die_area_known_answer():
+    assert seqflow.die_area_um2(read("seqflow_final.def")) == pytest.approx(165.155 * 120.0)
+
+
+def test_die_area_scales_with_the_units():
+    text = read("seqflow_final.def").replace("MICRONS 1000", "MICRONS 2000")
+    assert seqflow.die_area_um2(text) == pytest.approx(165.155 * 120.0 / 4)
+
+
+def test_die_area_garbled_or_missing_fails():
+    with pytest.raises(seqflow.MeasureError):
+        seqflow.die_area_um2(read("seqflow_final_garbled.def"))
+    with pytest.raises(seqflow.MeasureError):
+        seqflow.die_area_um2(read("seqflow_final.def").replace("UNITS DISTANCE MICRONS 1000 ;\n", ""))

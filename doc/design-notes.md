@@ -1,13 +1,11 @@
 # Design notes: failures met on the way, with cause and fix
 
-Each entry: what failed, the run or check that showed it, its cause, and the fix.
-
 ## Benches and tools
 
 1. **Wire-load comments broke the netlist.** A trailing `* wire` after a capacitor card made ngspice read the rest
    of the line as parameters ("unknown parameter") and void the run. Cause: ngspice takes `*` as a comment only at
    the start of a line (`;` starts an inline comment). Fix: every estimated wire load is a plain capacitor line
-   directly below a comment line `* wire: ...`.
+   below a comment line `* wire: ...` that labels it or its group.
 2. **startup's "latest of seven" did not parse.** The first deck used a conditional expression `(a > b) ? a : b`
    in .control, and a vector named `all`. Cause: ngspice 45's .control language has no conditional expression and
    `all` is a reserved word. Fix: the seven band-exit times go into one vector (`let tset = vector(7)`) and
@@ -75,7 +73,7 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
 20. **The trim bench's operating point failed on some mismatch samples.** In the first CI run 2 of 20 tt samples
     stopped in the front-end deck ('Transient op failed, timestep too small') and one slow sample read a
     decision 5 ns before its planned stop (at the cycle boundary, where q already holds the decision). Cause: the
-    drivers' floating NOR3 nodes (item 4); tighter vntol and chgtol fix those samples but fail 3 others. Fix: the
+    drivers' floating NOR3 nodes; tighter vntol and chgtol fix those samples but fail 3 others. Fix: the
     bench tries the default solver settings, then the tight ones (bench/trim.py, SOLVERS), and accepts a read
     from the cycle boundary on; signoff sim trim at tt then ran all 20 samples.
 21. **The adc bench stopped at the fast corner** with 'timestep too small' at a control edge (13.5 us, d_b9)
@@ -84,7 +82,7 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
 22. **buf_ac took 11 minutes at tt and voided itself at 2.8 V.** A fresh operating point at each of the 35 CM
     points (alterparam and reset) needed gmin stepping each time. Fix: the input source is altered in place
     and a transient operating point (optran) stands behind gmin and source stepping; about 4 minutes at tt
-    (item 19 for that operating point's own faults).
+    (that operating point's own faults are in the note on buf_ac voiding itself at high CM).
 23. **rrbuf's phase margin fell to 53 deg at fast near the upper transition** (CM 3.2..3.4 V at 3.6 V, where the
     P pair turns off and the UGF rises to 25 MHz), and buf_step overshot by 21.9% on the -20 mV step at VDD-0.2 V
     (limit 20%). Cause: 0.94 pF Miller capacitors with 2 kOhm nulling resistors left the LHP zero near 4x UGF.
@@ -94,14 +92,13 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     0.1 V, nearer the plan's 15 MHz floor.
 24. **A trim sample's front end found no operating point after the compensation change** (CI run of 1a1c734: tt
     sample 15 stopped in the front-end deck with 'Transient op failed, timestep too small' at vref, under both
-    solver settings of item 20; with 0.94 pF / 2 kOhm it had solved). Fix: a third setting, the transient
+    two solver settings of the trim bench; with 0.94 pF / 2 kOhm it had solved). Fix: a third setting, the transient
     operating point in 1 ns steps (bench/trim.py, SOLVERS); the sample then solves (bench/trim.py on that sample's header; front-end offset 1.94 mV; the default
     and the tight tolerances agree to 0.012 mV with 1 ns steps).
 25. **The planted Miller-to-avss fault was not caught cleanly at slow.** On the faulty rrbuf, buf_ac's operating
     point at CM 0.8 V at slow stopped ('Transient op failed'), ngspice went on with the previous point's AC data,
-    and the row errored instead of failing (the other points: least phase margin 44.6 deg; tt 39.6 and fast
-    35.3 deg, limit 55). The error line is what stops the stale figure from passing. Not fixed: the case stands
-    in signoff/pending as a listed miss (CI runs of 1a1c734 and f181907, fault run of buf_ac).
+    and the row errored instead of failing (CI runs of 1a1c734 and f181907). Fix: buf_ac on 15 CM points, where
+    every point solves under the fault: least phase margin 36.7 / 41.2 / 33.1 deg at tt / slow / fast (limit 55).
 26. **The adc bench stopped again at the fast corner after the compensation change** (CI run of 1a1c734: 'timestep
     too small' at 48.5 us on the trim level shifter's inverter node in the comparator, during the calibration
     after the short reset; tt and slow converted). A 0.3 fF wire load on that node moved the stop to 13.5 us, on
@@ -137,34 +134,32 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     bench's time.
 33. **zener_step found no operating point at slow** with the transient operating point in 100 ns steps ('timestep
     too small' at vref). Fix: 10 ns steps, as in buf_ac.
-34. **The planted Miller fault is caught at every corner.** With the 15-point buf_ac, every point solves under the
-    fault: least phase margin 36.7 / 41.2 / 33.1 deg at tt / slow / fast (limit 55), which settles item 25.
-35. **The calibration left a one-sided residual.** The sequencer's search ends on the largest threshold below the
+34. **The calibration left a one-sided residual.** The sequencer's search ends on the largest threshold below the
     offset, so the residual was 0 to 1 step of one sign. Fix: while cal is high the trimdac takes va one tap
     higher, so every threshold sits half a step below its conversion value and the search rounds. The residual
     over 20 samples is -0.67..+0.68 / -0.55..+0.55 / -0.67..+0.68 mV at tt / slow / fast (half a step 0.72 mV).
-36. **Altering the trim and cal sources mid-run stopped the trim bench at slow and fast** ('timestep too small' at
+35. **Altering the trim and cal sources mid-run stopped the trim bench at slow and fast** ('timestep too small' at
     ibias or vref, 1.5 ns before the ramps). Fix: trim and cal are planned PWL sources; only the bottom plate is
     altered by the search.
-37. **The trim search's first prediction was 23 mV off at tt.** v(top) - v(vcm) was read 4 ns after smp fell,
+36. **The trim search's first prediction was 23 mV off at tt.** v(top) - v(vcm) was read 4 ns after smp fell,
     during topsw's transient. Fix: a sample cycle without ck, read at 120 ns.
-38. **The latch's offset moves the threshold 1.2 mV rms from the preamplifier's linear prediction**, and one of 6 tt
+37. **The latch's offset moves the threshold 1.2 mV rms from the preamplifier's linear prediction**, and one of 6 tt
     samples did not bracket. Fix: the first bracket is +-6 mV with 8 decisions.
-39. **Two of 20 tt comparator decks stopped at ck edges** with ideal supplies. Fix: avdd and dvdd through 1 Ohm with
+38. **Two of 20 tt comparator decks stopped at ck edges** with ideal supplies. Fix: avdd and dvdd through 1 Ohm with
     100 pF at the pins, as in the adc bench.
-40. **A trimdac port net takes the parent's name** (xcmp.va, not xcmp.xtd.va), and vectors made by `let` in a dc
+39. **A trimdac port net takes the parent's name** (xcmp.va, not xcmp.xtd.va), and vectors made by `let` in a dc
     plot are not seen from the transient plot. Fix: the names are the parent's, and values cross plots through
     shell variables.
-41. **ngspice lower-cases the paths in a deck's model lines.** A run folder with a capital letter lost the
+40. **ngspice lower-cases the paths in a deck's model lines.** A run folder with a capital letter lost the
     sequencer ('Unable to open input file') and every measure failed. Fix: d_cosim names the compiled sequencer
     relative to the run folder.
-42. **ngspice cuts trtol to 1 for the whole circuit whenever a deck holds XSPICE devices**, which doubled the time
+41. **ngspice cuts trtol to 1 for the whole circuit whenever a deck holds XSPICE devices**, which doubled the time
     points of every bit cycle. Fix: `set xtrtol=7` in the adc decks, checked against the old settings
     (doc/solver-check.md: the same codes, code errors within 0.0008 LSB).
-43. **Trap integration with trtol 7 stopped a mismatch sample at slow** 1.26 us into the supply ramp. Fix: gear.
-44. **The first blk_dacdrv after the shared trk shifter put nine load drivers on the MSB's bus**, which read the MSB's
+42. **Trap integration with trtol 7 stopped a mismatch sample at slow** 1.26 us into the supply ramp. Fix: gear.
+43. **The first blk_dacdrv after the shared trk shifter put nine load drivers on the MSB's bus**, which read the MSB's
     tau to the bus as 0.49 ns instead of 0.36 ns. Fix: the load drivers have their own bus.
-45. **rrbuf missed two rows at crossings outside the three corners** (tb/crossings.toml, buf_ac): a DC loop gain of
+44. **rrbuf missed two rows at crossings outside the three corners** (tb/crossings.toml, buf_ac): a DC loop gain of
     76.0 dB at CM 0.1 V at ff, 125 C, 2.7 V (row 80), and a UGF spread of 20.7 % at ff, 125 C, 3.6 V with wcs
     passives (row 20). Causes: at 0.1 V the output nmos is in triode (gds 348 uS), so the second stage gives 17 dB,
     and the first stage's output resistance is set by its lower side, the mirror MN6 (46.6 uA, 0.06 V above
@@ -176,24 +171,24 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
     core the UGF spread at that crossing reads 17.8 % (commit 9f927cb), so only the DC gain stands in
     signoff/pending. Rejected on the way: MN5/MN6 at 128/2 um (79.3 dB, phase margin 48.6 deg at the
     crossing: the mirror pole), cascodes 96/3 um (82.1 dB, 53.4 deg), a higher vbn2 (79.5 dB).
-46. **buf_ac stopped at tt once the drivers shared one trk level shifter** (CI run of c4d7f00: the transient
+45. **buf_ac stopped at tt once the drivers shared one trk level shifter** (CI run of c4d7f00: the transient
     operating point failed at CM 2.7, 2.8 and 3.2 V with 'timestep too small', trouble with node vref, and the rows
     had no value; the same points failed under the planted fault). Cause: vref reached the track load's drivers
     through the bench's 1 Ohm with no decoupling, a stiff node for the transient operating point. Fix: the macro's
     own vref decoupling (2 x 10 pF, as in sar_analog) in the bench; every point then solves at every corner, and
     under the fault at tt as well (signoff sim buf_ac at each corner).
-47. **The 2.4 V conversion at fast reads one code higher after the calibration began to round** (+1.53 against
+46. **The 2.4 V conversion at fast reads one code higher after the calibration began to round** (+1.53 against
     +0.54 LSB, adc bench at fast). Bisected on the schematic: the old trimdac with the new rrbuf gives code 982, the
     new trimdac with the old rrbuf 983. The pin sits at 2.3974 V, 0.03 LSB below the edge of code 982, and rounding
     moves the conversion threshold by up to half a step (0.29 LSB), so the code crossed that edge. The row (3 LSB) is
     met; nothing was changed.
 
-48. **buf_ac lost its quiescent-current figures on the extracted core**: the deck probed the output devices
+47. **buf_ac lost its quiescent-current figures on the extracted core**: the deck probed the output devices
     (@n.xbuf.xmpo...[ids]), and the extracted netlist renumbers devices, so every corner stopped with 'no such
     device'. Fix: copies of the output devices in the bench, their gates and drains following a, b and out through
     unity-gain controlled sources so that they load none of them. On the schematic at tt they read 119.88 uA at
     CM 0.1 V against 119.78 uA (pmos) and 119.88 uA (nmos) from the probes.
-49. **The first drawn core lost 13 degrees of phase margin at fast** (buf_ac extracted: 50.1 deg at CM 3.3 V
+48. **The first drawn core lost 13 degrees of phase margin at fast** (buf_ac extracted: 50.1 deg at CM 3.3 V
     against 63.4 on the schematic, row 55). Cause: one Metal4 track a net in name order and every spine side by
     side at the right edge, so f1 and f2 ran next to each other over about 450 um (74 fF between them, 208 fF on
     each); g1 and g2 (53 fF) and n7 and n7b (41 fF) did the same. Without the fold nodes' wire capacitance the
@@ -203,40 +198,40 @@ Each entry: what failed, the run or check that showed it, its cause, and the fix
 
 ## Sequencer, flow and error model
 
-50. **The sequencer's outputs were unknown until the first clock edge.** The reset test (tb/seq_reset_tb.sv, rst_n
+49. **The sequencer's outputs were unknown until the first clock edge.** The reset test (tb/seq_reset_tb.sv, rst_n
     low from time zero) found all 9 outputs unknown at 2 ns on commit 3f02686: every register resets on an edge of
     rst_n or clk, and a reset held low from power-up makes no edge. Fix: each output also takes its reset value
     from rst_n through one gate (`cal = cal_reg | ~rst_n`, `ck = ck_enable & ~clk & rst_n`), with no cycle of the
     timing changed. The adc bench at tt gave the same codes, calibration cycles and current afterwards.
-51. **The flow timed ck as data against the rising edge** and stopped in CTS (RSZ-0060) after hold repair had
+50. **The flow timed ck as data against the rising edge** and stopped in CTS (RSZ-0060) after hold repair had
     inserted 103 buffers, with -110.8 ns of setup slack on ck. Cause: ck = ck_enable & ~clk carries clk itself to
     the port. Fix: ck is timed from the falling edge like trk, and paths launched by the rising edge to ck are
     false; the hold uncertainty is 0.05 ns. The clock root then drove 16 buffers against the Liberty's fanout
     limit of 8; CTS_BUF_DISTANCE 50 gives 21 buffers in 4 levels.
-52. **The reset gates of note 50 showed -160.6 ns of setup slack** in the flow, from rst_n's input delay through
+51. **The sequencer's reset gates on its outputs showed -160.6 ns of setup slack** in the flow, from rst_n's input delay through
     one gate to trk and the bits. These paths matter only when reset asserts, which is asynchronous, and the
     registers behind the gates hold the reset values until the synchroniser releases them, so the release
     changes no output. Fix: the paths from rst_n to the outputs are false; the release into the synchroniser is
     still timed. Setup slack 13.56 ns, hold slack 0.127 ns (seq_flow).
-53. **The model bench took 294 s a sample** in its first form: one transient of the whole track load with the
+52. **The model bench took 294 s a sample** in its first form: one transient of the whole track load with the
     ramp and seven memory steps. Every sample and every start of track costs 400 to 550 time points at about 26
     ms each. Fix: the two largest steps only, each way, in one transient beside the comparator and small decks:
     about 95 s. KLU was a third faster but stopped both of two mismatch samples with 'timestep too small' at
     avdd, so the transients use Sparse. Records in doc/attempts/model_sim_time/.
-54. **The model bench's tracking ramp read its end points wrong.** After an abrupt turn of the ramp the lag
+53. **The model bench's tracking ramp read its end points wrong.** After an abrupt turn of the ramp the lag
     overshoots by 0.5 mV for about 200 ns, which reached the levels read at each end (18.90 ns at 0.15 V against
     18.63 ns at 0.24 V). Fix: the ramp's speed eases in and out over 160 ns at each end (18.70 ns at 0.15 V).
-55. **The comparator's noise deck found no spectrum**: its plot was noise2, numbered after three op plots, and a
+54. **The comparator's noise deck found no spectrum**: its plot was noise2, numbered after three op plots, and a
     vector made in one op plot was gone after the next. Fix: `setplot previous`, and values carried in shell
     variables.
-56. **buf_ac solved every CM point's operating point twice**, once in `op` for the quiescent current and again in
+55. **buf_ac solved every CM point's operating point twice**, once in `op` for the quiescent current and again in
     `ac`, each by about 1000 Newton iterations of gmin stepping from zero. Fix: `option keepopinfo` and the
     currents read from the ac's own operating point, with only the read vectors saved: 79 s at tt against 153 s,
     every figure the same (records in doc/attempts/buf_ac_time/).
-57. **A sine source from time zero stopped the sine bench** with 'timestep too small' at vin 10 ps into the supply
+56. **A sine source from time zero stopped the sine bench** with 'timestep too small' at vin 10 ps into the supply
     ramp, since the sine began at 2.35 V with every supply at zero. Fix: the input waits at the power-up level
     and moves onto the sine in 20 ns while calibration holds the buffer on vmid.
-58. **The sine's steepest samples differed from the model by 1 to 2 LSB** (`make sine` at tt, commit 03b3f61),
+57. **The sine's steepest samples differed from the model by 1 to 2 LSB** (`make sine` at tt, commit 03b3f61),
     where the peaks agreed exactly. The bench took each sample's input at the clock edge, but the array freezes
     its charge when topsw's gate falls, 3.3 to 3.6 ns later, and the input moves 0.36 LSB a nanosecond there. Fix:
     the bench reads that instant in each conversion and takes the input and its slope there. Every code then
