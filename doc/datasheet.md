@@ -164,13 +164,75 @@ against mid-code, kT/C noise on the array and the comparator's noise. The compar
 not in it. The buffer's and vmid's noise are not in the model. The model takes the sample at the instant topsw opens,
 3.3 to 3.6 ns after the clock edge at tt, which delays the whole record alike.
 
+## Error model
+model/sar10.py is the converter as its equations. A conversion compares the sampled input with the DAC's level plus
+the offset that calibration leaves, one decision a bit from the MSB, with the comparator's noise on each decision.
+The DAC's levels come from each bit's capacitance. The sampled input is the pin's input plus the follower's DC
+error at that level, less the tracking time constant at that level times the input's slope, plus the sampled error
+after a step from the sample before, plus kT/C noise. Calibration makes vmid's sample sit on the mid-code threshold,
+less the trim search's residual. From these the model gives the calibrated code error at 0.1, 1.25 and 2.4 V, INL
+and DNL over every code, and SNDR, SFDR and ENOB of a coherently sampled -1 dBFS sine at fs x 2039/4096.
+
+The model bench (bench/model.py, bench/modelsim.py) takes every parameter from block simulations at its own corner
+and mismatch sample. The follower's DC transfer over 0.05 V to VDD-0.1 V, vmid, the array's bit capacitances, the
+trim thresholds, the front end's offset at mid-code and the comparator's threshold at trim 10000 are simulated
+directly. The tracking time constant at 25 levels comes from a ramp up and down at the sine's steepest slope through
+inmux, the buffer and the whole track load, and the sampled error after an input change from steps of 2.3 V each
+way. The comparator's input-referred noise is an estimate from a .noise run of its preamplifier, since ngspice has
+no periodic noise analysis. The adc bench runs the same block simulations beside its conversions and prints the
+model's code for each conversion and the largest difference from the transistors' code (model_diff_lsb).
+
 ## Buffer
 The buffer is a unity-gain follower whose loop gain was simulated with the real track load over input common mode
 from 0.1 V to VDD-0.1 V.
 
 ![Buffer UGF and phase margin against input common mode, extracted core](img/buf_ugf_pm.png)
 
-![Buffer core layout](img/rrbuf.png)
+## Buffer layout
+The buffer core is drawn by `layout/rrbuf.py`, a klayout.db script on the kit's PCells that reads every device's
+size and nets from analog/rrbuf.spice and writes build/rrbuf.gds (`make layout`). The devices stand in five rows,
+nmos below and pmos above, with the Miller capacitors and nulling resistors in a sixth row at the top. Each group of
+devices sits in its own guard ring: P+ substrate ties around the nmos, N+ well ties around the pmos, with the
+input pmos pair and the zener's pmos in a well at ps and each cascode in a well at its own source. The input pairs,
+the summing sources and the mirrors are split into units of two or four fingers, interleaved in ABBA order
+(ABBAABBAAB for the five units a side of the input nmos pair) with a dummy at each end, and the zener device, its current sense and the N-pair replica are interleaved finger by finger. Inside a
+device the gate, source and drain are joined on Metal1 and Metal2. A Metal3 stub takes each terminal down to a
+Metal4 track under its row, and Metal5 spines join a net's tracks in different rows. Signal tracks alternate with
+supply and bias tracks and no two signal spines are neighbours, since coupling between the fold nodes cost 13
+degrees of phase margin in a first drawing. Every port is labelled on Metal5 in the top cell.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 24926 um2 (136.3 x 182.8 um) | `signoff run signoff/rrbuf.toml` in the CI run of 81d3e05 |
+| DRC errors (the kit's KLayout deck) | 0 | same |
+| LVS | match, 46 devices and 6 ports | same |
+| UGF spread over CM, extracted (row 20 %) | 13.1 / 14.6 / 15.6 % at tt / slow / fast | same |
+| Largest distance from N+ to a substrate tie (LU.b, 20 um) | 6.35 um | `make rulecheck` in the same run |
+
+The kit's LU.b check flags only an N+ area that lies wholly beyond 20 um of a tie, so `make rulecheck` measures
+every point of N+ as well, together with the space beside wide lines. A planted slip in the script, the input
+pmos pair drawn in an avdd well, is caught by lvs.
+
+![Buffer core layout, written by make layout-png](img/rrbuf.png)
+
+## Sequencer implementation
+rtl/sar_seq.sv is checked in Icarus by two testbenches, which the seq_tb bench compiles and runs. tb/seq_tb.sv
+puts the sequencer around a behavioural analog half (tb/seq_analog.sv: the DAC's arithmetic and a comparator whose
+offset the trim code moves by 1.4 mV a step) and checks the codes at both ends, at bin centres and on either side of
+code edges, the trim code found for 18 offsets of either sign within and beyond the trim range, valid on every
+conversion, cal_done within 64 cycles, the reset state, and a reset in the middle of a conversion followed by a fresh
+calibration. It prints `failures`. tb/seq_reset_tb.sv holds rst_n low from time zero and checks every output for X
+or Z from 2 ns on, before the first clock edge, through calibration, conversions and a second reset. It prints
+`unknown_outputs`. Every output takes its reset value from rst_n through one gate, so reset reaches the outputs
+without a clock edge.
+
+flow/run.sh takes the sequencer through the kit's stock OpenROAD flow scripts (platform ihp-sg13g2,
+sg13g2_stdcell) on two threads. Yosys reads the SystemVerilog through its slang front end, and the flow repairs
+timing at the Liberty's slow and fast corners together. flow/constraint.sdc gives a 4 MHz clock and a 5 % derate on
+every delay, early and late. Every control must settle within 15 ns of its clock edge, which leaves the rest of the
+25 ns budget to its level shifter. The routed layout is then timed at each corner alone with its own Liberty and the
+extracted parasitics, into build/flow/timing. The seq_flow bench runs the same script and prints the worst setup
+and hold slack of the two corners and the detailed router's violation count.
 
 ## Area
 
@@ -191,10 +253,20 @@ The decoupling capacitors lie between Metal5 and TopMetal1 and could stand over 
 which would save up to a third of the estimate.
 
 ## Verification
-Every figure of this datasheet comes from `signoff run` on the project's two configurations. signoff/sar10.toml
-holds the specification's rows and the project's own, signoff/rrbuf.toml the drawn core's DRC, LVS and extraction.
-Rows at slow and fast corners, and the mismatch rows, are run at every corner listed in the tables above. The
-planted faults are a slip in the sequencer, caught by its testbench, a swap of two bits' unit trees in the array,
-caught by the model's SNDR, the buffer's Miller capacitor wired to avss, caught by buf_step's overshoot, and the
-input pmos pair drawn in an avdd well, caught by LVS. What is not met stands in signoff/pending with its best
-figure.
+The electrical characteristics come from `signoff run` on the project's two configurations in the CI run named
+above. signoff/sar10.toml holds the specification's rows and the project's own, signoff/rrbuf.toml the drawn core's
+DRC, LVS and extraction. Rows at slow and fast corners, and the mismatch rows, are run at every corner listed in the
+tables above. The sine against the model comes from `make sine` at tt (doc/sine.md), and the areas from the drawn
+core, the routed sequencer and the estimates named in the area table.
+
+Five planted faults are run by the sign-off, and each must fail its row.
+
+| Fault | Caught by |
+|---|---|
+| The sequencer loads the code before its last decision | seq_failures (sequencer testbench) |
+| Bits 2 and 1 of the array take each other's unit trees | sndr_model_typical (model) |
+| rrbuf's Miller capacitor for the output nmos wired to avss | buf_step_overshoot |
+| The vcm follower's bias mirror with its gate on avss | startup_vcm |
+| The input pmos pair of the drawn core in an avdd well | LVS of signoff/rrbuf.toml |
+
+What is not met stands in signoff/pending with its best figure.
