@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "rulecheck.py")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 ACTIV = (1, 0)
 PSD = (14, 0)
@@ -28,8 +28,8 @@ def write(path, shapes, top="rrbuf"):
 
 
 def run(path, *options):
-    result = subprocess.run([sys.executable, SCRIPT, str(path), *options], capture_output=True, text=True,
-                            timeout=60)
+    result = subprocess.run([sys.executable, "-m", "layout.rulecheck", str(path), *options], capture_output=True,
+                            text=True, timeout=60, cwd=ROOT)
     figures = {}
     for line in result.stdout.splitlines():
         if " = " in line:
