@@ -214,6 +214,23 @@ def test_figures_sign_and_order():
     assert (swapped["end_offset_low_mv"], swapped["end_offset_high_mv"]) == (pytest.approx(0.7), pytest.approx(2.0))
 
 
+def test_offset_over_range_takes_the_smaller_excursion_in_both_orders():
+    # the calibration-state trees read 10000 with vb - va = +0.2 or -0.2 segment: the excursions are 15.4 and
+    # 15.6 segments at a trim gain of 0.5, the smaller one above or below the threshold
+    taps = string_taps()
+    for shift, up, down in ((0.2, 15.4, 15.6), (-0.2, 15.6, 15.4)):
+        reads = mux_reads(taps)
+        va, vb, _ = reads[(16, 1)]
+        reads[(16, 1)] = (va - shift * SEGMENT, vb, 2.7 * shift * SEGMENT)
+        inputs = ts.trim_inputs(taps, reads)
+        found = {(16, 1): 0.3e-3, (31, 0): 0.3e-3 + 0.5 * (inputs[(31, 0)] - inputs[(16, 1)])}
+        preamp = ts.preamp_gains((0.005, -0.026, 0.00884, -0.0467), 4e-3, reads, inputs)
+        f = trim.figures(2.0e-3, found, inputs, preamp, {"low": 0.0, "mid": 0.0, "high": 0.0})[0]
+        assert f["trim_up_mv"] == pytest.approx(1e3 / 0.96 * up * SEGMENT)
+        assert f["trim_down_mv"] == pytest.approx(1e3 / 0.96 * down * SEGMENT)
+        assert f["offset_over_range"] == pytest.approx(1.7e-3 / (15.4 * SEGMENT))
+
+
 def test_check_log():
     good = "simulation interrupted\ndoAnalyses: pause requested\ntap0 = 1.1\n"
     trim.check_log(good, 0)
