@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import subprocess
 import sys
 import time
@@ -19,8 +20,6 @@ T_READ_V = 120e-9
 T_CK = 130e-9
 T_CK_HIGH = 95e-9
 EDGE = 2e-9
-T_SAMPLE = 1e-9            # smp falls in the first cycle, before the first step
-CAP_SIDE_UM = 65.8         # 6.5 pF cap_cmim, the array's total
 BITS = {k: [(k >> b) & 1 for b in (4, 3, 2, 1, 0)] for k in range(ts.CODES)}
 CONTROLS = ("t4", "t3", "t2", "t1", "t0", "cal")
 WEIGHTS = (16, 8, 4, 2, 1, 32)
@@ -30,8 +29,10 @@ WEIGHTS = (16, 8, 4, 2, 1, 32)
 # cross zero, from two points read before any ck; 11111 in conversion from the threshold at 10000 while
 # calibrating (tc16), the preamplifier's gains and the trim inputs read through the multiplexers ($dc16, $dv31).
 # All but the last decision of a code halve the bracket; the last checks an end that no decision has confirmed.
+# The prediction p16 missed the threshold by up to 1.5 mV, so its bracket of 3 mV a side lies on the grid that
+# 6 mV a side took, one decision shorter; a threshold outside it moves the bracket and costs more decisions.
 PLAN = [
-    (16, 1, "p16", 6e-3, 8, 0.15e-3),
+    (16, 1, "p16", 3e-3, 7, 0.15e-3),
     (31, 0, "tc16 + gdc * (($dv31) - ($dc16)) / att", 0.8e-3, 5, 0.2e-3),
 ]
 
@@ -82,34 +83,60 @@ SOLVERS = ["optran 1 1 1 10n 10u 0",
 FE_SAMPLE = 10e-9
 FE_TRACK_END = FE_SAMPLE + 125e-9
 FE_READ = FE_TRACK_END + 150e-9
+START_NODES = "trim_start.nodes"
+NODE_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(" + ts.NUMBER + r")\s*$")
+STOP_LINE = re.compile(r"^\d+: condition met: stop\b")
 
 
-def deck_fe(header, netlist, stdinc, solver=SOLVERS[0]):
-    trackload = os.path.join(ROOT, "tb/trackload.spice")
-    trk_edge = FE_TRACK_END
-    smp_edge = FE_SAMPLE
-    return f"""trim bench, front end sampled once at mid-code
-.include {header}
-.include {netlist}
-.include {trackload}
-{stdinc}{supplies()}
-* controls from kit buffers on dvdd: smp falls, trk falls 125 ns later with b9 high (the mid-code)
-Vcal cals 0 dc {{dvdd}}
-Vtrk trks 0 pwl(0 {{dvdd}} {trk_edge:.6g} {{dvdd}} {trk_edge + EDGE:.6g} 0)
-Vsmp smps 0 pwl(0 {{dvdd}} {smp_edge:.6g} {{dvdd}} {smp_edge + EDGE:.6g} 0)
-Xbcal cal cals dvdd 0 sg13g2_buf_2
-Xbtrk trk trks dvdd 0 sg13g2_buf_2
-Xbsmp smp smps dvdd 0 sg13g2_buf_2
-Vb9 b9 0 dc {{dvdd}}
+def deck(name):
+    """tb/trim_NAME.spice as run from a run folder: its includes that lie beside it in tb get their full path, and
+    trim_NAME_run.spice, which the bench writes in the run folder, is found there."""
+    tb = os.path.join(ROOT, "tb")
+    lines = []
+    with open(os.path.join(tb, f"trim_{name}.spice")) as f:
+        for line in f.read().splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".include" and os.path.exists(os.path.join(tb, words[1])):
+                line = f".include {os.path.join(tb, words[1])}"
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
-* vmid through inmux to the follower; vin held at 0.3 V through 1 kOhm
-Xvmid vref vmid 0 vmid
-Vins vins 0 dc 0.3
-Rin vins vin 1k
-Xmux  vin vmid cal bufin dvdd avdd 0 inmux
-Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
-Xload bufout vmid vref ibias trk smp b9 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload
 
+def models(header, netlist, stdinc=""):
+    return f".include {header}\n.include {netlist}\n{stdinc}"
+
+
+def include_start(header, netlist, stdinc, solver=SOLVERS[0]):
+    return f"""{models(header, netlist, stdinc)}
+.control
+{solver}
+op
+wrnodev {START_NODES}
+.endc
+"""
+
+
+def nodesets(text):
+    """The .ic lines that wrnodev wrote, as nodesets."""
+    lines = []
+    for line in text.splitlines():
+        match = NODE_LINE.match(line)
+        if match:
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+        elif line.strip() and not line.startswith("*"):
+            raise MeasureError(f"garbled node line from wrnodev: {line.strip()!r}")
+    if not lines:
+        raise MeasureError("wrnodev wrote no node")
+    return "\n".join(lines) + "\n"
+
+
+def include_fe(header, netlist, stdinc, start, solver=SOLVERS[0]):
+    """smp falls at FE_SAMPLE and trk at FE_TRACK_END; v(top) - v(vcm) is read at FE_READ. start holds the
+    nodesets from the start's operating point."""
+    return f"""{models(header, netlist, stdinc)}
+Vtrk trks 0 pwl(0 {{dvdd}} {FE_TRACK_END:.6g} {{dvdd}} {FE_TRACK_END + EDGE:.6g} 0)
+Vsmp smps 0 pwl(0 {{dvdd}} {FE_SAMPLE:.6g} {{dvdd}} {FE_SAMPLE + EDGE:.6g} 0)
+{start}
 .control
 {solver}
 save v(top) v(vcm)
@@ -120,32 +147,10 @@ let tend = time[last]
 echo "offset_fe_v = $&offset"
 echo "t_read_s = $&tend"
 .endc
-.end
 """
 
 
-PAIR_LEVELS = (("low", 0.1), ("mid", 1.25), ("high", 2.4))
-
-
-def deck_pair(header, netlist):
-    lines = []
-    for name, level in PAIR_LEVELS:
-        lines += [f"alter vins dc = {level}", "op", "let offset = v(bufout) - v(bufin)",
-                  f'echo "pair_{name}_v = $&offset"']
-    body = "\n".join(lines)
-    return f"""trim bench, the follower's offset at three input levels
-.include {header}
-.include {netlist}
-{supplies()}Xb   ibias ib_buf ib_cmp ib_vcm avdd 0 bias
-Vins vins 0 dc 1.25
-Rin vins bufin 1k
-Xbuf bufin bufout bufout ib_buf avdd 0 rrbuf
-
-.control
-{body}
-.endc
-.end
-"""
+PAIR_LEVELS = ("low", "mid", "high")
 
 
 GAIN_STEP = 4e-3           # bottom-plate step between the two points read before any ck
@@ -326,7 +331,7 @@ def bit_source(name, weight, first, dvdd):
             f" - {first})")
 
 
-def deck_cmp(header, netlist, stdinc, dvdd, plan, solver=SOLVERS[0]):
+def include_cmp(header, netlist, stdinc, dvdd, plan, solver=SOLVERS[0]):
     run = cycles(plan)
     t_end = len(run) * CYCLE + T_READ_Q + 5e-9
     ck = [(0.0, 0.0)]
@@ -339,42 +344,13 @@ def deck_cmp(header, netlist, stdinc, dvdd, plan, solver=SOLVERS[0]):
     waves = control_waves(plan, dvdd)
     controls = []
     for name, weight, first in zip(CONTROLS, WEIGHTS, BITS[code] + [cal]):
-        controls += [f"V{name} {name}s {name}m pwl({pwl(waves[name])})",
-                     bit_source(name, weight, first, dvdd),
-                     f"R{name} {name}s {name} 1k"]
+        controls += [f"V{name} {name}s {name}m pwl({pwl(waves[name])})", bit_source(name, weight, first, dvdd)]
     taps = " ".join(f"v(xcmp.xtd.t{k})" for k in range(1, ts.CODES + 1))
     sweep = "\n".join(control_sweep())
     search = "\n".join(control_search(plan, dvdd))
     controls_text = "\n".join(controls)
-    return f"""trim bench, comparator threshold at the searched trim codes
-.include {header}
-.include {netlist}
-{stdinc}{supplies()}
-* references and the comparator's neighbours; a diode-connected pmos stands for rrbuf's bias branch
-Xbias ibias ib_buf ib_cmp ib_vcm avdd 0 bias
-XMbl ib_buf ib_buf avdd avdd sg13_hv_pmos w=8u l=2u ng=2
-Xvmid vref vmid 0 vmid
-Xvcm vmid vcm ib_vcm avdd 0 vcm
-
-* the array as one 6.5 pF cap_cmim with its top-plate wire, the bottom plate driven by the search through 1 kOhm
-XCs top bot cap_cmim w={CAP_SIDE_UM}u l={CAP_SIDE_UM}u
-Ctw top 0 100f
-Vbot bots 0 pulse(0 0 0 {EDGE:.3g} {EDGE:.3g} 1 2)
-Rbot bots bot 1k
-Xtop top vcm smp dvdd avdd 0 topsw
-Xcmp top vcm ck cal t4 t3 t2 t1 t0 q ib_cmp dvdd avdd 0 sacomp
-Xdn q compb dvdd 0 lvldn
-Xin compq compb dvdd 0 sg13g2_inv_1
-
-* ck and smp through kit buffers; trim and cal through 1 kOhm, each the sum of its planned waveform and the
-* operating-point sweep's bit less the first code's (0 in the transient); the search alters only the bottom
-* plate, as a pulse with 2 ns ramps, since an altered dc value is an ideal step that stopped a run with
-* 'timestep too small'. Altering the trim sources as well stopped the slow corner with 'timestep too small'
-* before their ramps began
+    return f"""{models(header, netlist, stdinc)}
 Vck cks 0 pwl({pwl(ck)})
-Vsmp smps 0 pwl(0 {dvdd:.6g} {T_SAMPLE:.6g} {dvdd:.6g} {T_SAMPLE + EDGE:.6g} 0)
-Xbck ck cks dvdd 0 sg13g2_buf_2
-Xbsmp smp smps dvdd 0 sg13g2_buf_2
 Vsweep sweep 0 dc {state_index(code, cal)}
 {controls_text}
 
@@ -389,7 +365,6 @@ tran 1n {t_end:.9g} 0 5n
 resume
 echo "cmp_done = 1"
 .endc
-.end
 """
 
 
@@ -418,17 +393,50 @@ def run(folder, name, text):
     return text, wall
 
 
+def simulate(folder, name, include, attempt=None):
+    """tb/trim_NAME.spice run in folder (as ATTEMPT.sp when given) with include as its trim_NAME_run.spice; the
+    log and the wall time. Any failure raises."""
+    with open(os.path.join(folder, f"trim_{name}_run.spice"), "w") as f:
+        f.write(include)
+    attempt = attempt or name
+    start = time.time()
+    try:
+        return spice.run(folder, attempt, deck(name))
+    except MeasureError as error:
+        if "'simulation interrupted'" not in str(error):
+            raise
+    with open(os.path.join(folder, attempt + ".log")) as f:
+        text = f.read()
+    spice.check_log(without_stops(text), 0, os.path.join(folder, attempt + ".log"))
+    return text, time.time() - start
+
+
+def without_stops(text):
+    """The log less one 'simulation interrupted' line for each stop of a stop-and-resume search; an interruption
+    beyond them stays, and fails the run."""
+    lines = text.splitlines()
+    stops = sum(1 for line in lines if STOP_LINE.match(line.strip()))
+    kept = []
+    for line in lines:
+        if stops and line.strip().lower().endswith("simulation interrupted"):
+            stops -= 1
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
 def run_solvers(folder, name, make):
-    """run(folder, name, make(solver)) with each of SOLVERS until ngspice succeeds; the last failure is raised."""
+    """simulate(folder, name, make(solver)) with each of SOLVERS until ngspice succeeds; the last failure is
+    raised."""
     failure = None
     for k, solver in enumerate(SOLVERS):
         try:
-            text, wall = run(folder, name if k == 0 else f"{name}_s{k}", make(solver))
+            text, wall = simulate(folder, name, make(solver), name if k == 0 else f"{name}_s{k}")
             if k:
                 setting = solver.replace("\n", "; ")
                 print(f"# {name}: solved with '{setting}' after {k} failed setting(s)")
             return text, wall
-        except ts.MeasureError as error:
+        except MeasureError as error:
             failure = error
     raise failure
 
@@ -465,7 +473,7 @@ def check_timing(plan, decisions):
 
 
 def comparator(folder, header, netlist, stdinc, dvdd, plan):
-    text, wall = run_solvers(folder, "cmp", lambda solver: deck_cmp(header, netlist, stdinc, dvdd, plan, solver))
+    text, wall = run_solvers(folder, "cmp", lambda solver: include_cmp(header, netlist, stdinc, dvdd, plan, solver))
     values = ts.parse_values(text)
     ts.need(values, "cmp_done")
     decisions = ts.parse_decisions(text)
@@ -482,18 +490,28 @@ def comparator(folder, header, netlist, stdinc, dvdd, plan):
 
 
 def front_end(folder, header, netlist, stdinc):
-    text, wall = run_solvers(folder, "fe", lambda solver: deck_fe(header, netlist, stdinc, solver))
-    return ts.need(ts.parse_values(text), "offset_fe_v"), wall
+    """The start's operating point, then the front end from it; offset_fe and the wall time of both."""
+    nodes = os.path.join(folder, START_NODES)
+    if os.path.exists(nodes):
+        os.remove(nodes)
+    _, wall_start = run_solvers(folder, "start", lambda solver: include_start(header, netlist, stdinc, solver))
+    try:
+        with open(nodes) as f:
+            start = nodesets(f.read())
+    except OSError:
+        raise MeasureError(f"the start wrote no {START_NODES}") from None
+    text, wall = run_solvers(folder, "fe", lambda solver: include_fe(header, netlist, stdinc, start, solver))
+    return ts.need(ts.parse_values(text), "offset_fe_v"), wall_start + wall
 
 
 def pair_offsets(folder, header, netlist):
-    text, wall = run(folder, "pair", deck_pair(header, netlist))
+    text, wall = simulate(folder, "pair", models(header, netlist))
     values = ts.parse_values(text)
-    return {name: ts.need(values, f"pair_{name}_v") for name, _ in PAIR_LEVELS}, wall
+    return {name: ts.need(values, f"pair_{name}_v") for name in PAIR_LEVELS}, wall
 
 
 def settling(folder, header, netlist, stdinc):
-    text, wall = run(folder, "settle", deck_settle(header, netlist, stdinc))
+    text, wall = spice.run(folder, "settle", deck_settle(header, netlist, stdinc))
     values = ts.parse_values(text)
     names = ("settle_search_mv", "settle_small_mv", "settle_carry_mv", "settle_low_mv", "settle_full_mv")
     return {name: ts.need(values, name) for name in names}, wall
@@ -565,7 +583,7 @@ def main(argv):
         results, conversion = figures(offset_fe, found, inputs, preamp, pairs)
         if full:
             settle, wall_settle = settling(folder, header, netlist, stdinc)
-    except ts.MeasureError as error:
+    except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for code, cal in sorted(found):

@@ -5,6 +5,7 @@ import pytest
 
 from bench import trimstat as ts
 from bench import trim
+from bench import spice
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 SEGMENT = 1.37e-3
@@ -249,10 +250,12 @@ def test_plan_cycles_and_deck():
     decisions = sum(p[4] for p in trim.PLAN)
     assert len(run) == 2 + (len(trim.PLAN) - 1) + decisions
     assert [c[2] for c in run[:3]] == [-2, -2, 0]
-    text = trim.deck_cmp("h.sp", "n.sp", "", 1.2, trim.PLAN)
+    text = trim.include_cmp("h.sp", "n.sp", "", 1.2, trim.PLAN)
+    assert text.startswith(".include h.sp\n.include n.sp\n")
     assert text.count('echo "dec ') == decisions
     assert text.count("stop when time >") == 1 + len(run) + 1 + decisions
-    assert "Xcmp top vcm ck cal t4 t3 t2 t1 t0 q ib_cmp dvdd avdd 0 sacomp" in text
+    assert "Xcmp top vcm ck cal t4 t3 t2 t1 t0 q ib_cmp dvdd avdd 0 sacomp" in trim.deck("cmp")
+    assert "Rcal cals cal 1k" in trim.deck("cmp")
     assert "alter @vt" not in text and "alter @vcal" not in text
     change = (2 + trim.PLAN[0][4]) * trim.CYCLE + trim.T_RAMP                # the cycle after 10000's decisions
     ramp = f"{change:.9g} {{}} {change + trim.EDGE:.9g} {{}})"
@@ -291,22 +294,78 @@ def test_run_solvers_falls_back_then_fails(monkeypatch):
     calls = []
 
     def solves_only_with(marker):
-        def fake_run(folder, name, text):
-            calls.append((name, text))
-            if marker not in text:
+        def fake_simulate(folder, name, include, attempt=None):
+            calls.append((attempt, include))
+            if marker not in include:
                 raise ts.MeasureError("ngspice: 'timestep too small' (x)")
             return "ok", 1.0
-        return fake_run
+        return fake_simulate
 
     for marker, names in (("vntol", ["fe", "fe_s1"]), ("optran 1 1 1 1n ", ["fe", "fe_s1", "fe_s2"])):
         calls.clear()
-        monkeypatch.setattr(trim, "run", solves_only_with(marker))
+        monkeypatch.setattr(trim, "simulate", solves_only_with(marker))
         out, _ = trim.run_solvers("/nonexistent", "fe", lambda solver: "deck\n" + solver)
         assert out == "ok" and [c[0] for c in calls] == names
 
-    def always_fails(folder, name, text):
+    def always_fails(folder, name, include, attempt=None):
         raise ts.MeasureError("ngspice exited 1 (x)")
 
-    monkeypatch.setattr(trim, "run", always_fails)
+    monkeypatch.setattr(trim, "simulate", always_fails)
     with pytest.raises(ts.MeasureError):
         trim.run_solvers("/nonexistent", "fe", lambda solver: "deck\n" + solver)
+
+
+STOPPED_LOG = """40: condition met: stop  when time > 1.2e-07
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+point_vd_a_v = 0.0048
+41: condition met: stop  when time > 2.55e-07
+doAnalyses: pause requested
+
+simulation interrupted
+cmp_done = 1
+"""
+
+
+def test_stops_of_a_search_pass_and_an_interruption_beyond_them_fails():
+    spice.check_log(trim.without_stops(STOPPED_LOG), 0)
+    with pytest.raises(ts.MeasureError, match="simulation interrupted"):
+        spice.check_log(STOPPED_LOG, 0)
+    with pytest.raises(ts.MeasureError, match="simulation interrupted"):
+        spice.check_log(trim.without_stops(STOPPED_LOG + "simulation interrupted\n"), 0)
+    with pytest.raises(ts.MeasureError, match="timestep too small"):
+        spice.check_log(trim.without_stops(STOPPED_LOG + "doAnalyses: TRAN:  Timestep too small\n"), 0)
+    assert "point_vd_a_v = 0.0048" in trim.without_stops(STOPPED_LOG)
+
+
+def test_nodesets_from_wrnodev():
+    text = ("* Intermediate Transient Solution\n* Circuit: x\n"
+            ".ic v(avdd) = 3.29961\n.ic v(xload.xvcm.b) = 0.45381\n.ic v(xbuf.g1) = -2.5e-09\n")
+    assert trim.nodesets(text) == (".nodeset v(avdd)=3.29961\n.nodeset v(xload.xvcm.b)=0.45381\n"
+                                   ".nodeset v(xbuf.g1)=-2.5e-09\n")
+    with pytest.raises(ts.MeasureError):
+        trim.nodesets(text + ".ic v(top) = nan\n")
+    with pytest.raises(ts.MeasureError):
+        trim.nodesets("* Circuit: x\n")
+
+
+def test_decks_find_their_includes_from_a_run_folder():
+    tb = os.path.join(trim.ROOT, "tb")
+    for name in ("start", "fe", "pair", "cmp"):
+        lines = [line.split() for line in trim.deck(name).splitlines() if line.lower().startswith(".include")]
+        assert lines[0] == [".include", f"trim_{name}_run.spice"]                   # from the run folder
+        assert [".include", os.path.join(tb, "supplies.spice")] in lines
+    assert ".include " + os.path.join(tb, "trackload.spice") in trim.deck("fe")
+
+
+def test_front_end_starts_from_the_track_state():
+    text = trim.deck("fe")
+    assert "Xload bufout vmid vref ibias trk smp b9 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload" in text
+    assert "v(xload.xd9.b)={vdd}" in text and "v(xload.xd9.bitb)=0" in text          # b9 high
+    for driver in ("xd8", "xd7", "xd6", "xd5", "xd4", "xd3", "xd2", "xd1", "xd0", "xdd"):
+        assert f"v(xload.{driver}.b)=0" in text and f"v(xload.{driver}.bitb)={{vdd}}" in text
+        assert f"v(xload.{driver}.gbn)={{vdd}}" in text and f"v(xload.{driver}.ggn)=0" in text   # on the bus
+    include = trim.include_fe("h.sp", "n.sp", "", ".nodeset v(vmid)=1.25\n")
+    assert ".nodeset v(vmid)=1.25" in include and f"tran 1n {trim.FE_READ:.6g} 0 5n" in include
+    assert f"Vsmp smps 0 pwl(0 {{dvdd}} {trim.FE_SAMPLE:.6g} " in include
