@@ -1,12 +1,13 @@
 import math
 import os
-import sys
 
+from bench import spice
 from bench import trim
 from bench import trimstat as ts
+from bench.spice import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MeasureError = ts.MeasureError
+TB = os.path.join(ROOT, "tb")
 
 # sequencer timing
 CYCLE = 250e-9
@@ -15,10 +16,10 @@ CONVERSION_CYCLES = 16
 TRACK_CYCLES = 4.5          # trk high to smp falling, as in rtl/sar_seq.sv; smp rises half a cycle before trk
 READ_AFTER_SAMPLE = 120e-9  # just before trk falls, half a cycle after smp
 
-# front end sampled once at mid-code with cal high, as in bench/trim.py's front-end deck
-FE_SAMPLE = trim.FE_SAMPLE
-FE_TRACK_END = trim.FE_TRACK_END
-FE_READ = trim.FE_READ
+# front end sampled once at mid-code with cal high: smp falls, trk falls 125 ns later, top - vcm is read 150 ns on
+FE_SAMPLE = 10e-9
+FE_TRACK_END = FE_SAMPLE + 125e-9
+FE_READ = FE_TRACK_END + 150e-9
 
 # tracking ramp at the steepest slope of a -1 dBFS sine at Nyquist (2.5 V x 0.891 x pi x 125 kHz)
 SLOPE = 0.871e6
@@ -173,56 +174,55 @@ def schedule(vref, part="track"):
 
 TRACK_NODES = ("v(vins)", "v(xload.bot9)", "v(top)", "v(vcm)")
 TRACK_COLUMNS = ("time", "vins", "bot9", "top", "vcm")
-TITLES = {"track": "the front end's calibration sample, the tracking ramp and two memory steps"}
 # 50 ns steps where nothing moves: 5 ns took twice the time points and moved no figure by more than 15 uV.
 # Sparse, not KLU: KLU took a third less time but stopped both of two mismatch samples at tt ('timestep too
 # small' at avdd, at a track start and in the operating point), which Sparse solved
 MAX_STEP = 50e-9
-# The solver settings of bench/trim.py in turn, then the first with 5 ns steps: a mismatch sample at fast stopped
-# at a start of track with 'timestep too small' at avdd under all three, and solved with the shorter step.
-TRACK_SOLVERS = [(solver, MAX_STEP) for solver in trim.SOLVERS] + [(trim.SOLVERS[0], 5e-9)]
-# bench/trim.py's solver settings in its order. Under the defaults 2 of 5 transient runs stopped with 'timestep
-# too small' at avdd at a trk edge and took a second run under the tight tolerances, but the tight tolerances
-# first took 1.6 to 1.8 times as long on every run
+# Solver settings, tried in order when ngspice fails. Newton from zero fails on the whole load even with the
+# floating nodes held, and gmin stepping then solves it, so the first Newton attempt is skipped; where gmin and
+# source stepping fail, a transient operating point in 10 ns steps over 10 us follows. Then vntol 1e-5 and
+# chgtol 1e-15, then 1 ns steps in the transient operating point, as in bench/trim.py, and last the first setting
+# with 5 ns steps: a mismatch sample at fast stopped at a start of track with 'timestep too small' at avdd under
+# the other three, and solved with the shorter step.
+SOLVERS = ["optran 0 1 1 10n 10u 0",
+           "option vntol=1e-5 chgtol=1e-15\noptran 0 1 1 10n 10u 0",
+           "optran 0 1 1 1n 10u 0"]
+TRACK_SOLVERS = [(solver, MAX_STEP) for solver in SOLVERS] + [(SOLVERS[0], 5e-9)]
 
 
-def deck_track(header, netlist, stdinc, dvdd, vref, part, solver=trim.SOLVERS[0], max_step=MAX_STEP):
-    waves, _, t_end = schedule(vref, part)
-    load = os.path.join(ROOT, "tb/trackload.spice")
-    controls = []
-    for name in ("cal", "trk", "smp") + tuple(f"b{b}" for b in range(BITS - 1, -1, -1)):
-        controls += [f"V{name} {name}s 0 pwl({waves[name].pwl(dvdd)})",
-                     f"Xb{name} {name} {name}s dvdd 0 sg13g2_buf_2"]
-    bitnames = " ".join(f"b{b}" for b in range(BITS - 1, -1, -1))
-    control_text = "\n".join(controls)
-    return f"""model bench, {TITLES[part]}
-.include {header}
-.include {netlist}
-.include {load}
-{stdinc}{trim.supplies()}
-* controls from kit buffers on dvdd
-{control_text}
+def includes(header, netlist, stdinc, *decks):
+    """The run include's models: signoff's header and netlist, the kit's cells and the project's shared decks."""
+    lines = [f".include {header}", f".include {netlist}"] + stdinc.splitlines()
+    return "\n".join(lines + [f".include {os.path.join(TB, deck)}" for deck in decks]) + "\n"
 
-* the input through 1 kOhm and inmux; vmid from its divider
-Xvmid vref vmid 0 vmid
-Vins vins 0 pwl({waves["vins"].pwl()})
-Rin vins vin 1k
-Xmux  vin vmid cal bufin dvdd avdd 0 inmux
-Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
-Xload bufout vmid vref ibias trk smp {bitnames} ib_buf top vcm dvdd avdd 0 trackload
 
+def run_deck(folder, name, run_text, log_name=None):
+    """tb/model_NAME.spice run in folder, with NAME_run.spice beside it from run_text."""
+    with open(os.path.join(TB, f"model_{name}.spice")) as f:
+        deck = f.read()
+    with open(os.path.join(folder, f"{name}_run.spice"), "w") as f:
+        f.write(run_text)
+    return spice.run(folder, log_name or name, deck)
+
+
+def track_run(header, netlist, stdinc, dvdd, vref, solver=None, max_step=MAX_STEP):
+    """What tb/model_track.spice takes from each run: models, waveforms and the control block."""
+    waves, _, t_end = schedule(vref)
+    sources = [f"V{name} {name}s 0 pwl({waves[name].pwl(dvdd)})"
+               for name in ("cal", "trk", "smp") + tuple(f"b{b}" for b in range(BITS - 1, -1, -1))]
+    sources.append(f"Vins vins 0 pwl({waves['vins'].pwl()})")
+    return includes(header, netlist, stdinc, "supplies.spice", "trackload.spice") + "\n".join(sources) + f"""
 .control
-{solver}
+{solver or SOLVERS[0]}
 save {" ".join(TRACK_NODES)}
 tran 1n {t_end:.9g} 0 {max_step:.3g}
 set wr_singlescale
 set wr_vecnames
-wrdata {part}.txt {" ".join(TRACK_NODES)}
+wrdata track.txt {" ".join(TRACK_NODES)}
 let last = length(time) - 1
 let tend = time[last]
 echo "track_end_s = $&tend"
 .endc
-.end
 """
 
 
@@ -342,16 +342,8 @@ def memory_errors(times, sampled, reads):
     return memory
 
 
-def deck_buffer(header, netlist, vdd):
-    return f"""model bench, vmid and the follower's DC transfer
-.include {header}
-.include {netlist}
-{trim.supplies()}Xb   ibias ib_buf ib_cmp ib_vcm avdd 0 bias
-Xvmid vref vmid 0 vmid
-Vins vins 0 dc 1.25
-Rin vins bufin 1k
-Xbuf bufin bufout bufout ib_buf avdd 0 rrbuf
-
+def buffer_run(header, netlist, vdd):
+    return includes(header, netlist, "", "supplies.spice") + f"""
 .control
 op
 let vmid_v = v(vmid)
@@ -361,7 +353,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata buffer.txt v(bufout)
 .endc
-.end
 """
 
 
@@ -376,27 +367,6 @@ def analyse_buffer(table, vdd):
 
 
 CDAC_DRIVES = [f"b{b}" for b in range(BITS - 1, -1, -1)] + ["bd", "top"]
-
-
-def deck_cdac(header, netlist):
-    sources = "\n".join(f"V{name} {name} 0 dc 0 ac 0" for name in CDAC_DRIVES)
-    runs = []
-    for name in CDAC_DRIVES:
-        runs += [f"alter @v{name}[acmag] = 1", f"ac lin 1 {CDAC_FREQUENCY:g} {CDAC_FREQUENCY:g}",
-                 "let ir = real(i(vtop))", "let ii = imag(i(vtop))", f'echo "cap {name} $&ir $&ii"',
-                 f"alter @v{name}[acmag] = 0"]
-    body = "\n".join(runs)
-    return f"""model bench, the array's capacitances from the top plate's current
-.include {header}
-.include {netlist}
-Xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd cdac
-{sources}
-
-.control
-{body}
-.endc
-.end
-"""
 
 
 def parse_caps(text):
@@ -434,56 +404,6 @@ def capacitances(currents, frequency):
     if top < 0:
         raise MeasureError(f"the top plate's own capacitance {top:.4g} F is negative")
     return {"weights_f": weights, "dummy_f": values["bd"], "top_f": top}
-
-
-def deck_noise(header, netlist, stdinc):
-    return f"""model bench, the comparator's noise with its preamplifier balanced and the latch in reset
-.include {header}
-.include {netlist}
-{stdinc}{trim.supplies()}
-* ngspice's KLU breaks .noise
-.options sparse
-Xbias ibias ib_buf ib_cmp ib_vcm avdd 0 bias
-XMbl ib_buf ib_buf avdd avdd sg13_hv_pmos w=8u l=2u ng=2
-Xvmid vref vmid 0 vmid
-Xvcm vmid vcm ib_vcm avdd 0 vcm
-Vinp inp 0 dc 1.2 ac 1
-Vck ck 0 dc 0
-Vcal cal 0 dc 0
-Vt4 t4 0 dc {{dvdd}}
-Vt3 t3 0 dc 0
-Vt2 t2 0 dc 0
-Vt1 t1 0 dc 0
-Vt0 t0 0 dc 0
-Xcmp inp vcm ck cal t4 t3 t2 t1 t0 q ib_cmp dvdd avdd 0 sacomp
-
-.control
-* inp at vcm, then moved by one secant step to where the preamplifier's outputs balance; vectors do not cross
-* plots, so values pass through shell variables
-op
-let vc = v(vcm)
-set vc = "$&vc"
-alter vinp dc = vc
-op
-let d0 = v(xcmp.dm) - v(xcmp.dp)
-set d0 = "$&d0"
-let vt = ($vc) + 1e-3
-alter vinp dc = vt
-op
-let d1 = v(xcmp.dm) - v(xcmp.dp)
-let vt = ($vc) - ($d0) * 1e-3 / (d1 - ($d0))
-alter vinp dc = vt
-op
-let dd = v(xcmp.dm) - v(xcmp.dp)
-echo "preamp_balance_v = $&dd"
-noise v(xcmp.dm, xcmp.dp) vinp dec 20 {NOISE_LOW / 10:g} {NOISE_HIGH * 10:g}
-setplot previous
-set wr_singlescale
-set wr_vecnames
-wrdata noise.txt onoise_spectrum inoise_spectrum
-.endc
-.end
-"""
 
 
 def integrate_noise(frequency, density, low, high):
@@ -553,45 +473,39 @@ def simulate(folder, header, netlist, environ):
         stdinc = trim.stdcell_include(f.read())
     walls = {}
 
-    def transient(part):
-        failure = None
-        for k, (solver, step) in enumerate(TRACK_SOLVERS):
-            try:
-                text, walls[part] = trim.run(folder, part if k == 0 else f"{part}_s{k}",
-                                             deck_track(header, netlist, stdinc, dvdd, vref, part, solver, step))
-                break
-            except MeasureError as error:
-                failure = error
-        else:
-            raise failure
-        ts.need(ts.parse_values(text), "track_end_s")
-        table = read_table(os.path.join(folder, f"{part}.txt"), TRACK_COLUMNS)
-        return analyse_track(table, *schedule(vref, part)[1:])
-
     # one ngspice run at a time, since signoff gives each sample one core
-    track = transient("track")
+    failure = None
+    for k, (solver, step) in enumerate(TRACK_SOLVERS):
+        try:
+            run_text = track_run(header, netlist, stdinc, dvdd, vref, solver, step)
+            text, walls["track"] = run_deck(folder, "track", run_text, "track" if k == 0 else f"track_s{k}")
+            break
+        except MeasureError as error:
+            failure = error
+    else:
+        raise failure
+    ts.need(ts.parse_values(text), "track_end_s")
+    track = analyse_track(read_table(os.path.join(folder, "track.txt"), TRACK_COLUMNS), *schedule(vref)[1:])
     comparator = trim.comparator(folder, header, netlist, stdinc, dvdd, trim.PLAN[:1])
 
-    text, walls["buffer"] = trim.run(folder, "buffer", deck_buffer(header, netlist, vdd))
+    text, walls["buffer"] = run_deck(folder, "buffer", buffer_run(header, netlist, vdd))
     vmid = ts.need(ts.parse_values(text), "vmid_v")
     buffer = analyse_buffer(read_table(os.path.join(folder, "buffer.txt"), ("vin", "vout")), vdd)
 
-    text, walls["cdac"] = trim.run(folder, "cdac", deck_cdac(header, netlist))
+    text, walls["cdac"] = run_deck(folder, "cdac", includes(header, netlist, ""))
     cdac = capacitances(parse_caps(text), CDAC_FREQUENCY)
 
-    text, walls["noise"] = trim.run(folder, "noise", deck_noise(header, netlist, stdinc))
+    text, walls["noise"] = run_deck(folder, "noise", includes(header, netlist, stdinc, "supplies.spice"))
     check_solver(text)
-    noise, _ = comparator_noise(read_table(os.path.join(folder, "noise.txt"),
-                                           ("frequency", "onoise", "inoise")))
+    noise, _ = comparator_noise(read_table(os.path.join(folder, "noise.txt"), ("frequency", "onoise", "inoise")))
     found, _, inputs, preamp, walls["cmp"] = comparator
-    memory = track["memory"]
     return {
         "vdd": vdd,
         "vref": vref,
         "vmid_v": vmid,
         "buffer": buffer,
         "tracking": track["tracking"],
-        "memory": memory,
+        "memory": track["memory"],
         "cdac": cdac,
         "comparator": {"noise_v": noise, "noise_estimate": True},
         "trim": trim_figures(track["offset_fe"], found, inputs, preamp),

@@ -167,3 +167,33 @@ def test_memory_error_follows_the_step_sign():
     assert up == pytest.approx(2, abs=1e-9)
     assert down == pytest.approx(-3, abs=1e-9)
     assert quiet(params).code_error(1.0, previous=1.0)[0] == quiet(ideal()).code_error(1.0)[0]
+
+
+def test_ktc_noise_known_answer():
+    # 1023 units of 6.32 fF in the bits, one in the dummy and 0.1 pF of top plate at 300.15 K:
+    # sqrt(kT / Ctotal) x Ctotal / Csampled
+    params = ideal()
+    sampled = 1024 * UNIT
+    total = sampled + 0.1e-12
+    expected = math.sqrt(1.380649e-23 * 300.15 / total) * total / sampled
+    assert sar10.Converter(params).ktc == pytest.approx(expected, rel=1e-9)
+    assert 1e6 * expected == pytest.approx(25.5, abs=0.1)
+    params["temp_c"] = -40.0
+    assert sar10.Converter(params).ktc == pytest.approx(expected * math.sqrt(233.15 / 300.15), rel=1e-9)
+
+
+def test_sine_memory_comes_from_the_previous_sample():
+    # a memory error of 20 mV a volt of step: near Nyquist each sample's step from the one before it differs from
+    # its step to the one after it, so the codes show which neighbour the model took
+    params = ideal()
+    params["memory"] = {"vprev": [0.1, 2.4], "vnew": [2.4, 0.1], "error_v": [2.3 * 20e-3, -2.3 * 20e-3]}
+    codes, v = quiet(params).sine(noise=False)
+    n = np.arange(sar10.RECORD)
+    amplitude = 10 ** (sar10.LEVEL_DBFS / 20) * 1.25
+    omega = 2 * math.pi * sar10.CYCLES / sar10.RECORD
+    before = 1.25 + amplitude * np.sin(omega * (n - 1))
+    slope = amplitude * omega * sar10.SAMPLE_RATE * np.cos(omega * n)
+    expected = quiet(ideal()).convert(v - 7e-9 * slope + 20e-3 * (v - before))
+    assert np.array_equal(codes, expected)
+    after = 1.25 + amplitude * np.sin(omega * (n + 1))
+    assert not np.array_equal(codes, quiet(ideal()).convert(v - 7e-9 * slope + 20e-3 * (v - after)))

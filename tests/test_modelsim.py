@@ -343,10 +343,50 @@ def test_schedule_times_rise_strictly():
             assert times[-1] < t_end
 
 
-def test_track_deck_takes_the_solver_and_step_in_turn():
-    assert ms.TRACK_SOLVERS[0] == (ms.trim.SOLVERS[0], ms.MAX_STEP)
+def test_track_run_takes_the_solver_and_step_in_turn():
+    assert ms.TRACK_SOLVERS[0] == (ms.SOLVERS[0], ms.MAX_STEP)
     assert ms.TRACK_SOLVERS[-1][1] == pytest.approx(5e-9)
-    deck = ms.deck_track("h.spice", "n.spice", "", 1.2, 2.5, "track", *ms.TRACK_SOLVERS[-1])
-    assert [line for line in deck.splitlines() if line.startswith("tran ")][0].endswith(" 5e-09")
-    deck = ms.deck_track("h.spice", "n.spice", "", 1.2, 2.5, "track")
-    assert [line for line in deck.splitlines() if line.startswith("tran ")][0].endswith(" 5e-08")
+    text = ms.track_run("h.spice", "n.spice", "", 1.2, 2.5, *ms.TRACK_SOLVERS[-1])
+    assert [line for line in text.splitlines() if line.startswith("tran ")][0].endswith(" 5e-09")
+    text = ms.track_run("h.spice", "n.spice", "", 1.2, 2.5)
+    assert [line for line in text.splitlines() if line.startswith("tran ")][0].endswith(" 5e-08")
+    assert text.splitlines()[:2] == [".include h.spice", ".include n.spice"]
+
+
+def test_track_run_drives_every_source_of_the_deck():
+    with open(os.path.join(ms.TB, "model_track.spice")) as f:
+        deck = f.read()
+    text = ms.track_run("h.spice", "n.spice", "", 1.2, 2.5)
+    driven = {line.split()[1] for line in text.splitlines() if line.startswith("V")}
+    buffered = {line.split()[2] for line in deck.splitlines() if line.endswith("sg13g2_buf_2")}
+    assert buffered | {"vins"} == driven
+    assert ".include track_run.spice" in deck.splitlines()
+
+
+def test_cdac_deck_drives_each_pin_at_the_frequency_read():
+    with open(os.path.join(ms.TB, "model_cdac.spice")) as f:
+        deck = f.read().splitlines()
+    assert [line.split()[2] for line in deck if line.startswith("echo")] == ms.CDAC_DRIVES
+    sweeps = [line.split() for line in deck if line.startswith("ac ")]
+    assert len(sweeps) == len(ms.CDAC_DRIVES)
+    assert all(sweep[:3] == ["ac", "lin", "1"] and float(sweep[3]) == float(sweep[4]) == ms.CDAC_FREQUENCY
+               for sweep in sweeps)
+
+
+def test_noise_deck_band_covers_the_integration():
+    with open(os.path.join(ms.TB, "model_noise.spice")) as f:
+        line = [x for x in f.read().splitlines() if x.startswith("noise ")][0]
+    low, high = float(line.split()[-2]), float(line.split()[-1])
+    assert low < ms.NOISE_LOW and high > ms.NOISE_HIGH
+    assert line.split()[-4] == "dec"
+
+
+def test_front_end_offset_is_top_less_vcm(tmp_path):
+    rows, ramp = ramp_table(tau=7e-9, offset=-1.2)
+    # top 1.7 mV above vcm around the calibration read
+    rows = [(t, vin, bot, top + (1.7e-3 if t < 0.8e-6 else 0.0), vcm) for t, vin, bot, top, vcm in rows]
+    path = tmp_path / "track.txt"
+    write_table(path, ms.TRACK_COLUMNS, rows)
+    table = ms.read_table(path, ms.TRACK_COLUMNS)
+    found = ms.analyse_track(table, {"fe": 0.5e-6, "ramp": ramp, "reference": {}, "memory": []}, rows[-1][0])
+    assert found["offset_fe"] == pytest.approx(1.7e-3, abs=1e-9)
