@@ -24,8 +24,10 @@ Kept: the floating nodes are held with `.ic` through the operating point and rel
 and the first Newton attempt is skipped. Newton fails on the whole load even when it starts from the settled
 solution, which points at the nodes that only leakage defines. Held at avss, the nominal run stopped at 14.3 us
 with 'timestep too small' at avdd; held where the old transient operating point left them (2/3 and 0.29 of vdd),
-the nominal and two mismatch samples at tt ran through under the first setting, where the first sample had
-stopped at 0.43 us under the first two settings before.
+the nominal and two mismatch samples at tt and the nominal runs at slow and fast ran through under the first
+setting, where the first sample had stopped at 0.43 us under the first two settings before. KLU in place of
+Sparse took 103 s of CPU for the nominal transient against 98 s, and was not kept. The track deck alone took
+157.6 s of CPU before the change and 97.6 s after it, each run alone at tt, nominal.
 
 The front end's offset at tt moved by 50 uV against the old deck, 1682.5 against 1632.5 uV. Both decks were run
 again over the first 300 ns with reltol 1e-5 and 1 ns steps: the old deck gives 1682.0 uV and the new one 1681.9
@@ -37,3 +39,6 @@ The time points are unchanged (3499 against 3495). They are spent at the edges o
 calibration sample's smp edge, 208 at its trk edge, 93 and 140 at smp rising and cal falling, 298 at trk rising,
 about 190 at each trk fall and 300 at each trk rise of the memory steps, and 100 to 140 at each other smp edge.
 The ramp takes 301.
+
+Moving cal's fall from 400 ns to smp's rise at 305 ns, so that two edges become one, saved 65 of the 3499 points
+and moved the memory errors by 3 and 4 uV; it was not kept.
