@@ -1,6 +1,4 @@
-"""Figures of the buf_ac deck, picked from the per-point lines that it prints in run.log."""
 import math
-import os
 import re
 import sys
 
@@ -8,8 +6,6 @@ from bench import postlog
 from bench.spice import MeasureError
 
 DC_GAIN_TOP_V = 2.4
-
-
 
 
 def number(word, line):

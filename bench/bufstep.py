@@ -1,6 +1,4 @@
-"""Figures of the buf_step deck, from the per-edge lines that it prints in run.log."""
 import math
-import os
 import re
 import sys
 
@@ -10,8 +8,6 @@ from bench.spice import MeasureError
 STEP_V = 0.02
 BLOCKS = 6
 DIRECTIONS = ("up", "down")
-
-
 
 
 def numbers(words, line):

@@ -8,7 +8,6 @@ BENCH = os.path.dirname(os.path.abspath(__file__))
 from bench import modelsim
 from model import sar10
 from bench import spice
-from bench.spice import MeasureError
 
 
 def scalars(params):

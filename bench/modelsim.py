@@ -178,15 +178,10 @@ TRACK_COLUMNS = ("time", "vins", "bot9", "top", "vcm")
 # Sparse, not KLU: KLU took a third less time but stopped both of two mismatch samples at tt ('timestep too
 # small' at avdd, at a track start and in the operating point), which Sparse solved
 MAX_STEP = 50e-9
-# Solver settings, tried in order when ngspice fails. Newton from zero fails on the whole load even with the
-# floating nodes held, and gmin stepping then solves it, so the first Newton attempt is skipped; where gmin and
-# source stepping fail, a transient operating point in 10 ns steps over 10 us follows. Then vntol 1e-5 and
-# chgtol 1e-15, then 1 ns steps in the transient operating point, as in bench/trim.py, and last the first setting
-# with 5 ns steps: a mismatch sample at fast stopped at a start of track with 'timestep too small' at avdd under
-# the other three, and solved with the shorter step.
-SOLVERS = ["optran 0 1 1 10n 10u 0",
-           "option vntol=1e-5 chgtol=1e-15\noptran 0 1 1 10n 10u 0",
-           "optran 0 1 1 1n 10u 0"]
+# bench/trim.py's solver settings in turn, then the first with 5 ns steps: a mismatch sample at fast stopped at a
+# start of track with 'timestep too small' at avdd under the other three, and solved with the shorter step. From
+# the track state's nodesets Newton solves the operating point at once.
+SOLVERS = trim.SOLVERS
 TRACK_SOLVERS = [(solver, MAX_STEP) for solver in SOLVERS] + [(SOLVERS[0], 5e-9)]
 
 
@@ -198,20 +193,20 @@ def includes(header, netlist, stdinc, *decks):
 
 def run_deck(folder, name, run_text, log_name=None):
     """tb/model_NAME.spice run in folder, with NAME_run.spice beside it from run_text."""
-    with open(os.path.join(TB, f"model_{name}.spice")) as f:
-        deck = f.read()
     with open(os.path.join(folder, f"{name}_run.spice"), "w") as f:
         f.write(run_text)
-    return spice.run(folder, log_name or name, deck)
+    return spice.run(folder, log_name or name, spice.deck(f"model_{name}"))
 
 
-def track_run(header, netlist, stdinc, dvdd, vref, solver=None, max_step=MAX_STEP):
-    """What tb/model_track.spice takes from each run: models, waveforms and the control block."""
+def track_run(header, netlist, stdinc, dvdd, vref, start, solver=None, max_step=MAX_STEP):
+    """What tb/model_track.spice takes from each run: models, waveforms, the start's nodesets and the control
+    block."""
     waves, _, t_end = schedule(vref)
     sources = [f"V{name} {name}s 0 pwl({waves[name].pwl(dvdd)})"
                for name in ("cal", "trk", "smp") + tuple(f"b{b}" for b in range(BITS - 1, -1, -1))]
     sources.append(f"Vins vins 0 pwl({waves['vins'].pwl()})")
     return includes(header, netlist, stdinc, "supplies.spice", "trackload.spice") + "\n".join(sources) + f"""
+{start}
 .control
 {solver or SOLVERS[0]}
 save {" ".join(TRACK_NODES)}
@@ -474,10 +469,11 @@ def simulate(folder, header, netlist, environ):
     walls = {}
 
     # one ngspice run at a time, since signoff gives each sample one core
+    start, walls["start"] = trim.start(folder, header, netlist, stdinc)
     failure = None
     for k, (solver, step) in enumerate(TRACK_SOLVERS):
         try:
-            run_text = track_run(header, netlist, stdinc, dvdd, vref, solver, step)
+            run_text = track_run(header, netlist, stdinc, dvdd, vref, start, solver, step)
             text, walls["track"] = run_deck(folder, "track", run_text, "track" if k == 0 else f"track_s{k}")
             break
         except MeasureError as error:

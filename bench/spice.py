@@ -1,6 +1,9 @@
 import os
+import re
 import subprocess
 import time
+
+TB = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tb")
 
 # what in ngspice's output voids a run: a stopped transient, a matrix without a solution, a vector or measure
 # that a control line could not find, or any error line
@@ -8,13 +11,31 @@ FAILURES = ("timestep too small", "singular matrix", "no such vector", "simulati
             "fatal")
 
 
+STOP_LINE = re.compile(r"^\d+: condition met: stop\b")
+
+
 class MeasureError(Exception):
     """A simulation that failed, or a figure that can't be read from what it wrote."""
+
+
+def without_stops(text):
+    """The log less one 'simulation interrupted' line for each stop of a stop-and-resume deck; an interruption
+    beyond them stays."""
+    lines = text.splitlines()
+    stops = sum(1 for line in lines if STOP_LINE.match(line.strip()))
+    kept = []
+    for line in lines:
+        if stops and line.strip().lower().endswith("simulation interrupted"):
+            stops -= 1
+            continue
+        kept.append(line)
+    return "\n".join(kept)
 
 
 def check_log(text, returncode, where="ngspice"):
     if returncode != 0:
         raise MeasureError(f"ngspice exited {returncode} ({where})")
+    text = without_stops(text)
     low = text.lower()
     for bad in FAILURES:
         if bad in low:
@@ -23,6 +44,19 @@ def check_log(text, returncode, where="ngspice"):
         s = line.strip().lower()
         if s.startswith("error") or " failed!" in s or s.startswith("meas") and "failed" in s:
             raise MeasureError(f"ngspice: {line.strip()} ({where})")
+
+
+def deck(name):
+    """tb/NAME.spice as it runs from a run folder: an include that lies beside it in tb gets its full path, and any
+    other (the run include that the bench writes in the run folder) is found there."""
+    lines = []
+    with open(os.path.join(TB, f"{name}.spice")) as f:
+        for line in f.read().splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".include" and os.path.exists(os.path.join(TB, words[1])):
+                line = f".include {os.path.join(TB, words[1])}"
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def write_spiceinit(folder):

@@ -53,24 +53,6 @@ def stdcell_include(header_text):
     return f".include {path}\n"
 
 
-def supplies():
-    return """* supplies through 1 Ohm with 100 pF at the pins, and references
-Vavdd avdds 0 {vdd}
-Ravdd avdds avdd 1
-Cavdd avdd 0 100p
-Vdvdd dvdds 0 {dvdd}
-Rdvdd dvdds dvdd 1
-Cdvdd dvdd 0 100p
-Vrefs vrefs 0 {vref}
-Rref vrefs vref 1
-Vib ibs 0 {vdd}
-Iib ibs ibias 10u
-* the macro's vref decoupling
-XCR1 vref 0 cap_cmim w=81.6u l=81.6u
-XCR2 vref 0 cap_cmim w=81.6u l=81.6u
-"""
-
-
 # Solver settings, tried in order when ngspice fails (no operating point, 'timestep too small'). Where Newton,
 # gmin and source stepping fail (the drivers' floating NOR3 nodes), a transient operating point in 10 ns steps
 # over 10 us (13 vmid time constants) follows; it starts from what source stepping left, and fails from zero.
@@ -85,21 +67,10 @@ FE_TRACK_END = FE_SAMPLE + 125e-9
 FE_READ = FE_TRACK_END + 150e-9
 START_NODES = "trim_start.nodes"
 NODE_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(" + ts.NUMBER + r")\s*$")
-STOP_LINE = re.compile(r"^\d+: condition met: stop\b")
 
 
 def deck(name):
-    """tb/trim_NAME.spice as run from a run folder: its includes that lie beside it in tb get their full path, and
-    trim_NAME_run.spice, which the bench writes in the run folder, is found there."""
-    tb = os.path.join(ROOT, "tb")
-    lines = []
-    with open(os.path.join(tb, f"trim_{name}.spice")) as f:
-        for line in f.read().splitlines():
-            words = line.split()
-            if len(words) == 2 and words[0].lower() == ".include" and os.path.exists(os.path.join(tb, words[1])):
-                line = f".include {os.path.join(tb, words[1])}"
-            lines.append(line)
-    return "\n".join(lines) + "\n"
+    return spice.deck(f"trim_{name}")
 
 
 def models(header, netlist, stdinc=""):
@@ -376,53 +347,12 @@ def deck_settle(header, netlist, stdinc):
         ".control\n", f".control\n{SOLVERS[0]}\n", 1)
 
 
-def run(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as f:
-        f.write(text)
-    log = os.path.join(folder, name + ".log")
-    err = os.path.join(folder, name + ".err")
-    start = time.time()
-    with open(log, "w") as out, open(err, "w") as errors:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=errors)
-    wall = time.time() - start
-    with open(log) as f:
-        text = f.read()
-    with open(err) as f:
-        check_log(text + "\n" + f.read(), result.returncode, log)
-    return text, wall
-
-
 def simulate(folder, name, include, attempt=None):
     """tb/trim_NAME.spice run in folder (as ATTEMPT.sp when given) with include as its trim_NAME_run.spice; the
     log and the wall time. Any failure raises."""
     with open(os.path.join(folder, f"trim_{name}_run.spice"), "w") as f:
         f.write(include)
-    attempt = attempt or name
-    start = time.time()
-    try:
-        return spice.run(folder, attempt, deck(name))
-    except MeasureError as error:
-        if "'simulation interrupted'" not in str(error):
-            raise
-    with open(os.path.join(folder, attempt + ".log")) as f:
-        text = f.read()
-    spice.check_log(without_stops(text), 0, os.path.join(folder, attempt + ".log"))
-    return text, time.time() - start
-
-
-def without_stops(text):
-    """The log less one 'simulation interrupted' line for each stop of a stop-and-resume search; an interruption
-    beyond them stays, and fails the run."""
-    lines = text.splitlines()
-    stops = sum(1 for line in lines if STOP_LINE.match(line.strip()))
-    kept = []
-    for line in lines:
-        if stops and line.strip().lower().endswith("simulation interrupted"):
-            stops -= 1
-            continue
-        kept.append(line)
-    return "\n".join(kept)
+    return spice.run(folder, attempt or name, deck(name))
 
 
 def run_solvers(folder, name, make):
@@ -439,20 +369,6 @@ def run_solvers(folder, name, make):
         except MeasureError as error:
             failure = error
     raise failure
-
-
-def check_log(text, returncode, where="ngspice"):
-    """Any failure of a run: a non-zero exit, an error line, a timestep failure or an interrupted run."""
-    if returncode != 0:
-        raise ts.MeasureError(f"ngspice exited {returncode} ({where})")
-    low = text.lower()
-    for bad in ("timestep too small", "singular matrix", "no such vector", "aborted", "fatal"):
-        if bad in low:
-            raise ts.MeasureError(f"ngspice: '{bad}' ({where})")
-    for line in text.splitlines():
-        s = line.strip().lower()
-        if s.startswith("error") or " failed!" in s:
-            raise ts.MeasureError(f"ngspice: {line.strip()} ({where})")
 
 
 def check_timing(plan, decisions):
@@ -489,18 +405,23 @@ def comparator(folder, header, netlist, stdinc, dvdd, plan):
     return found, width, inputs, preamp, wall
 
 
-def front_end(folder, header, netlist, stdinc):
-    """The start's operating point, then the front end from it; offset_fe and the wall time of both."""
+def start(folder, header, netlist, stdinc):
+    """The start's operating point as nodesets for the track load's decks, and its wall time."""
     nodes = os.path.join(folder, START_NODES)
     if os.path.exists(nodes):
         os.remove(nodes)
-    _, wall_start = run_solvers(folder, "start", lambda solver: include_start(header, netlist, stdinc, solver))
+    _, wall = run_solvers(folder, "start", lambda solver: include_start(header, netlist, stdinc, solver))
     try:
         with open(nodes) as f:
-            start = nodesets(f.read())
+            return nodesets(f.read()), wall
     except OSError:
         raise MeasureError(f"the start wrote no {START_NODES}") from None
-    text, wall = run_solvers(folder, "fe", lambda solver: include_fe(header, netlist, stdinc, start, solver))
+
+
+def front_end(folder, header, netlist, stdinc):
+    """The start's operating point, then the front end from it; offset_fe and the wall time of both."""
+    nodes, wall_start = start(folder, header, netlist, stdinc)
+    text, wall = run_solvers(folder, "fe", lambda solver: include_fe(header, netlist, stdinc, nodes, solver))
     return ts.need(ts.parse_values(text), "offset_fe_v"), wall_start + wall
 
 

@@ -1,6 +1,4 @@
-"""Overshoot of rrbuf's zener voltage after each edge of the zener_step deck, from the lines it prints in run.log."""
 import math
-import os
 import re
 import sys
 
@@ -8,8 +6,6 @@ from bench import postlog
 from bench.spice import MeasureError
 
 EDGES = ("up", "down")
-
-
 
 
 def parse_edges(text):

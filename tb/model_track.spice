@@ -31,31 +31,6 @@ Xmux  vin vmid cal bufin dvdd avdd 0 inmux
 Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
 Xload bufout vmid vref ibias trk smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 ib_buf top vcm dvdd avdd 0 trackload
 
-* The drivers' stacks of three pmos and two nmos and inmux's off switch leave nodes that only leakage defines in
-* track: Newton and gmin stepping failed on them, and the transient operating point that followed cost 50 s of
-* the run. They are held where leakage left them in that transient operating point at tt, and released when the
-* transient starts.
-.ic v(xload.xd9.xc1)={0.67*vdd} v(xload.xd9.xc2)={0.29*vdd} v(xload.xd9.xd1)={0.67*vdd}
-.ic v(xload.xd9.xd2)={0.29*vdd} v(xload.xd9.r1)=0 v(xload.xd9.g1)=0
-.ic v(xload.xd8.xc1)={0.67*vdd} v(xload.xd8.xc2)={0.29*vdd} v(xload.xd8.xd1)={0.67*vdd}
-.ic v(xload.xd8.xd2)={0.29*vdd} v(xload.xd8.r1)=0 v(xload.xd8.g1)=0
-.ic v(xload.xd7.xc1)={0.67*vdd} v(xload.xd7.xc2)={0.29*vdd} v(xload.xd7.xd1)={0.67*vdd}
-.ic v(xload.xd7.xd2)={0.29*vdd} v(xload.xd7.r1)=0 v(xload.xd7.g1)=0
-.ic v(xload.xd6.xc1)={0.67*vdd} v(xload.xd6.xc2)={0.29*vdd} v(xload.xd6.xd1)={0.67*vdd}
-.ic v(xload.xd6.xd2)={0.29*vdd} v(xload.xd6.r1)=0 v(xload.xd6.g1)=0
-.ic v(xload.xd5.xc1)={0.67*vdd} v(xload.xd5.xc2)={0.29*vdd} v(xload.xd5.xd1)={0.67*vdd}
-.ic v(xload.xd5.xd2)={0.29*vdd} v(xload.xd5.r1)=0 v(xload.xd5.g1)=0
-.ic v(xload.xd4.xc1)={0.67*vdd} v(xload.xd4.xc2)={0.29*vdd} v(xload.xd4.xd1)={0.67*vdd}
-.ic v(xload.xd4.xd2)={0.29*vdd} v(xload.xd4.r1)=0 v(xload.xd4.g1)=0
-.ic v(xload.xd3.xc1)={0.67*vdd} v(xload.xd3.xc2)={0.29*vdd} v(xload.xd3.xd1)={0.67*vdd}
-.ic v(xload.xd3.xd2)={0.29*vdd} v(xload.xd3.r1)=0 v(xload.xd3.g1)=0
-.ic v(xload.xd2.xc1)={0.67*vdd} v(xload.xd2.xc2)={0.29*vdd} v(xload.xd2.xd1)={0.67*vdd}
-.ic v(xload.xd2.xd2)={0.29*vdd} v(xload.xd2.r1)=0 v(xload.xd2.g1)=0
-.ic v(xload.xd1.xc1)={0.67*vdd} v(xload.xd1.xc2)={0.29*vdd} v(xload.xd1.xd1)={0.67*vdd}
-.ic v(xload.xd1.xd2)={0.29*vdd} v(xload.xd1.r1)=0 v(xload.xd1.g1)=0
-.ic v(xload.xd0.xc1)={0.67*vdd} v(xload.xd0.xc2)={0.29*vdd} v(xload.xd0.xd1)={0.67*vdd}
-.ic v(xload.xd0.xd2)={0.29*vdd} v(xload.xd0.r1)=0 v(xload.xd0.g1)=0
-.ic v(xload.xdd.xc1)={0.67*vdd} v(xload.xdd.xc2)={0.29*vdd} v(xload.xdd.xd1)={0.67*vdd}
-.ic v(xload.xdd.xd2)={0.29*vdd} v(xload.xdd.r1)=0 v(xload.xdd.g1)=0
-.ic v(xmux.v1)={0.64*vdd}
+* the track state's levels and the start's operating point, as nodesets
+.include track_nodesets.spice
 .end

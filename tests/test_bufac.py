@@ -1,6 +1,4 @@
-"""Short tests of the buf_ac figures (bench/bufac.py)."""
 import os
-import sys
 
 import pytest
 

@@ -1,6 +1,4 @@
-"""Short tests of the buf_step figures (bench/bufstep.py)."""
 import os
-import sys
 
 import pytest
 

@@ -1,7 +1,5 @@
 import copy
 import math
-import os
-import sys
 
 import numpy as np
 import pytest

@@ -1,6 +1,5 @@
 import math
 import os
-import sys
 
 import pytest
 
@@ -346,9 +345,9 @@ def test_schedule_times_rise_strictly():
 def test_track_run_takes_the_solver_and_step_in_turn():
     assert ms.TRACK_SOLVERS[0] == (ms.SOLVERS[0], ms.MAX_STEP)
     assert ms.TRACK_SOLVERS[-1][1] == pytest.approx(5e-9)
-    text = ms.track_run("h.spice", "n.spice", "", 1.2, 2.5, *ms.TRACK_SOLVERS[-1])
+    text = ms.track_run("h.spice", "n.spice", "", 1.2, 2.5, "", *ms.TRACK_SOLVERS[-1])
     assert [line for line in text.splitlines() if line.startswith("tran ")][0].endswith(" 5e-09")
-    text = ms.track_run("h.spice", "n.spice", "", 1.2, 2.5)
+    text = ms.track_run("h.spice", "n.spice", "", 1.2, 2.5, ".nodeset v(vmid)=1.25\n")
     assert [line for line in text.splitlines() if line.startswith("tran ")][0].endswith(" 5e-08")
     assert text.splitlines()[:2] == [".include h.spice", ".include n.spice"]
 
@@ -356,11 +355,13 @@ def test_track_run_takes_the_solver_and_step_in_turn():
 def test_track_run_drives_every_source_of_the_deck():
     with open(os.path.join(ms.TB, "model_track.spice")) as f:
         deck = f.read()
-    text = ms.track_run("h.spice", "n.spice", "", 1.2, 2.5)
+    text = ms.track_run("h.spice", "n.spice", "", 1.2, 2.5, ".nodeset v(vmid)=1.25\n")
     driven = {line.split()[1] for line in text.splitlines() if line.startswith("V")}
     buffered = {line.split()[2] for line in deck.splitlines() if line.endswith("sg13g2_buf_2")}
     assert buffered | {"vins"} == driven
     assert ".include track_run.spice" in deck.splitlines()
+    assert ".nodeset v(vmid)=1.25" in text.splitlines()
+    assert ".include track_nodesets.spice" in deck.splitlines()
 
 
 def test_cdac_deck_drives_each_pin_at_the_frequency_read():

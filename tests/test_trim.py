@@ -8,6 +8,7 @@ from bench import trim
 from bench import spice
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SEGMENT = 1.37e-3
 
 
@@ -232,19 +233,6 @@ def test_offset_over_range_takes_the_smaller_excursion_in_both_orders():
         assert f["offset_over_range"] == pytest.approx(1.7e-3 / (15.4 * SEGMENT))
 
 
-def test_check_log():
-    good = "simulation interrupted\ndoAnalyses: pause requested\ntap0 = 1.1\n"
-    trim.check_log(good, 0)
-    with pytest.raises(ts.MeasureError):
-        trim.check_log(good, 1)
-    with pytest.raises(ts.MeasureError):
-        trim.check_log("doAnalyses: TRAN:  Timestep too small; time = 9.776e-07", 0)
-    with pytest.raises(ts.MeasureError):
-        trim.check_log("Error: no such vector xcmp.q\n", 0)
-    with pytest.raises(ts.MeasureError):
-        trim.check_log(" meas tran d1 find v(x) at=1n failed!\n", 0)
-
-
 def test_plan_cycles_and_deck():
     run = trim.cycles(trim.PLAN)
     decisions = sum(p[4] for p in trim.PLAN)
@@ -329,14 +317,12 @@ cmp_done = 1
 
 
 def test_stops_of_a_search_pass_and_an_interruption_beyond_them_fails():
-    spice.check_log(trim.without_stops(STOPPED_LOG), 0)
+    spice.check_log(STOPPED_LOG, 0)
     with pytest.raises(ts.MeasureError, match="simulation interrupted"):
-        spice.check_log(STOPPED_LOG, 0)
-    with pytest.raises(ts.MeasureError, match="simulation interrupted"):
-        spice.check_log(trim.without_stops(STOPPED_LOG + "simulation interrupted\n"), 0)
+        spice.check_log(STOPPED_LOG + "simulation interrupted\n", 0)
     with pytest.raises(ts.MeasureError, match="timestep too small"):
-        spice.check_log(trim.without_stops(STOPPED_LOG + "doAnalyses: TRAN:  Timestep too small\n"), 0)
-    assert "point_vd_a_v = 0.0048" in trim.without_stops(STOPPED_LOG)
+        spice.check_log(STOPPED_LOG + "doAnalyses: TRAN:  Timestep too small\n", 0)
+    assert "point_vd_a_v = 0.0048" in spice.without_stops(STOPPED_LOG)
 
 
 def test_nodesets_from_wrnodev():
@@ -360,8 +346,11 @@ def test_decks_find_their_includes_from_a_run_folder():
 
 
 def test_front_end_starts_from_the_track_state():
-    text = trim.deck("fe")
-    assert "Xload bufout vmid vref ibias trk smp b9 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload" in text
+    assert "Xload bufout vmid vref ibias trk smp b9 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload" in \
+        trim.deck("fe")
+    with open(os.path.join(ROOT, "tb", "track_nodesets.spice")) as f:
+        text = f.read()
+    assert f".include {os.path.join(ROOT, 'tb', 'track_nodesets.spice')}" in trim.deck("fe")
     assert "v(xload.xd9.b)={vdd}" in text and "v(xload.xd9.bitb)=0" in text          # b9 high
     for driver in ("xd8", "xd7", "xd6", "xd5", "xd4", "xd3", "xd2", "xd1", "xd0", "xdd"):
         assert f"v(xload.{driver}.b)=0" in text and f"v(xload.{driver}.bitb)={{vdd}}" in text

@@ -1,6 +1,4 @@
-"""Short tests of the zener_step figures (bench/zenerstep.py)."""
 import os
-import sys
 
 import pytest
 
