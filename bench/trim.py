@@ -24,22 +24,27 @@ BITS = {k: [(k >> b) & 1 for b in (4, 3, 2, 1, 0)] for k in range(ts.CODES)}
 CONTROLS = ("t4", "t3", "t2", "t1", "t0", "cal")
 WEIGHTS = (16, 8, 4, 2, 1, 32)
 
-# search plan: (code, cal, prediction, half-width of the first bracket, decisions, widest final bracket). The
-# prediction is in bottom-plate volts, in ngspice's control language: p16 where the preamplifier's output would
-# cross zero, from two points read before any ck; 11111 in conversion from the threshold at 10000 while
-# calibrating (tc16), the preamplifier's gains and the trim inputs read through the multiplexers ($dc16, $dv31).
-# All but the last decision of a code halve the bracket; the last checks an end that no decision has confirmed.
-# The prediction p16 missed the threshold by up to 1.5 mV, so its bracket of 3 mV a side lies on the grid that
-# 6 mV a side took, one decision shorter; a threshold outside it moves the bracket and costs more decisions.
+# search plan: (code, cal, prediction, grid, decisions, widest final bracket). The prediction is in bottom-plate
+# volts, in ngspice's control language: p16 where the preamplifier's output would cross zero, from two points read
+# before any ck; 11111 in conversion from the threshold at 10000 while calibrating (tc16), the preamplifier's gains
+# and the trim inputs read through the multiplexers ($dc16, $dv31). Every decision lies a whole number of grid
+# steps from the prediction.
+# The first code is bisected from a bracket of 2 ** (decisions - 1) grid steps a side; all but the last decision
+# halve it, and the last checks an end that no decision has confirmed, or halves it once more. The prediction p16
+# missed the threshold by up to 1.5 mV, so its bracket is 3 mV a side.
+# The latch decides on the preamplifier's output, so each later code is searched where that output reaches the
+# level that the first code's decisions bracketed, read at the code's prediction: three decisions, at the grid
+# point nearest the threshold so found, at its neighbour on the side that the first shows, and then in the middle
+# of the bracket or, where the threshold lies beyond, at the next grid point. The level is known to half the first
+# code's finest step (22 uV at the top plate), which leaves too little margin for two decisions.
 PLAN = [
-    (16, 1, "p16", 3e-3, 7, 0.15e-3),
-    (31, 0, "tc16 + gdc * (($dv31) - ($dc16)) / att", 0.8e-3, 5, 0.2e-3),
+    (16, 1, "p16", 6e-3 / 128, 7, 0.15e-3),
+    (31, 0, "tc16 + gdc * (($dv31) - ($dc16)) / att", 1.6e-3 / 32, 3, 0.2e-3),
 ]
 
 
 def plan_full():
-    return PLAN + [(k, 0, f"tc16 + s * (($dv{k}) - ($dc16))", 0.4e-3, 4, 0.2e-3)
-                   for k in range(ts.CODES - 1)]
+    return PLAN + [(k, 0, f"tc16 + s * (($dv{k}) - ($dc16))", 0.8e-3 / 16, 3, 0.2e-3) for k in range(ts.CODES - 1)]
 
 
 def variable(code, cal):
@@ -189,8 +194,25 @@ def control_waves(plan, dvdd):
 
 
 def state_index(code, cal):
-    """Point of the operating-point sweep: 0..31 in conversion, 32..63 while calibrating."""
+    """State of the operating-point sweep: 0..31 in conversion, 32..63 while calibrating."""
     return 32 * cal + code
+
+
+def sweep_point(code, cal):
+    """Value of the sweep source at which the operating-point sweep holds the state. The sweep steps through the
+    states in Gray code, so that one trim or cal input (one level shifter) flips from point to point."""
+    state, point = state_index(code, cal), 0
+    while state:
+        point ^= state
+        state >>= 1
+    return point
+
+
+def sweep_row(code, cal):
+    """Row of the sweep's vectors that holds the state. The sweep runs from 63 down to 0: it leaves its last value
+    as ngspice's time, and after a sweep that ended at 63 the first stop was refused with a warning on stderr,
+    which once split a mux line in the log."""
+    return 2 * ts.CODES - 1 - sweep_point(code, cal)
 
 
 def control_sweep():
@@ -200,12 +222,12 @@ def control_sweep():
     lines += [f"let tp = v(xcmp.xtd.t{k})[0]\necho \"tap{k} = $&tp\"" for k in range(1, ts.CODES + 1)]
     for cal in ts.STATES:
         for code in range(ts.CODES):
-            i = state_index(code, cal)
+            i = sweep_row(code, cal)
             lines += [f"let va = v(xcmp.va)[{i}]", f"let vb = v(xcmp.vb)[{i}]",
                       f"let dd = v(xcmp.dm)[{i}] - v(xcmp.dp)[{i}]",
                       f'echo "mux {cal} {code} $&va $&vb $&dd"',
                       "let dif = vb - va", f'set d{"c" if cal else "v"}{code} = "$&dif"']
-    i16, i31 = state_index(ts.MID, 1), state_index(ts.CODES - 1, 0)
+    i16, i31 = sweep_row(ts.MID, 1), sweep_row(ts.CODES - 1, 0)
     lines += [f"let gt = (v(xcmp.dm)[{i31}] - v(xcmp.dp)[{i31}] - v(xcmp.dm)[{i16}] + v(xcmp.dp)[{i16}])"
               f" / (v(xcmp.vb)[{i31}] - v(xcmp.va)[{i31}] - v(xcmp.vb)[{i16}] + v(xcmp.va)[{i16}])",
               'set trimgm = "$&gt"']
@@ -223,7 +245,10 @@ def control_search(plan, dvdd):
     lines = []
     add = lines.append
     run = cycles(plan)
-    entries = {(code, cal): (pred, w, n) for code, cal, pred, w, n, _ in plan}
+    first = tuple(plan[0][:2])
+    entries = {(code, cal): (pred, grid, n) for code, cal, pred, grid, n, _ in plan}
+    if any(n != 3 for key, (_, _, n) in entries.items() if key != first):
+        raise ValueError("a later code is searched in three decisions")
     last_index = {}
     for i, (code, cal, index) in enumerate(run):
         if index >= 0:
@@ -257,62 +282,59 @@ def control_search(plan, dvdd):
             add("let gdc = ($trimgm) / gmain")
             add(f"let p16 = dda / (dda - dd) * {GAIN_STEP:.6g}")
             add(f"let ab = {GAIN_STEP:.6g}")
+            add("let dq1 = -1")
+            add("let dq0 = 1")
             continue
         if previous is not None:
             pcode, pcal, pindex = previous
             add("let qb = v(compb)[length(v(compb)) - 1]")
             add("let tq = time[length(time) - 1]")
             add(f'echo "dec {pcode} {pcal} {pindex} $&a $&vd $&qb $&tq"')
-            add(f"if qb < {qth:.6g}")
-            add("  if mode = 0")
-            add("    let hi = lo")
-            add("    let lo = lo - 2 * w")
-            add("    let lok = 0")
-            add("  else")
-            add("    let hi = a")
-            add("  end")
-            add("  let hok = 1")
-            add("else")
-            add("  if mode = 1")
-            add("    let lo = hi")
-            add("    let hi = hi + 2 * w")
-            add("    let hok = 0")
-            add("  else")
-            add("    let lo = a")
-            add("  end")
-            add("  let lok = 1")
-            add("end")
+            if (pcode, pcal) == first:
+                lines += bisect_step(qth)
+            else:
+                lines += cell_step(qth, pindex)
             if n - 1 == last_index[(pcode, pcal)]:
                 add(f"let {variable(pcode, pcal)} = (lo + hi) / 2")
+                if (pcode, pcal) == first:
+                    add("let ddth = (dq1 + dq0) / 2")
+                    add('echo "latch_level_v = $&ddth"')
                 if (pcode, pcal) == (ts.CODES - 1, 0):
                     add("let s = (tv31 - tc16) / (($dv31) - ($dc16))")
             previous = None
         if code < 0:
             break
         if index == -1:
-            continue
-        if index == 0:
-            pred, w, count = entries[(code, cal)]
+            # The bottom plate moves to the next code's prediction with the trim and cal sources, and the
+            # preamplifier's output is read there at the end of the cycle: the trim inputs settle with a time
+            # constant of about 40 ns, and the output read at T_READ_V was still 1.5 mV off.
+            pred, grid, _ = entries[(code, cal)]
             add(f"let p = {pred}")
-            add(f"let w = {w:.6g}")
-            add(f"let wmin = {2 * w / 2 ** (count - 1) * 1.01:.6g}")
-            add("let lo = p - w")
-            add("let hi = p + w")
+            add(f"let grid = {grid:.6g}")
+            add(f"alter @vbot[pulse] = [ $&ab $&p {start + T_RAMP:.9g} {EDGE:.3g} {EDGE:.3g} 1 2 ]")
+            add("let ab = p")
+            continue
+        if (code, cal) == first:
+            if index == 0:
+                pred, grid, count = entries[(code, cal)]
+                add(f"let p = {pred}")
+                add(f"let w = {grid * 2 ** (count - 1):.6g}")
+                add(f"let wmin = {2 * grid * 1.01:.6g}")
+                add("let lo = p - w")
+                add("let hi = p + w")
+                add("let lok = 0")
+                add("let hok = 0")
+            lines += bisect_choice()
+        elif index == 0:
+            lines += READ_POINT
+            add("let vt = vd + (dd - ddth) / gmain")
+            add("let steps = floor((vt - vd) / (att * grid) + 0.5)")
+            add(f'echo "predicted_{code}_{cal}_v = $&vt"')
+            add("let a = p + steps * grid")
+            add("let lo = a")
+            add("let hi = a")
             add("let lok = 0")
             add("let hok = 0")
-        add("let mode = 2")
-        add("let a = (lo + hi) / 2")
-        add("if hi - lo <= wmin")
-        add("  if lok = 0")
-        add("    let mode = 0")
-        add("    let a = lo")
-        add("  else")
-        add("    if hok = 0")
-        add("      let mode = 1")
-        add("      let a = hi")
-        add("    end")
-        add("  end")
-        add("end")
         add(f"alter @vbot[pulse] = [ $&ab $&a {start + T_RAMP:.9g} {EDGE:.3g} {EDGE:.3g} 1 2 ]")
         add("let ab = a")
         add("delete all")
@@ -323,11 +345,79 @@ def control_search(plan, dvdd):
     return lines
 
 
+def cell_step(qth, index):
+    """A later code's bracket after its decision INDEX, and the next point: one grid step on towards the
+    threshold, or once both sides are known the bracket's middle."""
+    lines = [f"if qb < {qth:.6g}",
+             "  let hi = a",
+             "  let hok = 1",
+             "else",
+             "  let lo = a",
+             "  let lok = 1",
+             "end"]
+    if index == 0:
+        return lines + ["let dir = 2 * lok - 1", "let a = a + dir * grid"]
+    return lines + ["if lok * hok = 1",
+                    "  let a = (lo + hi) / 2",
+                    "else",
+                    "  let a = a + dir * grid",
+                    "end"]
+
+
+def bisect_choice():
+    """The first code's next point: the bracket's middle, or at the finest step an end that no decision has
+    confirmed."""
+    return ["let mode = 2",
+            "let a = (lo + hi) / 2",
+            "if hi - lo <= wmin",
+            "  if lok = 0",
+            "    let mode = 0",
+            "    let a = lo",
+            "  else",
+            "    if hok = 0",
+            "      let mode = 1",
+            "      let a = hi",
+            "    end",
+            "  end",
+            "end"]
+
+
+def bisect_step(qth):
+    """The first code's bracket after a decision, and the preamplifier's output on each side of the latch's
+    level: the highest output that gave q = 1 (dq1) and the lowest that gave q = 0 (dq0)."""
+    return [f"if qb < {qth:.6g}",
+            "  if mode = 0",
+            "    let hi = lo",
+            "    let lo = lo - 2 * w",
+            "    let lok = 0",
+            "  else",
+            "    let hi = a",
+            "  end",
+            "  let hok = 1",
+            "  if dd > dq1",
+            "    let dq1 = dd",
+            "  end",
+            "else",
+            "  if mode = 1",
+            "    let lo = hi",
+            "    let hi = hi + 2 * w",
+            "    let hok = 0",
+            "  else",
+            "    let lo = a",
+            "  end",
+            "  let lok = 1",
+            "  if dd < dq0",
+            "    let dq0 = dd",
+            "  end",
+            "end"]
+
+
 def bit_source(name, weight, first, dvdd):
-    """The sweep's share of one control: bit `weight` of the sweep index less the first code's bit, at DVDD
-    level, so that the sum is the sweep's state in the sweep and the first code's (0 here) in the transient."""
-    i = "floor(v(sweep) + 0.5)"
-    return (f"B{name} {name}m 0 v = {dvdd:.6g} * (floor({i} / {weight}) - 2 * floor({i} / {2 * weight})"
+    """The sweep's share of one control: bit `weight` of the Gray code of the sweep index less the first code's
+    bit, at DVDD level, so that the sum is the sweep's state in the sweep and the first code's (0 here) in the
+    transient."""
+    i = f"floor(v(sweep) + 0.5) + {weight}"
+    return (f"B{name} {name}m 0 v = {dvdd:.6g} * (floor(({i}) / {2 * weight}) - 2 * floor(({i}) / {4 * weight})"
             f" - {first})")
 
 
@@ -351,13 +441,13 @@ def include_cmp(header, netlist, stdinc, dvdd, plan, solver=SOLVERS[0]):
     controls_text = "\n".join(controls)
     return f"""{models(header, netlist, stdinc)}
 Vck cks 0 pwl({pwl(ck)})
-Vsweep sweep 0 dc {state_index(code, cal)}
+Vsweep sweep 0 dc {sweep_point(code, cal)}
 {controls_text}
 
 .control
 save v(top) v(vcm) v(compb) v(xcmp.va) v(xcmp.vb) v(xcmp.dm) v(xcmp.dp) {taps}
 {solver}
-dc vsweep 0 63 1
+dc vsweep 63 0 -1
 {sweep}
 stop when time > {T_READ_V:.9g}
 tran 1n {t_end:.9g} 0 5n

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -262,8 +263,45 @@ def test_plan_cycles_and_deck():
     assert "Vcal cals calm pwl(0 1.2 " + ramp.format(1.2, 0) in text         # calibration, then conversion
     assert "Vt4 t4s t4m pwl(0 1.2 " + ramp.format(1.2, 1.2) in text
     assert "Vt3 t3s t3m pwl(0 0 " + ramp.format(0, 1.2) in text
-    assert "Vsweep sweep 0 dc 48" in text and "floor(floor(v(sweep) + 0.5) / 32) - 2 * floor(floor(v(sweep) + 0.5) / 64) - 1)" in text
-    assert "dc vsweep 0 63 1" in text
+    assert "Vsweep sweep 0 dc 32" in text                                    # 110000 in Gray code
+    assert "Bcal calm 0 v = 1.2 * (floor((floor(v(sweep) + 0.5) + 32) / 64)" in text
+    assert "dc vsweep 63 0 -1" in text and "let va = v(xcmp.va)[31]" in text       # 10000 calibrating, row 63 - 32
+
+
+def gray_bits(source, point):
+    """The level that a bit_source line gives at a sweep point, with floor as ngspice's."""
+    expression = source.split(" v = ", 1)[1].replace("floor(v(sweep) + 0.5)", str(point))
+    return eval(expression, {"floor": math.floor})
+
+
+def test_sweep_steps_one_control_at_a_time_and_reads_each_state():
+    sources = [trim.bit_source(name, weight, 0, 1.0) for name, weight in zip(trim.CONTROLS, trim.WEIGHTS)]
+    states = [sum(w * round(gray_bits(s, i)) for s, w in zip(sources, trim.WEIGHTS)) for i in range(64)]
+    assert sorted(states) == list(range(64))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(states, states[1:]))
+    for code, cal in ((16, 1), (31, 0), (0, 1), (5, 0)):
+        assert states[trim.sweep_point(code, cal)] == trim.state_index(code, cal)
+    assert (trim.sweep_point(16, 1), trim.sweep_point(31, 0), trim.sweep_point(5, 0)) == (32, 21, 6)
+    assert (trim.sweep_row(16, 1), trim.sweep_row(31, 0)) == (31, 42)
+    first = trim.bit_source("t4", 16, 1, 1.2)
+    assert gray_bits(first, trim.sweep_point(16, 1)) == pytest.approx(0.0)     # the first code's bit taken off
+    assert gray_bits(first, trim.sweep_point(15, 1)) == pytest.approx(-1.2)
+
+
+def test_later_codes_are_searched_about_the_latch_level():
+    text = "\n".join(trim.control_search(trim.PLAN, 1.2))
+    head, later = text.split("let tc16 = (lo + hi) / 2", 1)
+    assert "let ddth = (dq1 + dq0) / 2" in later.split("alter", 1)[0]
+    assert "  if dd > dq1\n    let dq1 = dd" in head and "  if dd < dq0\n    let dq0 = dd" in head
+    assert "let wmin = 9.46875e-05" in head and "let w = 0.003" in head        # 3 mV a side, as before
+    # the prediction is read at the end of the cycle in which the trim moved, before the first decision's step
+    read = later.index("let vt = vd + (dd - ddth) / gmain")
+    assert later.index("let grid = 5e-05") < later.index("stop when time > 2.505e-06") < read
+    assert read < later.index("let a = p + steps * grid") < later.index("alter @vbot[pulse] = [ $&ab $&a 2.51e-06")
+    assert later.count('echo "dec 31 0 ') == 3
+    assert "let dir = 2 * lok - 1" in later and "if lok * hok = 1\n  let a = (lo + hi) / 2" in later
+    with pytest.raises(ValueError):
+        trim.control_search([trim.PLAN[0], (31, 0, "p", 5e-5, 5, 0.2e-3)], 1.2)
 
 
 def test_check_timing_catches_a_late_read():
@@ -369,3 +407,65 @@ def test_front_end_starts_from_the_track_state():
     include = trim.include_fe("h.sp", "n.sp", "", ".nodeset v(vmid)=1.25\n")
     assert ".nodeset v(vmid)=1.25" in include and f"tran 1n {trim.FE_READ:.6g} 0 5n" in include
     assert f"Vsmp smps 0 pwl(0 {{dvdd}} {trim.FE_SAMPLE:.6g} " in include
+
+
+TOY = """toy comparator: a linear preamplifier and a latch that decides on its output
+.include trim_cmp_run.spice
+Vvcm vcm 0 1.146
+Vbot bots 0 pulse(0 0 0 2n 2n 1 2)
+Rbot bots bot 1k
+Cbot bot 0 1p
+Etop top vcm bot 0 0.95
+Rt4 t4s t4 1k
+Rt3 t3s t3 1k
+Rt2 t2s t2 1k
+Rt1 t1s t1 1k
+Rt0 t0s t0 1k
+Rcal cals cal 1k
+Xcmp top vcm t4 t3 t2 t1 t0 cal compb toy
+.subckt toy inp inn t4 t3 t2 t1 t0 cal compb
+Xtd inn string
+Bk k 0 v = 16 * u(v(t4) - 0.6) + 8 * u(v(t3) - 0.6) + 4 * u(v(t2) - 0.6) + 2 * u(v(t1) - 0.6) + u(v(t0) - 0.6)
+Bc c 0 v = u(v(cal) - 0.6)
+Bva va 0 v = v(inn) - {segment} * (v(k) + 1 - v(c))
+Bvb vb 0 v = v(inn) - {segment} * (32 - v(k))
+Bdm dm 0 v = -2.7 * (v(inp) - v(inn)) + 1.35 * (v(vb) - v(va))
+Bdp dp 0 v = 2.7 * (v(inp) - v(inn)) - 1.35 * (v(vb) - v(va))
+Bq compb 0 v = 1.2 * u(v(dm) - v(dp) - ({level} + {shift} * (1 - v(c))))
+.ends toy
+.subckt string t0
+{string}
+.ends string
+.end
+"""
+
+
+def toy_comparator(folder, monkeypatch, level, shift):
+    """The bench's search on a comparator whose latch decides at preamplifier output LEVEL while calibrating and
+    LEVEL + SHIFT in conversion, with a main gain of 5.4, a trim gain of 0.5 and a top-plate gain of 0.95."""
+    string = "\n".join(f"R{k} t{k} t{k + 1} 1k" for k in range(32)) + "\nRb t32 0 800k"
+    segment = 1.146 / 832
+    deck = TOY.format(segment=segment, level=level, shift=shift, string=string)
+    monkeypatch.setattr(trim, "deck", lambda name: deck)
+    (folder / "models.spice").write_text("* none\n")
+    (folder / ".spiceinit").write_text("set numdgt=10\nset num_threads=1\n")
+    found, width, inputs, preamp, _ = trim.comparator(str(folder), str(folder / "models.spice"),
+                                                      str(folder / "models.spice"), "", 1.2, trim.PLAN)
+    return found, width, 31 * segment
+
+
+@pytest.mark.parametrize("level, shift", [(-1e-3, 0.0), (2e-3, 0.0), (-1e-3, 0.34e-3), (2e-3, -0.34e-3)])
+def test_search_finds_the_toy_thresholds(tmp_path, monkeypatch, level, shift):
+    found, width, trim_input = toy_comparator(tmp_path, monkeypatch, level, shift)
+    expected16 = -level / 5.4
+    expected31 = (2.7 * trim_input - level - shift) / 5.4
+    assert abs(found[(16, 1)] - expected16) <= width[(16, 1)] / 2 + 1e-9
+    assert width[(16, 1)] == pytest.approx(0.95 * 6e-3 / 128, rel=1e-2)
+    assert abs(found[(31, 0)] - expected31) <= width[(31, 0)] / 2 + 1e-9
+    # a latch level that moved by 1.3 grid steps between the codes costs the third decision's halving
+    assert width[(31, 0)] == pytest.approx(0.95 * (1.6e-3 / 32) / (1 if shift else 2), rel=1e-2)
+
+
+def test_search_fails_when_the_latch_level_moved_too_far(tmp_path, monkeypatch):
+    with pytest.raises(ts.MeasureError, match="did not bracket"):
+        toy_comparator(tmp_path, monkeypatch, -1e-3, 0.8e-3)
