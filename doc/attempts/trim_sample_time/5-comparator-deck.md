@@ -23,15 +23,16 @@ bracket. The operating-point sweep steps through the states in Gray code, one le
 | `option reltol=1e-3`, `1e-2` with trtol 30, or chgtol 1e-12 with abstol 1e-9, set by the control block 4 ns after each ck edge and reset at the next read | no effect: the three runs agree to the last digit, so an option set between stop and resume does not reach the paused transient; 33.5 s against 33.0 s | comparator deck, tt, nominal |
 | maximum step 10 ns or 20 ns instead of 5 ns | 29.1 and 29.4 s against about 30 s, but the points read before any ck move: threshold at 10000 +15 and -6 uV, the main gain 1.4 % at 20 ns | the same |
 | the later code's prediction read at T_READ_V of the cycle in which the trim moves | 0.28 mV off: the trim inputs settle with a time constant of about 40 ns and the preamplifier's output was 1.5 mV short of its final value | the same |
-| two decisions for 11111 (nearest grid point and its neighbour) | the prediction missed by 19 to 20 uV at tt, slow and fast, against a margin of 24 uV: too little | signoff sim trim, tt, slow, fast, nominal |
-| three decisions for 11111 (kept) | thresholds at 11111 12 uV above the old ones, every other figure within 0.1 % | the same, and tt samples 1 and 2 |
-| Gray-code sweep (kept) | 2466 against 2833 iterations for the sweep alone; 10 against 18 gmin-stepping points in sample 2 | comparator deck, tt, nominal and sample 2 |
+| two decisions for 11111 (nearest grid point and its neighbour) | they bracket only a threshold within half a step (24 uV) of the prediction, which missed the thresholds found by 7 to 22 uV: too little margin | signoff sim trim, tt, slow and fast nominal, tt samples 1 and 2 |
+| three decisions for 11111 (kept) | thresholds at 11111 12 uV above the old ones, every other figure within 0.1 % | signoff sim trim, tt, nominal and samples 1 and 2 |
+| Gray-code sweep (kept) | 2466 against 2833 iterations for the sweep alone at tt, nominal; gmin stepping at 6 and 9 points against 12 and 18 in samples 1 and 2 | comparator deck, tt |
 | the sweep from 0 up to 63 (before) | ngspice refused the breakpoint of the first stop after it, because the sweep leaves 63 as the time, with a warning on stderr that once split a mux line of the log | signoff sim trim, tt, sample 2 |
 
 The 15 s aimed at is not met. Ten decisions remain, seven of them the bisection at 10000, which no figure read
-before any ck can shorten: the latch level varies by 2.2 mV (one sigma) at the preamplifier's output between
-samples. The latch's early imbalance was looked at as a finer reading. Read at a fixed 2.75 ns after ck rises,
-it is linear only within about 1 mV of the latch level, and the instant moves with the corner. Read where the
+before any ck can shorten: the latch pair's mismatch alone moves the latch level by 2.2 mV (one sigma) at the
+preamplifier's output, 7.6 mV in sample 1. The latch's early imbalance was looked at as a finer reading. Read at a fixed 2.75 ns after ck rises,
+it is linear only within about 1 mV of the latch level, and that instant follows the delays of the ck buffer
+and lvlup, which change with the corner. Read where the
 common mode of its outputs crosses 0.2 to 1.0 V, it is linear over several millivolts but crosses zero 0.04 to
 0.3 mV from the latch level (8 to 55 uV at the top plate), more than half the finest step at 10000, before any
 mismatch of the regenerating pairs. It was not used.
@@ -69,5 +70,5 @@ Figures before and after (`signoff sim signoff/sar10.toml trim --corner tt --sam
 At tt, nominal, the thresholds are nearly equal from step to step, so step_max_code and step_min_code (3 and 9
 before, 13 and 16 after) name steps that differ in the fifth digit. The nominal runs at slow and fast solve:
 thresholds +0.030 and +21.758 mV at slow, +0.283 and +20.663 mV at fast, cal_code 16 and 17, the 11111
-prediction 19 and 20 uV off. `signoff sim signoff/sar10.toml model --corner tt --samples 0` gives every figure as
+prediction 19 and 21 uV off. `signoff sim signoff/sar10.toml model --corner tt --samples 0` gives every figure as
 before, trim_residual_mv -0.66499 and trim_cal_code 17.
