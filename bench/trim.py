@@ -20,6 +20,8 @@ T_READ_V = 120e-9
 T_CK = 130e-9
 T_CK_HIGH = 95e-9
 EDGE = 2e-9
+# the run's last decision is read 30 ns after its ck rises: no decision follows, so the run ends before the reset
+T_READ_LAST = T_CK + 30e-9
 BITS = {k: [(k >> b) & 1 for b in (4, 3, 2, 1, 0)] for k in range(ts.CODES)}
 CONTROLS = ("t4", "t3", "t2", "t1", "t0", "cal")
 WEIGHTS = (16, 8, 4, 2, 1, 32)
@@ -266,7 +268,10 @@ def control_search(plan, dvdd):
             add("let dda = dd")
             continue
         add("delete all")
-        add(f"stop when time > {start + T_READ_Q:.9g}")
+        if code < 0:
+            add(f"stop when time > {start - CYCLE + T_READ_LAST:.9g}")
+        else:
+            add(f"stop when time > {start + T_READ_Q:.9g}")
         add("resume")
         if n == 1:
             add(f"alter @vbot[pulse] = [ 0 {GAIN_STEP:.6g} {start + T_RAMP:.9g} {EDGE:.3g} {EDGE:.3g} 1 2 ]")
@@ -423,7 +428,7 @@ def bit_source(name, weight, first, dvdd):
 
 def include_cmp(header, netlist, stdinc, dvdd, plan, solver=SOLVERS[0]):
     run = cycles(plan)
-    t_end = len(run) * CYCLE + T_READ_Q + 5e-9
+    t_end = (len(run) - 1) * CYCLE + T_READ_LAST + 5e-9
     ck = [(0.0, 0.0)]
     for i, (_, _, index) in enumerate(run):
         if index < 0:
@@ -546,11 +551,13 @@ def check_log(text, returncode, where="ngspice"):
 
 
 def check_timing(plan, decisions):
-    """Each decision must have been read at its own stop, the cycle after its ck; q holds the decision from ck's
-    fall until the next ck, so a stop at the cycle boundary, up to T_READ_Q early, reads the same decision."""
+    """Each decision must have been read at its own stop, the cycle after its ck, and the run's last one
+    T_READ_LAST into its own cycle; q holds the decision from shortly after ck rises until the next ck, so a stop
+    up to T_READ_Q early reads the same decision."""
+    run = cycles(plan)
     due = {}
-    for i, (code, cal, index) in enumerate(cycles(plan)):
-        due[(code, cal, index)] = (i + 1) * CYCLE + T_READ_Q
+    for i, (code, cal, index) in enumerate(run):
+        due[(code, cal, index)] = (i + 1) * CYCLE + T_READ_Q if i < len(run) - 1 else i * CYCLE + T_READ_LAST
     for code, cal, _, _, n, _ in plan:
         got = decisions.get((code, cal), [])
         if len(got) != n:

@@ -306,7 +306,9 @@ def test_later_codes_are_searched_about_the_latch_level():
 
 def test_check_timing_catches_a_late_read():
     plan = trim.PLAN
-    due = [(i + 1) * trim.CYCLE + trim.T_READ_Q for i, c in enumerate(trim.cycles(plan)) if c[2] >= 0]
+    run = trim.cycles(plan)
+    due = [(i + 1) * trim.CYCLE + trim.T_READ_Q for i, c in enumerate(run) if c[2] >= 0]
+    due[-1] = (len(run) - 1) * trim.CYCLE + trim.T_CK + 30e-9                   # the last before its reset
     keys = [(c[0], c[1], c[2]) for c in trim.cycles(plan) if c[2] >= 0]
     decisions = {}
     for (code, cal, index), t in zip(keys, due):
@@ -320,6 +322,11 @@ def test_check_timing_catches_a_late_read():
     short = {k: v[:-1] for k, v in decisions.items()}
     with pytest.raises(ts.MeasureError):
         trim.check_timing(plan, short)
+    after = {k: list(v) for k, v in decisions.items()}
+    index, a, vd, q, t = after[(31, 0)][-1]
+    after[(31, 0)][-1] = (index, a, vd, q, len(run) * trim.CYCLE + trim.T_READ_Q)   # read after the reset
+    with pytest.raises(ts.MeasureError):
+        trim.check_timing(plan, after)
 
 
 def test_main_fails_without_its_environment(monkeypatch):

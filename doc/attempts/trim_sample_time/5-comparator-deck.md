@@ -16,7 +16,9 @@ grid point nearest to it, the second at its neighbour on the side that the first
 the bracket or, where the threshold lies beyond, takes the next grid point. The grid is the old one, so the
 threshold at 11111 lies within a quarter of the old final bracket (12 uV) of the old value, with half the
 bracket. The operating-point sweep steps through the states in Gray code, one level shifter at a time, and from
-63 down to 0.
+63 down to 0. The run's last decision is read 30 ns after its ck rises, and the run ends there: no decision
+follows, so the latch's reset and the rest of that cycle (about 90 time points) are not simulated. This also
+shortens the model bench's comparator run.
 
 | Change | Figure | Run |
 |---|---|---|
@@ -26,6 +28,7 @@ bracket. The operating-point sweep steps through the states in Gray code, one le
 | two decisions for 11111 (nearest grid point and its neighbour) | they bracket only a threshold within half a step (24 uV) of the prediction, which missed the thresholds found by 7 to 22 uV: too little margin | signoff sim trim, tt, slow and fast nominal, tt samples 1 and 2 |
 | three decisions for 11111 (kept) | thresholds at 11111 12 uV above the old ones, every other figure within 0.1 % | signoff sim trim, tt, nominal and samples 1 and 2 |
 | Gray-code sweep (kept) | 2466 against 2833 iterations for the sweep alone at tt, nominal; gmin stepping at 6 and 9 points against 12 and 18 in samples 1 and 2 | comparator deck, tt |
+| the last decision read 30 ns after its ck rises, the run ending there (kept) | the same decisions at tt, nominal, with all codes and with the first code alone | comparator deck, tt, nominal |
 | the sweep from 0 up to 63 (before) | ngspice refused the breakpoint of the first stop after it, because the sweep leaves 63 as the time, with a warning on stderr that once split a mux line of the log | signoff sim trim, tt, sample 2 |
 
 The 15 s aimed at is not met. Ten decisions remain, seven of them the bisection at 10000, which no figure read
@@ -42,14 +45,15 @@ two runs side by side on the shared machine):
 
 | Run | Before | After |
 |---|---|---|
-| trim, tt, nominal (15 and 13 cycles) | 57.0 s and 50.8 s; 4726 time points, 16824 transient and 3040 other iterations | 47.3 s and 44.4 s; 3969 time points, 14083 and 2597 |
-| trim, tt, sample 2 | 69.8 s; 4518 time points, 16329 and 10165 | 49.1 s; 3825 time points, 13780 and 5520 |
-| model, tt, nominal (the first code alone, 9 cycles) | 32.2 s; 2752 time points, 9739 and 3040 | 31.1 s; 2752 time points, 9739 and 2597 |
+| trim, tt, nominal (15 and 13 cycles, the last one cut) | 43.2 s; 4726 time points, 16824 transient and 3040 other iterations | 35.7 s; 3827 time points, 13571 and 2597 |
+| the same, a second pair, before the last cycle was cut | 57.0 s and 50.8 s | 47.3 s and 44.4 s; 3969 time points |
+| trim, tt, sample 2, before the last cycle was cut | 69.8 s; 4518 time points, 16329 and 10165 | 49.1 s; 3825 time points, 13780 and 5520 |
+| model, tt, nominal (the first code alone, 9 cycles) | 23.6 s; 2752 time points, 9739 and 3040 | 22.0 s; 2611 time points, 9228 and 2597 |
 
 The machine ran other simulations at a load of about 4, which raised every time against the 32.5 s measured
-before at tt; the pairs compare with each other. The deck takes 12 to 17 % less CPU at tt, nominal (about
-27 s against 32.5 s on a quiet machine), and 30 % less in sample 2, where the Gray-code sweep halved the
-operating-point iterations.
+before at tt; each pair compares within itself. The deck takes 17 % less CPU at tt, nominal (about 27 s against
+32.5 s on a quiet machine), about 30 % less in sample 2, where the Gray-code sweep halved the operating-point
+iterations, and 7 % less in the model bench.
 
 Figures before and after (`signoff sim signoff/sar10.toml trim --corner tt --samples 0` and `--samples 2`):
 
