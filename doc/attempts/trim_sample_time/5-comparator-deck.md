@@ -22,7 +22,7 @@ shortens the model bench's comparator run.
 
 | Change | Figure | Run |
 |---|---|---|
-| `option reltol=1e-3`, `1e-2` with trtol 30, or chgtol 1e-12 with abstol 1e-9, set by the control block 4 ns after each ck edge and reset at the next read | no effect: the three runs agree to the last digit, so an option set between stop and resume does not reach the paused transient; 33.5 s against 33.0 s | comparator deck, tt, nominal |
+| `option reltol=1e-3`, `1e-2` with trtol 30, or chgtol 1e-12 with abstol 1e-9, set by the control block 4 ns after ck rises and reset where q is read | no effect: the three runs agree to the last digit, so an option set between stop and resume does not reach the paused transient; 33.5 s against 33.0 s | comparator deck, tt, nominal |
 | maximum step 10 ns or 20 ns instead of 5 ns | 29.1 and 29.4 s against about 30 s, but the points read before any ck move: threshold at 10000 +15 and -6 uV, the main gain 1.4 % at 20 ns | the same |
 | the later code's prediction read at T_READ_V of the cycle in which the trim moves | 0.28 mV off: the trim inputs settle with a time constant of about 40 ns and the preamplifier's output was 1.5 mV short of its final value | the same |
 | two decisions for 11111 (nearest grid point and its neighbour) | they bracket only a threshold within half a step (24 uV) of the prediction, which missed the thresholds found by 7 to 22 uV: too little margin | signoff sim trim, tt, slow and fast nominal, tt samples 1 and 2 |
