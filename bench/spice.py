@@ -86,25 +86,29 @@ def run_side_by_side(folders, name, texts=None):
             if text is not None:
                 with open(path, "w") as f:
                     f.write(text)
+            # stderr has a file of its own: unbuffered, it would split the lines of the buffered stdout
             log = open(os.path.join(folder, name + ".log"), "w")
-            processes.append((subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                               stderr=subprocess.STDOUT), log, folder))
+            err = open(os.path.join(folder, name + ".err"), "w")
+            processes.append((subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=err),
+                              log, err))
         walls = [None] * len(processes)
         while None in walls:
-            for i, (process, log, folder) in enumerate(processes):
+            for i, (process, log, err) in enumerate(processes):
                 if walls[i] is None and process.poll() is not None:
                     walls[i] = time.time() - start
                     log.close()
-                    with open(log.name) as f:
-                        check_log(f.read(), process.returncode, log.name)
+                    err.close()
+                    with open(log.name) as f, open(err.name) as g:
+                        check_log(f.read() + "\n" + g.read(), process.returncode, log.name)
             if None in walls:
                 time.sleep(0.2)
     finally:
-        for process, log, _ in processes:
+        for process, log, err in processes:
             if process.poll() is None:
                 process.terminate()
                 process.wait()
             log.close()
+            err.close()
     results = []
     for (process, log, _), wall in zip(processes, walls):
         with open(log.name) as f:

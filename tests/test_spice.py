@@ -66,3 +66,12 @@ def test_a_missing_deck_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, 'cat "$2" || exit 1\n')
     with pytest.raises(spice.MeasureError):
         spice.run(str(tmp_path), "absent")
+
+
+def test_an_error_on_stderr_fails_and_stays_out_of_the_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "value = 1"\necho "Error: unknown subckt" >&2\n')
+    with pytest.raises(spice.MeasureError, match="unknown subckt"):
+        spice.run(str(tmp_path), "deck", "title\n")
+    fake_ngspice(tmp_path, monkeypatch, 'echo "value = 1"\necho "Warning: redefinition" >&2\n')
+    text, _ = spice.run(str(tmp_path), "deck", "title\n")
+    assert text == "value = 1\n"
