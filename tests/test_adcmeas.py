@@ -1,8 +1,6 @@
 import math
 import os
-import subprocess
-import sys
-import time
+import re
 
 import numpy as np
 import pytest
@@ -134,7 +132,8 @@ def test_garbled_log_gives_no_figures():
         adc.figures([(values, adc.schedule())], 2.5)
 
 
-def run_values(plan, codes, first=1, excursions=(0.2, -0.1, 0.3, -0.25), trim=16, cal_cycles=48, current_ma=0.8):
+def run_values(plan, codes, first=1, excursions=(0.2, -0.1, 0.3, -0.25), trim=16, cal_cycles=48, current_ma=0.8,
+               recal_trim=None, recal_cycles=48):
     """Printed values of one made-up run with the given codes; each input is the value adc applies."""
     values = {"tcal1": plan["releases"][0] + (cal_cycles - 0.24) * PERIOD}
     for k, (vin, code) in enumerate(zip(plan["inputs"], codes), start=1):
@@ -142,8 +141,13 @@ def run_values(plan, codes, first=1, excursions=(0.2, -0.1, 0.3, -0.25), trim=16
         values[f"tv{k}"] = values["tcal1"] + 16 * k * PERIOD
         for b in range(10):
             values[f"c{k}b{b}"] = float((code >> b) & 1)
-    for b in range(5):
-        values[f"tr1b{b}"] = float((trim >> b) & 1)
+    trims = [trim]
+    if len(plan["releases"]) == 2:
+        values["tcal2"] = plan["releases"][1] + (recal_cycles - 0.24) * PERIOD
+        trims.append(trim if recal_trim is None else recal_trim)
+    for n, code in enumerate(trims, start=1):
+        for b in range(5):
+            values[f"tr{n}b{b}"] = float((code >> b) & 1)
     # drawn from the supply: negative in ngspice
     values["qdd"] = -current_ma * 1e-3 * (values[f"tv{len(codes)}"] - values["tcal1"])
     values["vrefm"] = 2.5
@@ -152,13 +156,12 @@ def run_values(plan, codes, first=1, excursions=(0.2, -0.1, 0.3, -0.25), trim=16
     return values
 
 
-def known_run(codes, **second):
-    """The adc bench's two runs, with the codes in the order of INPUTS; keywords change the second run."""
+def known_run(codes, which=1, **keywords):
+    """The adc bench's two runs, with the codes in the order of INPUTS; keywords change run `which` (0-based)."""
     runs = []
-    for n, inputs in enumerate(adc.RUNS):
-        plan = adc.schedule(inputs)
-        part = [codes[adc.INPUTS.index(v)] for v in inputs]
-        runs.append((run_values(plan, part, **(second if n == 1 else {})), plan))
+    for n, plan in enumerate(adc.plans()):
+        part = [codes[adc.INPUTS.index(v)] for v in plan["inputs"]]
+        runs.append((run_values(plan, part, **(keywords if n == which else {})), plan))
     return runs
 
 
@@ -184,24 +187,22 @@ def test_figures_from_a_known_run():
 
 
 def test_runs_combine_their_worst_and_their_mean():
-    # the second run calibrates slower, with another trim code, draws 1.2 mA over the same time and goes further
-    # beyond both rails; then the same numbers in the first run
-    f = adc.figures(known_run([41, 512, 983, 512], excursions=(0.25, -0.05, 0.1, -0.4), trim=18, cal_cycles=50,
-                              current_ma=1.2), 2.5)
-    assert (f["trim_cal1"], f["run2_trim_cal1"]) == (16, 18)
+    # the second run calibrates slower, with another trim code, draws 1.2 mA and goes further beyond both rails;
+    # then the same numbers in the first run
+    changes = dict(excursions=(0.25, -0.05, 0.1, -0.4), trim=18, cal_cycles=50, current_ma=1.2)
+    f = adc.figures(known_run([41, 512, 983, 512], **changes), 2.5)
+    assert (f["trim_cal1"], f["trim_cal2"], f["run2_trim_cal1"]) == (16, 16, 18)
     assert f["cal_cycles"] == 50
+    # 32 cycles at 0.8 mA and 32 at 1.2 mA
     assert f["iavdd_ma"] == pytest.approx(1.0)
     assert (f["bufout_over_mv"], f["bufout_under_mv"]) == pytest.approx((250.0, 100.0))
     assert (f["bus_over_mv"], f["bus_under_mv"]) == pytest.approx((300.0, 400.0))
-    (first, plan1), (second, plan2) = known_run([41, 512, 983, 512], excursions=(0.25, -0.05, 0.1, -0.4), trim=18,
-                                                cal_cycles=50, current_ma=1.2)
-    f = adc.figures([(first, plan1), (second, plan2)], 2.5)
-    g = adc.figures([(second, plan1), (first, plan2)], 2.5)
-    assert g["cal_cycles"] == f["cal_cycles"]
-    assert g["iavdd_ma"] == pytest.approx(f["iavdd_ma"])
+    g = adc.figures(known_run([41, 512, 983, 512], which=0, **changes), 2.5)
+    assert (g["trim_cal1"], g["run2_trim_cal1"]) == (18, 16)
+    assert g["cal_cycles"] == 50
+    assert g["iavdd_ma"] == pytest.approx(1.0)
     for name in ("bufout_over_mv", "bufout_under_mv", "bus_over_mv", "bus_under_mv"):
         assert g[name] == pytest.approx(f[name])
-    assert (g["trim_cal1"], g["run2_trim_cal1"]) == (18, 16)
 
 
 def test_conversions_keep_their_numbers_whatever_run_makes_them():
@@ -240,139 +241,138 @@ def test_figures_fail_on_a_missing_excursion_or_run():
         adc.figures([], 2.5)
 
 
-def recal_values(first_cycles, second_cycles, first_trim, second_trim):
-    plan = adc.schedule(recal=True)
-    values = {"tcal1": plan["releases"][0] + (first_cycles - 0.2) * PERIOD,
-              "tcal2": plan["releases"][1] + (second_cycles - 0.2) * PERIOD}
-    for n, trim in ((1, first_trim), (2, second_trim)):
-        for b in range(5):
-            values[f"tr{n}b{b}"] = float((trim >> b) & 1)
-    return plan, values
-
-
-def test_recal_figures_known_answers():
-    plan, values = recal_values(47, 49, 17, 18)
-    f = adc.recal_figures(values, plan)
+def test_recalibration_known_answers():
+    # the recalibration finds 17 after 16 at power-up, and is the slowest calibration
+    f = adc.figures(known_run([40, 512, 983, 512], which=0, recal_trim=17, recal_cycles=49), 2.5)
     assert f["trim_shift_codes"] == 1
+    assert (f["trim_cal1"], f["trim_cal2"]) == (16, 17)
     assert f["cal_cycles_after_short_reset"] == 49
     assert f["cal_cycles"] == 49
 
 
-def test_recal_figures_both_orders():
-    # the second trim below the first, and the first calibration the slower
-    plan, values = recal_values(50, 47, 18, 16)
-    f = adc.recal_figures(values, plan)
+def test_recalibration_both_orders():
+    # a lower code after the short reset, and a power-up calibration slower than the recalibration
+    f = adc.figures(known_run([40, 512, 983, 512], which=0, trim=18, cal_cycles=50, recal_trim=16,
+                              recal_cycles=47), 2.5)
     assert f["trim_shift_codes"] == -2
     assert f["cal_cycles_after_short_reset"] == 47
     assert f["cal_cycles"] == 50
+    # the other run the slowest
+    f = adc.figures(known_run([40, 512, 983, 512], which=1, cal_cycles=51), 2.5)
+    assert f["cal_cycles"] == 51
 
 
-def test_recal_from_a_log():
+def test_recalibration_missing_fails():
+    runs = known_run([40, 512, 983, 512])
+    del runs[adc.RECAL_RUN][0]["tcal2"]
+    with pytest.raises(am.MeasureError):
+        adc.figures(runs, 2.5)
+    runs = known_run([40, 512, 983, 512])
+    del runs[adc.RECAL_RUN][0]["tr2b3"]
+    with pytest.raises(am.MeasureError):
+        adc.figures(runs, 2.5)
+    # a second calibration before its reset release
+    runs = known_run([40, 512, 983, 512])
+    runs[adc.RECAL_RUN][0]["tcal2"] = runs[adc.RECAL_RUN][1]["releases"][1] - PERIOD
+    with pytest.raises(am.MeasureError):
+        adc.figures(runs, 2.5)
+    # no run that calibrates again
+    runs = known_run([40, 512, 983, 512])
+    plan = dict(runs[adc.RECAL_RUN][1], releases=runs[adc.RECAL_RUN][1]["releases"][:1])
+    runs[adc.RECAL_RUN] = (runs[adc.RECAL_RUN][0], plan)
+    with pytest.raises(am.MeasureError):
+        adc.figures(runs, 2.5)
+
+
+def test_recalibration_from_a_log():
+    plan = adc.plans()[adc.RECAL_RUN]
     values = am.parse_values(open(os.path.join(CASES, "adc_recal_log.txt")).read())
-    f = adc.recal_figures(values, adc.schedule(recal=True))
-    assert (f["trim_cal1"], f["trim_cal2"]) == (17, 18)
-    assert f["trim_shift_codes"] == 1
-    assert f["cal_cycles_after_short_reset"] == 48
-
-
-def test_recal_garbled_log_fails():
+    trims, cycles = adc.calibration_figures(values, plan["releases"])
+    assert trims == [17, 17]
+    assert cycles == [48, 48]
     values = am.parse_values(open(os.path.join(CASES, "adc_recal_log_garbled.txt")).read())
     with pytest.raises(am.MeasureError):
-        adc.recal_figures(values, adc.schedule(recal=True))
+        adc.calibration_figures(values, plan["releases"])
 
 
 def test_schedule_is_consistent():
     assert adc.INPUTS == [0.1, 1.25, 2.4, adc.MID_CENTRE]
+    assert sorted(v for inputs in adc.RUNS for v in inputs) == sorted(adc.INPUTS)
     k_cal = adc.cal_done_edge(adc.first_release_edge())
-    first, second = (adc.schedule(inputs) for inputs in adc.RUNS)
-    assert [v for _, v in first["vin"]] == [0.1, 1.25]               # one step per conversion, in order
-    assert [v for _, v in second["vin"]] == [0.1, 2.4, adc.MID_CENTRE]
+    first, second = adc.plans()
+    # one step per conversion, in order, and the first run's 2.4 V after its last valid
+    assert [v for _, v in first["vin"]] == [0.1, 1.25, 2.4]
+    assert first["vin"][1][0] == pytest.approx(adc.edge(k_cal + 10) + 10e-9)
+    assert first["vin"][2][0] == pytest.approx(adc.edge(k_cal + 32) + 10e-9)
     # the second run's first input comes while the inmux holds vmid, its second in cycle 9 of its first conversion
+    assert [v for _, v in second["vin"]] == [0.1, 2.4, adc.MID_CENTRE]
     assert adc.RELEASE_TIME < second["vin"][1][0] < adc.edge(k_cal)
     assert second["vin"][2][0] == pytest.approx(adc.edge(k_cal + 10) + 10e-9)
+    assert second["t_end"] == second["conversions_end"]
     for plan in (first, second):
         times = [t for t, _ in plan["vin"]]
         assert times == sorted(times)
         assert plan["rst"][0][1] == 0 and plan["rst"][-1][1] == 1
-        assert plan["t_end"] == pytest.approx(adc.edge(k_cal + 32) + PERIOD)
+        assert plan["releases"][0] == adc.RELEASE_TIME
+        assert plan["conversions_end"] == pytest.approx(adc.edge(k_cal + 32) + PERIOD)
+    # reset released 60 ns after the 12th rising edge, the 4th past the 2 us ramp
+    assert adc.RELEASE_TIME == pytest.approx(3.06e-6)
+    assert k_cal == 13 + 1 + 46
     # the mid-scale input sits at the centre of code 512's bin
     assert adc.MID_CENTRE == pytest.approx(1.25 + 0.5 * 2.5 / 1024)
     with pytest.raises(ValueError):
         adc.schedule([])
 
 
-def fake_ngspice(folder, monkeypatch):
-    """An ngspice on PATH that fails on a deck holding 'fail' and otherwise sleeps as long as the deck says."""
-    path = folder / "ngspice"
-    path.write_text("#!/bin/sh\ngrep -q fail \"$2\" && exit 1\necho started\nexec sleep $(cat \"$2\")\n")
-    path.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-
-
-def run_folders(tmp_path, decks):
-    folders = []
-    for n, text in enumerate(decks, start=1):
-        folder = tmp_path / f"run{n}"
-        folder.mkdir(parents=True)
-        (folder / "adc.sp").write_text(text)
-        folders.append(str(folder))
-    return folders
-
-
-def test_simulate_runs_side_by_side(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch)
-    folders = run_folders(tmp_path, ["2", "2"])
-    start = time.time()
-    walls = adc.simulate(folders, "adc.sp", "adc.log")
-    assert time.time() - start < 3.5
-    assert all(wall is not None and wall >= 2 for wall in walls)
-    assert open(os.path.join(folders[1], "adc.log")).read() == "started\n"
-
-
-def test_a_terminated_bench_stops_its_runs(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch)
-    folders = run_folders(tmp_path, ["30", "30"])
-    code = ("import signal, sys; from bench import adc; "
-            f"signal.signal(signal.SIGTERM, lambda s, f: sys.exit(1)); adc.simulate({folders!r}, 'adc.sp', 'adc.log')")
-    bench = subprocess.Popen([sys.executable, "-c", code], cwd=ROOT)
-    time.sleep(1.5)
-    runs = [int(pid) for pid in subprocess.run(["pgrep", "-P", str(bench.pid)], capture_output=True,
-                                               text=True).stdout.split()]
-    assert len(runs) == 2
-    bench.terminate()
-    assert bench.wait(timeout=10) == 1
-    for pid in runs:
-        with pytest.raises(ProcessLookupError):
-            os.kill(pid, 0)
-
-
-def test_a_failed_run_fails_and_stops_the_other(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch)
-    for decks in (["fail", "30"], ["30", "fail"]):
-        folders = run_folders(tmp_path / decks[0], decks)
-        start = time.time()
-        assert adc.simulate(folders, "adc.sp", "adc.log") == [None, None]
-        assert time.time() - start < 10
-
-
-def test_recal_schedule():
-    plan = adc.schedule(recal=True)
-    assert plan["inputs"] == []
+def test_recalibration_schedule():
+    plan = adc.plans()[adc.RECAL_RUN]
+    assert len(plan["inputs"]) == 2
     first, second = plan["releases"]
-    # the short reset lasts one cycle and cuts the 2.4 V conversion in its cycle 8
+    # the short reset lasts one cycle and cuts the next conversion, of 2.4 V, in its cycle 8
     lows = [t for (t, v), (_, w) in zip(plan["rst"], plan["rst"][1:]) if v == 1 and w == 0]
     assert len(lows) == 1
     assert second - lows[0] == pytest.approx(PERIOD, abs=2e-9)
     k_cal = adc.cal_done_edge(adc.first_release_edge())
-    assert lows[0] == pytest.approx(adc.edge(k_cal + 9) + 10e-9)
-    assert plan["vin"][-1][1] == 2.4 and plan["vin"][-1][0] < adc.edge(k_cal)
-    assert first < second < plan["t_end"]
+    assert lows[0] == pytest.approx(adc.edge(k_cal + 32 + 9) + 60e-9)
+    assert plan["vin"][-1][1] == 2.4 and plan["vin"][-1][0] < lows[0]
+    assert first < plan["conversions_end"] < second < plan["t_end"]
+    # the second calibration is done 47 edges after the one that sees the release, and the run ends a cycle later
+    assert plan["t_end"] == pytest.approx(adc.edge(k_cal + 32 + 9 + 2 + 47) + PERIOD)
+    assert [len(p["releases"]) for p in adc.plans()].count(2) == 1
 
 
-def test_failed_log_is_caught():
-    assert adc.failed("doAnalyses: TRAN:  Timestep too small; time = 1.7e-05\n")
-    assert adc.failed("tv1 = 1\nError: measure  c1b6  find: no such vector\n")
-    assert not adc.failed("tv1 = 1.7e-05\nc1b9 = 0\n")
+def test_deck_matches_the_timing():
+    text = open(adc.DECK).read()
+    assert re.search(r"supply_ramp=(\S+)", text).group(1) == f"{adc.RAMP_TIME * 1e6:g}u"
+    clock = re.search(r"^Vclk clk 0 pulse\(0 \{dvdd\} 0 1n 1n (\S+)n (\S+)n\)$", text, re.M)
+    assert float(clock.group(2)) * 1e-9 == pytest.approx(PERIOD)
+    assert float(clock.group(1)) * 1e-9 == pytest.approx(PERIOD / 2 - 1e-9)
+    # the run folder's includes, the measures after the transient
+    lines = text.splitlines()
+    assert ".include adc_run.spice" in lines and ".include supplies.spice" in lines
+    assert lines.index(".include adc_measure.spice") > [n for n, line in enumerate(lines)
+                                                        if line.startswith("tran ")][0]
+    assert "tran 1n $tend 0 5n uic" in lines
+
+
+def test_run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    vvp = tmp_path / "x.vvp"
+    vvp.write_text("vvp")
+    plan = adc.plans()[adc.RECAL_RUN]
+    folder = tmp_path / "run1"
+    adc.write_run(str(folder), "/h/header.spice", "/h/cells.spice", str(vvp), plan, "0.1 V")
+    assert (folder / "sar_seq.vvp").read_text() == "vvp"
+    assert (folder / "adc.sp").read_text() == f"adc 0.1 V\n.include {adc.DECK}\n.end\n"
+    run = (folder / "adc_run.spice").read_text()
+    assert ".include /h/header.spice" in run and ".include /h/cells.spice" in run
+    assert f"set tend={plan['t_end']:.9g}" in run
+    # the reset pulse at dvdd level: low, high, low for one cycle, high
+    assert "{0*dvdd}" in run and run.count("{1*dvdd}") == 3
+    measure = (folder / "adc_measure.spice").read_text()
+    assert "meas tran tcal2 when v(mcald)=0.5 rise=2" in measure
+    assert f"to={plan['conversions_end']:.6g}" in measure
+    assert (folder / ".spiceinit").exists()
 
 
 def test_previous_inputs_follow_the_runs():
@@ -480,12 +480,43 @@ def test_sine_source_waits_at_the_power_up_level():
     assert _source_value(plan, t) == pytest.approx(adc.sine_at(adc.SINE_RUNS["peaks"], t)[0], abs=2e-5)
 
 
-def test_sine_runs_measure_the_sampling_instant():
+def test_sine_runs_measure_the_sampling_instant(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
     plan = adc.sine_schedule(adc.SINE_RUNS["steepest"])
     plan["sample_level"] = 1.65
     lines = adc.measures(plan)
     assert f"meas tran tsm1 when v(xana.xtop.sn)=1.65 fall=1 td=$&te1" in lines
     assert "tsm4" in adc.prints(plan)
-    deck = adc.deck("h.spice", "n.spice", "/root", "s.vvp", plan)
-    assert "v(xana.xtop.sn)" in [line for line in deck.splitlines() if line.startswith("save ")][0]
+    run = adc.run_include("h.spice", "n.spice", plan)
+    assert "v(xana.xtop.sn)" in [line for line in run.splitlines() if line.startswith("save ")][0]
     assert not any("tsm" in line for line in adc.measures(adc.schedule()))
+
+
+def test_sine_model_takes_each_previous_sample():
+    # a memory error of 2.6 mV a volt of step: each peak sample's model error depends on the sample before it
+    from tests import test_model
+    params = test_model.ideal()
+    params["memory"]["error_v"] = [2.6e-3 * 2.3, -2.6e-3 * 2.3]
+    converter = test_model.quiet(params)
+    phase = adc.SINE_RUNS["peaks"]
+    values = {}
+    inputs = []
+    for j in range(adc.SINE_CONVERSIONS):
+        instant = adc.sampling_instant(j) + 3e-9
+        values[f"tsm{j + 1}"] = instant
+        inputs.append(adc.sine_at(phase, instant))
+        for b in range(10):
+            values[f"c{j + 1}b{b}"] = float((512 >> b) & 1)
+    out = adc.sine_figures({"peaks": (values, {"sine_phase": phase})}, 2.5, converter)
+    # the samples alternate between the peaks, so the steps after the first are about twice the amplitude
+    levels = [v for v, _ in inputs]
+    assert levels[0] - 1.25 == pytest.approx(adc.SINE_AMPLITUDE, abs=1e-3)
+    assert levels[1] - 1.25 == pytest.approx(-adc.SINE_AMPLITUDE, abs=1e-2)
+    previous = adc.AFTER_CALIBRATION
+    for j, (v, slope) in enumerate(inputs, start=1):
+        expected = float(converter.code_error_moving(v, slope, previous)[0])
+        assert out[f"peaks{j}_model_err_lsb"] == pytest.approx(expected, abs=1e-9)
+        previous = v
+    # a step of twice the amplitude, not of one amplitude from mid-scale, adds about 1.2 LSB of memory error
+    first = float(converter.code_error_moving(levels[1], inputs[1][1], adc.AFTER_CALIBRATION)[0])
+    assert abs(out["peaks2_model_err_lsb"] - first) >= 1
