@@ -6,16 +6,13 @@ TOP     ?= rrbuf
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCH   ?= adc
 
-.PHONY: all adc adc-recal adc-mismatch seq sim model plots sine trim-full trim-full-all crossings flow layout layout-png rulecheck test unit signoff lock clean
+.PHONY: all adc adc-mismatch seq sim model plots sine trim-full trim-full-all crossings flow layout layout-png rulecheck test unit signoff lock clean
 
 all: test
 
 # main job: the converter at tt, each input with its code and code error
 adc: layout
 	signoff sim signoff/sar10.toml adc --corner tt
-
-adc-recal: layout
-	signoff sim signoff/sar10.toml adc_recal --corner tt
 
 # 0.1, 1.25 and 2.4 V at slow on three fixed-seed mismatch samples
 # signoff runs the samples beside the nominal run, each as two ngspice runs: eight simulations at once.
