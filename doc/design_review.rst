@@ -53,7 +53,7 @@ Review of the plan
      - an nmos topsw with its gate at 1.2 V never closes
      - serious
      - Every AVDD-side control passes an lvlup in the block it drives; the DAC drivers share one for trk
-     - adc and adc_recal converting at every corner; startup
+     - adc converting and recalibrating at every corner; startup
    * - R6
      - The benches as first planned cost about 25 core-hours
      - sign-off in a 30-minute CI on 8 cores
@@ -97,7 +97,7 @@ Second review of the plan
      - inmux overlapping its two paths on a cal edge, and vmid sampled soon after release
      - serious
      - inmux is break-before-make and the sequencer tracks vmid for 40 cycles after release
-     - project row cal_repeat (adc_recal.trim_shift_codes within one code)
+     - project row cal_repeat (adc.trim_shift_codes within one code)
    * - 2
      - The SNDR row omits vcm recovery, and the transistor check picks points with no kick
      - the model without the sampled error after an input change

@@ -237,4 +237,25 @@
     the bench reads that instant in each conversion and takes the input and its slope there. Every code then
     agrees (doc/sine.md).
 
+## Sign-off cost
+
+58. **The front end's offset carried a start error of 50 uV.** The whole track load's operating point failed
+    Newton, gmin and source stepping and fell through to a 10 us transient operating point, which left the front
+    end off its DC state: 10 ns later the trim bench sampled 1.638 mV at tt where 1.692 mV is settled, and the
+    model bench 1632.5 uV against 1682.5 uV (reltol 1e-5 and 1 ns steps over the first 300 ns give 1682.0 uV from
+    either start). Cause: the drivers' break-before-make gates, the shifters' latches and the nodes between two
+    off devices give Newton no slope from zero. Fix: the decks start from nodesets, the track state's logic
+    levels (tb/track_nodesets.spice) and every node of a small operating point of the follower, its multiplexer,
+    vmid, vcm and the bias (tb/trim_start.spice); Newton then converges in 19 to 35 iterations at every corner,
+    and the front-end deck took 16 s against 54 to 64 s.
+59. **The shared log check failed every stop-and-resume deck.** ngspice prints 'simulation interrupted' at each
+    stop of the trim search, which the runner took for a stopped run. Fix: one such line is dropped for each
+    'condition met: stop' line before the check, so an interruption beyond them still fails.
+60. **A warning on stderr split a line of the trim bench's log** ('mux 1 23' in two pieces, and the run failed).
+    ngspice writes stderr unbuffered into the same file as its buffered stdout. Fix: stderr has a file of its
+    own, and the check reads both.
+61. **ngspice refused the first stop after the comparator deck's operating-point sweep** (a warning on stderr),
+    since a sweep from 0 up to 63 leaves 63 as the time. Fix: the sweep runs from 63 down, in Gray code, one
+    level shifter at a time, which also halves the points that need gmin stepping.
+
 Figures in this file are from the schematic unless marked extracted; each names its bench, or the trim or adc bench where none is named.
