@@ -248,3 +248,105 @@ Review of the first landing
      - ``make adc`` runs the adc part alone, with the model's block simulations beside it, and prints every
        figure with model_diff_lsb
      - README, Commands
+
+Review of the completed specification
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - The class-AB loop does not control rrbuf's output quiescent current
+     - DC sweep of rrbuf at tt: 114 uA at CM 0.1 V, 153 at 1.6 V, 216 at 3.1 V against 80 designed
+     - serious
+     - Not fixed yet: the floating pair's current, the fold's headroom and the control devices' lengths are the
+       next work on the buffer
+     - pending row rrbuf_quiescent; buf_ac prints the current over CM at every corner
+   * - N2
+     - CI cannot land on a 2-core machine
+     - CI of 7daec0d: 57.5 min and 363 core-minutes on 8 cores, about 170 min on 2
+     - serious
+     - The track load's decks start from the track state's nodesets and a small operating point, not from a
+       transient operating point. The comparator deck finds code 11111 in three decisions and sweeps its states
+       in Gray code. The short-reset recalibration follows the adc bench's conversions in place of a bench of its
+       own, and the adc bench converts in one run a corner. The bin centre near mid-scale moves to
+       ``make adc-centres``. Each change's figures are recorded against the ones before (doc/solver-check.md,
+       doc/attempts/)
+     - doc/bench-times.md; pending row ci_time where a figure is still missed
+   * - N3
+     - The reference is ideal and the macro states no requirement on it
+     - the benches feed vref through 1 Ohm from an ideal source
+     - moderate
+     - Not fixed yet: the next work states the source model and runs the benches through it
+     - pending row reference_source
+   * - N4
+     - The model leaves out the offset of a moving input where the pairs hand over
+     - model/sar10.py does not read offset_v, which the model bench measures
+     - moderate
+     - Not fixed yet: the model bench keeps measuring offset_v for the next work
+     - pending row model_moving_offset
+   * - N5
+     - The extraction carries no well capacitance
+     - the P pair's 930 um2 well gets 1.3 fF; the kit's well diodes on a copy of the extracted buf_ac deck at fast
+       took the phase margin from 61.37 to 60.62 deg
+     - moderate
+     - Not fixed yet: the row and its own check are the next work
+     - pending row rrbuf_well_capacitance
+   * - N6
+     - The trim coverage figure's worst pick and scale are untested
+     - offset / max(up, down) or offset / (2 min(up, down)) passed every test
+     - serious
+     - Tests with unequal excursions in both orders and exact values
+     - tests/test_trim.py, each mutation applied by hand and failing
+   * - N7
+     - Other mutations of the model's measurements pass
+     - the front end's offset sign swapped, kT/C doubled, the sine's previous sample taken as the next, adc.py's
+       sine path never updating its previous input
+     - moderate
+     - A known answer for each, with a nonzero offset and samples in both orders
+     - tests/test_modelsim.py, tests/test_model.py, tests/test_adcmeas.py, each mutation applied by hand and
+       failing
+   * - N8
+     - The main job and the other make targets fail on a fresh clone
+     - ``make adc`` ended in SIGNOFF ERROR before simulating, since build/rrbuf.gds was not built
+     - moderate
+     - Every target that simulates depends on ``layout``
+     - ``make adc`` from a fresh clone, recorded in the README
+   * - N9
+     - Claims the files do not back
+     - the datasheet's "every figure comes from signoff run", test_seqtb.py repeating signoff's faults check, the
+       LU.b row without its command, four of five faults listed
+     - minor
+     - The datasheet names the run of each figure and lists every planted fault, seq_flow prints the sequencer's
+       die area, the test that applied the planted fault is gone, and the LU.b row names its runs and output
+     - doc/datasheet.md; signoff/pending
+   * - N10
+     - The benches are decks written inside Python
+     - adc.py, trim.py and modelsim.py built their decks in strings, two runners with different checks, eight
+       error classes, the sequencer's timing in five places
+     - minor
+     - Plain decks under tb/ with a small run include written by the bench; one runner and one error class in
+       bench/spice.py; the sequencer's timing in rtl/sar_timing.sv, read by bench/timing.py and the testbenches;
+       one track load with every bit a port; the trk buffer in analog/trkbuf.spice; tb/supplies.spice; the
+       benches, the model and the rule check run as packages
+     - tests/test_spice.py, tests/test_timing.py
+   * - N11
+     - The converter's mismatch run was never recorded, and its model comparison sits at its limit
+     - model_agree 1 against 1 in two of three samples at slow, at inputs 0.04 LSB from a code edge
+     - minor
+     - ``make adc-mismatch`` is run and recorded with the model's code beside each transistor code, and
+       ``make adc-centres`` compares them at bin centres near each end
+     - doc/adc-mismatch.md
+   * - N12
+     - Below zero the fast corner reads code 1, and the bottom of the range is not characterised
+     - vin = -0.2 V at fast gave code 1; the calibration moved one step with the pin at -0.2 V
+     - moderate
+     - Not fixed yet: the out-of-range conversions and the transfer's ends are the next work
+     - pending row out_of_range_inputs
