@@ -6,7 +6,7 @@ TOP     ?= rrbuf
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCH   ?= adc
 
-.PHONY: all adc adc-mismatch seq sim model plots sine trim-full trim-full-all crossings flow layout layout-png rulecheck test unit signoff lock clean
+.PHONY: all adc adc-mismatch adc-centres seq sim model plots sine trim-full trim-full-all crossings flow layout layout-png rulecheck test unit signoff lock clean
 
 all: test
 
@@ -18,6 +18,10 @@ adc: layout
 # signoff runs the samples beside the nominal run, each as two ngspice runs: eight simulations at once.
 adc-mismatch: layout
 	signoff sim signoff/sar10.toml adc --corner slow --samples 3
+
+# bin centres of codes 41, 512 and 983 after one calibration, each code beside the model's; not run by CI
+adc-centres: layout
+	ADC_CENTRES=1 signoff sim signoff/sar10.toml adc --corner $(CORNER) --samples 0 --out build/adc_centres_$(CORNER)
 
 # the sequencer's self-checking testbench and reset test, in Icarus
 seq: layout

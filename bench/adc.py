@@ -39,6 +39,11 @@ NAMES = {0.1: "0v1", 1.25: "1v25", 2.4: "2v4"}
 RECAL_RUN = 0
 RECAL_INPUT = 2.4
 RESET_CYCLE = 8
+# bin centres near each end and near mid-scale, converted by `make adc-centres` after one calibration
+# At 0.1 and 2.4 V, 0.04 LSB from a code edge, a shift of 0.1 mV shows as a whole code; at a bin centre a code
+# apart means half an LSB or more.
+CENTRE_CODES = [41, 512, 983]
+CENTRES = [(code + 0.5) * REFERENCE / 1024 for code in CENTRE_CODES]
 # Calibration leaves the DAC at mid-code, so the first conversion of a run tracks from there.
 AFTER_CALIBRATION = REFERENCE / 2
 
@@ -97,6 +102,10 @@ def schedule(inputs=None, recal=False):
 
 def plans():
     return [schedule(inputs, recal=n == RECAL_RUN) for n, inputs in enumerate(RUNS)]
+
+
+def centres_plan():
+    return schedule(CENTRES)
 
 
 # a -1 dBFS sine near Nyquist, fs x 2039/4096, sampled at its peaks in one run and at its steepest points in the other
@@ -371,6 +380,30 @@ def model_figures(figs, converter):
     return out
 
 
+def centre_figures(values, plan, vref, converter):
+    """Each bin centre's code on transistors and in the model at the same pin input, the transistors' code less
+    the model's, the difference of largest magnitude with its sign, and the calibration's trim code and cycles."""
+    if plan["inputs"] != CENTRES:
+        raise am.MeasureError("the run does not convert the bin centres")
+    out = {}
+    differences = []
+    previous = [AFTER_CALIBRATION] + CENTRES[:-1]
+    for k, vin in enumerate(CENTRES, start=1):
+        code = am.code_from_bits([am.need(values, f"c{k}b{b}") for b in range(9, -1, -1)], 1.0)
+        vpin = am.need(values, f"vi{k}")
+        model = int(converter.code(vpin, previous[k - 1])[0])
+        out[f"centre{k}_vin_v"] = vpin
+        out[f"centre{k}_code"] = code
+        out[f"centre{k}_err_lsb"] = am.code_error_lsb(code, vpin, vref)
+        out[f"centre{k}_model_code"] = model
+        out[f"centre{k}_diff_codes"] = code - model
+        differences.append(code - model)
+    out["centre_diff_worst_codes"] = am.worst_abs(differences)
+    trims, cycles = calibration_figures(values, plan["releases"])
+    out["trim_cal1"], out["cal_cycles"] = trims[0], cycles[0]
+    return out
+
+
 def start_model(directory):
     """The model's block simulations at this corner, in a folder of their own beside the conversions."""
     folder = os.path.join(directory, "model")
@@ -393,6 +426,7 @@ def read_model(folder, seed):
 
 def main():
     sine = "--sine" in sys.argv
+    centres = "--centres" in sys.argv or os.environ.get("ADC_CENTRES") == "1"
     name = "adc_sine" if sine else "adc"
     directory = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -418,6 +452,9 @@ def main():
         for plan in runs.values():
             plan["sample_level"] = 0.5 * float(os.environ["SIGNOFF_VDD"])
         titles = {run: f"sine at its {run}" for run in runs}
+    elif centres:
+        runs = {"centres": centres_plan()}
+        titles = {"centres": "bin centres of codes " + ", ".join(str(code) for code in CENTRE_CODES)}
     else:
         runs = {f"run{n}": plan for n, plan in enumerate(plans(), start=1)}
         titles = {}
@@ -461,6 +498,8 @@ def main():
         converter = read_model(model_folder, int(os.environ.get("SIGNOFF_SEED") or 1))
         if sine:
             figs = sine_figures({run: (v, plan) for v, (run, plan) in zip(values, runs.items())}, vref, converter)
+        elif centres:
+            figs = centre_figures(values[0], runs["centres"], vref, converter)
         else:
             figs = figures(list(zip(values, runs.values())), vref)
             figs.update(model_figures(figs, converter))
@@ -468,7 +507,11 @@ def main():
         print(f"{name}: {e}; see {', '.join(os.path.join(f, 'adc.log') for f in folders)}", file=sys.stderr)
         return 1
 
-    if not sine:
+    if centres:
+        for k in range(1, len(CENTRES) + 1):
+            print(f"# centre {k}: vin {figs[f'centre{k}_vin_v']:.5f} V, code {figs[f'centre{k}_code']}, "
+                  f"model {figs[f'centre{k}_model_code']}, difference {figs[f'centre{k}_diff_codes']:+d}")
+    elif not sine:
         for k in range(1, len(INPUTS) + 1):
             print(f"# conversion {k}: vin {figs[f'conv{k}_vin_v']:.4f} V, code {figs[f'conv{k}_code']}, "
                   f"code error {figs[f'conv{k}_err_lsb']:+.3f} LSB")

@@ -133,10 +133,10 @@ def test_garbled_log_gives_no_figures():
 
 
 def run_values(plan, codes, first=1, excursions=(0.2, -0.1, 0.3, -0.25), trim=16, cal_cycles=48, current_ma=0.8,
-               recal_trim=None, recal_cycles=48):
-    """Printed values of one made-up run with the given codes; each input is the value adc applies."""
+               recal_trim=None, recal_cycles=48, vins=None):
+    """Printed values of one made-up run with the given codes; each input is the value adc applies unless given."""
     values = {"tcal1": plan["releases"][0] + (cal_cycles - 0.24) * PERIOD}
-    for k, (vin, code) in enumerate(zip(plan["inputs"], codes), start=1):
+    for k, (vin, code) in enumerate(zip(vins or plan["inputs"], codes), start=1):
         values[f"vi{k}"] = vin
         values[f"tv{k}"] = values["tcal1"] + 16 * k * PERIOD
         for b in range(10):
@@ -414,6 +414,59 @@ def test_model_parameters_missing_fail(tmp_path):
     (tmp_path / "params.json").write_text('{"vref": 2.5')
     with pytest.raises(am.MeasureError):
         adc.read_model(str(tmp_path), 1)
+
+
+def centre_values(codes, vins=None, trim=17, cal_cycles=48):
+    plan = adc.centres_plan()
+    return run_values(plan, codes, vins=vins, trim=trim, cal_cycles=cal_cycles), plan
+
+
+def test_centre_figures_known_answer_and_sign():
+    from tests import test_model
+    converter = test_model.quiet(test_model.ideal())
+    # the ideal model gives each centre its own code; transistors two low at the bottom, one high at the top
+    values, plan = centre_values([39, 512, 984])
+    out = adc.centre_figures(values, plan, 2.5, converter)
+    assert [out[f"centre{k}_model_code"] for k in range(1, 4)] == [41, 512, 983]
+    assert [out[f"centre{k}_diff_codes"] for k in range(1, 4)] == [-2, 0, 1]
+    assert out["centre1_err_lsb"] == pytest.approx(-2.0, abs=1e-9)
+    assert out["centre3_vin_v"] == pytest.approx(983.5 * 2.5 / 1024)
+    assert out["centre_diff_worst_codes"] == -2
+    assert (out["trim_cal1"], out["cal_cycles"]) == (17, 48)
+    # the other way round
+    values, plan = centre_values([42, 512, 981])
+    out = adc.centre_figures(values, plan, 2.5, converter)
+    assert [out[f"centre{k}_diff_codes"] for k in range(1, 4)] == [1, 0, -2]
+    assert out["centre_diff_worst_codes"] == -2
+    values, plan = centre_values([44, 512, 981])
+    assert adc.centre_figures(values, plan, 2.5, converter)["centre_diff_worst_codes"] == 3
+    # the model at the pin's own input: a pin 0.6 LSB high reads the next code in both
+    pin = [(code + 1.1) * 2.5 / 1024 for code in (41, 512, 983)]
+    values, plan = centre_values([42, 513, 984], vins=pin)
+    out = adc.centre_figures(values, plan, 2.5, converter)
+    assert out["centre_diff_worst_codes"] == 0
+
+
+def test_centre_figures_fail_on_garbled_input():
+    from tests import test_model
+    converter = test_model.quiet(test_model.ideal())
+    values, plan = centre_values([41, 512, 983])
+    del values["c2b7"]
+    with pytest.raises(am.MeasureError):
+        adc.centre_figures(values, plan, 2.5, converter)
+    values, plan = centre_values([41, 512, 983])
+    with pytest.raises(am.MeasureError):
+        adc.centre_figures(values, adc.plans()[0], 2.5, converter)
+    text = open(os.path.join(CASES, "adc_log_garbled.txt")).read()
+    with pytest.raises(am.MeasureError):
+        adc.centre_figures(am.parse_values(text), plan, 2.5, converter)
+
+
+def test_centres_are_bin_centres_near_each_end_and_mid_scale():
+    assert adc.CENTRES == pytest.approx([0.1013184, 1.2512207, 2.4011230], abs=1e-7)
+    assert [round(am.code_error_lsb(code, v, 2.5), 9) for code, v in zip(adc.CENTRE_CODES, adc.CENTRES)] == [0] * 3
+    plan = adc.centres_plan()
+    assert plan["inputs"] == adc.CENTRES and len(plan["releases"]) == 1
 
 
 def _source_value(plan, t):
