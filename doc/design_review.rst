@@ -276,8 +276,7 @@ Review of the completed specification
      - The track load's decks start from the track state's nodesets and a small operating point, not from a
        transient operating point. The comparator deck finds code 11111 in three decisions and sweeps its states
        in Gray code. The short-reset recalibration follows the adc bench's conversions in place of a bench of its
-       own, and the adc bench converts its four inputs in one run a corner. Each change's figures are recorded
-       against the ones before (doc/solver-check.md, doc/attempts/)
+       own. Each change's figures are recorded against the ones before (doc/solver-check.md, doc/attempts/)
      - doc/bench-times.md; pending row ci_time where a figure is still missed
    * - N3
      - The reference is ideal and the macro states no requirement on it
