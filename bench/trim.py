@@ -32,14 +32,14 @@ WEIGHTS = (16, 8, 4, 2, 1, 32)
 # steps from the prediction.
 # The first code is bisected from a bracket of 2 ** (decisions - 1) grid steps a side; all but the last decision
 # halve it, and the last checks an end that no decision has confirmed, or halves it once more. The prediction p16
-# missed the threshold by up to 1.5 mV, so its bracket is 3 mV a side.
+# missed the threshold by more than 3 mV in four of twenty mismatch samples at fast, so its bracket is 6 mV a side.
 # The latch decides on the preamplifier's output, so each later code is searched where that output reaches the
 # level that the first code's decisions bracketed, read at the code's prediction: three decisions, at the grid
 # point nearest the threshold so found, at its neighbour on the side that the first shows, and then in the middle
 # of the bracket or, where the threshold lies beyond, at the next grid point. The level is known to half the first
 # code's finest step (22 uV at the top plate), which leaves too little margin for two decisions.
 PLAN = [
-    (16, 1, "p16", 6e-3 / 128, 7, 0.15e-3),
+    (16, 1, "p16", 6e-3 / 128, 8, 0.15e-3),
     (31, 0, "tc16 + gdc * (($dv31) - ($dc16)) / att", 1.6e-3 / 32, 3, 0.2e-3),
 ]
 

@@ -280,11 +280,11 @@ def test_later_codes_are_searched_about_the_latch_level():
     head, later = text.split("let tc16 = (lo + hi) / 2", 1)
     assert "let ddth = (dq1 + dq0) / 2" in later.split("alter", 1)[0]
     assert "  if dd > dq1\n    let dq1 = dd" in head and "  if dd < dq0\n    let dq0 = dd" in head
-    assert "let wmin = 9.46875e-05" in head and "let w = 0.003" in head        # 3 mV a side, as before
+    assert "let wmin = 9.46875e-05" in head and "let w = 0.006" in head        # 6 mV a side
     # the prediction is read at the end of the cycle in which the trim moved, before the first decision's step
     read = later.index("let vt = vd + (dd - ddth) / gmain")
-    assert later.index("let grid = 5e-05") < later.index("stop when time > 2.505e-06") < read
-    assert read < later.index("let a = p + steps * grid") < later.index("alter @vbot[pulse] = [ $&ab $&a 2.51e-06")
+    assert later.index("let grid = 5e-05") < later.index("stop when time > 2.755e-06") < read
+    assert read < later.index("let a = p + steps * grid") < later.index("alter @vbot[pulse] = [ $&ab $&a 2.76e-06")
     assert later.count('echo "dec 31 0 ') == 3
     assert "let dir = 2 * lok - 1" in later and "if lok * hok = 1\n  let a = (lo + hi) / 2" in later
     with pytest.raises(ValueError):
@@ -449,7 +449,9 @@ def toy_comparator(folder, monkeypatch, level, shift):
     return found, width, 31 * segment
 
 
-@pytest.mark.parametrize("level, shift", [(-1e-3, 0.0), (2e-3, 0.0), (-1e-3, 0.34e-3), (2e-3, -0.34e-3)])
+# A latch level of 24 mV puts the threshold 4.7 mV (bottom plate) from the prediction, beyond a 3 mV bracket.
+@pytest.mark.parametrize("level, shift", [(-1e-3, 0.0), (2e-3, 0.0), (-1e-3, 0.34e-3), (2e-3, -0.34e-3),
+                                          (-24e-3, 0.0), (24e-3, 0.0)])
 def test_search_finds_the_toy_thresholds(tmp_path, monkeypatch, level, shift):
     found, width, trim_input = toy_comparator(tmp_path, monkeypatch, level, shift)
     expected16 = -level / 5.4

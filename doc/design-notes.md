@@ -257,5 +257,13 @@
 61. **ngspice refused the first stop after the comparator deck's operating-point sweep** (a warning on stderr),
     since a sweep from 0 up to 63 leaves 63 as the time. Fix: the sweep runs from 63 down, in Gray code, one
     level shifter at a time, which also halves the points that need gmin stepping.
+62. **The adc bench in one run a corner passed signoff's 45-minute time-out at tt** on a machine shared with three
+    other simulations. The one run held all four conversions, two calibrations and the recalibration's partial
+    conversion, so it lasted as long as both former runs less one ramp and calibration. Fix: the bench keeps its
+    two runs side by side, and the bin centres near each end have a target of their own, `make adc-centres`.
+63. **Four of twenty trim samples at fast found no threshold at 10000** ('the search did not bracket the
+    threshold', CI run of d4f4235), and two model samples with them. The first code's bracket had been narrowed
+    to 3 mV a side with seven decisions, on the prediction's misses at tt, and at fast the latch's mismatch puts
+    the threshold further from the preamplifier's zero crossing. Fix: 6 mV a side with eight decisions again.
 
 Figures in this file are from the schematic unless marked extracted; each names its bench, or the trim or adc bench where none is named.

@@ -1,12 +1,14 @@
 # Solver settings of the adc benches
 
-The adc and adc_recal benches run with gear integration, the KLU solver and a trtol of 14, twice ngspice's
+The adc bench runs with gear integration, the KLU solver and a trtol of 14, twice ngspice's
 default. ngspice lowers trtol to 1 for the whole circuit whenever the deck holds XSPICE devices (the sequencer's
 d_cosim and its bridges), which roughly doubles the time points of every bit cycle. The control variable `xtrtol`
 sets it. The tolerances are unchanged: reltol 1e-4, vntol 1e-5, chgtol 1e-15 and rshunt 1e12.
 
 The adc bench converts in two ngspice runs side by side, each of which powers up and calibrates on its own. The
-first converts 0.1 V and 1.25 V, the second 2.4 V and the bin centre near mid-scale.
+first converts 0.1 V and 1.25 V and goes on to a one-cycle reset during a 2.4 V conversion and a second
+calibration, the second converts 2.4 V and the bin centre near mid-scale. The checks below ran before the
+recalibration moved from a bench of its own, adc_recal, into the first run.
 
 ## Check of trtol 7
 

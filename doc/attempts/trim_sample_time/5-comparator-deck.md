@@ -31,7 +31,11 @@ shortens the model bench's comparator run.
 | the last decision read 30 ns after its ck rises, the run ending there (kept) | the same decisions at tt, nominal, with all codes and with the first code alone | comparator deck, tt, nominal |
 | the sweep from 0 up to 63 (before) | ngspice refused the breakpoint of the first stop after it, because the sweep leaves 63 as the time, with a warning on stderr that once split a mux line of the log | signoff sim trim, tt, sample 2 |
 
-The 15 s aimed at is not met. Ten decisions remain, seven of them the bisection at 10000, which no figure read
+The first code's bisection was cut at the same time from eight decisions over 6 mV a side to seven over 3 mV a
+side. In the CI run of d4f4235 the threshold at 10000 lay beyond 3 mV of the prediction in four of twenty
+samples at fast, which ended those samples, and the bracket is 6 mV a side with eight decisions again.
+
+The 15 s aimed at is not met. Eleven decisions remain, eight of them the bisection at 10000, which no figure read
 before any ck can shorten: the latch pair's mismatch alone moves the latch level by 2.2 mV (one sigma) at the
 preamplifier's output, 7.6 mV in sample 1. The latch's early imbalance was looked at as a finer reading. Read at a fixed 2.75 ns after ck rises,
 it is linear only within about 1 mV of the latch level, and that instant follows the delays of the ck buffer
