@@ -28,14 +28,40 @@ signoff/pending with its reason and best figure, and while it holds rows the ver
 
 ## Results
 
-Every figure below is from the CI run of commit RUNCOMMIT: `.ci/run` on a clean clone with an empty HOME, 8 cores,
+Every figure below is from the CI run of commit 7e8fdb4: `.ci/run` on a clean clone with an empty HOME, 8 cores,
 whose verdicts were SIGNOFF PASS for signoff/sar10.toml and for signoff/rrbuf.toml. The buffer's core is simulated
 from its extracted layout (capacitance only) and every other block from its schematic on sg13_hv transistors with
 estimated wire loads, the sequencer in Icarus through ngspice's d_cosim. Model figures come from the error model
 fed by block simulations at the same corner and sample. The table holds the specification's rows. The project's
 own rows, the printed figures and the source of each are in doc/datasheet.md.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | State |
+|---|---|---|---|---|---|
+| Code error at 0.1 V (LSB) | +-3 | +0.52 | +0.54 | +0.23 | met |
+| Code error at 1.25 V (LSB) | +-3 | +0.50 | +0.50 | -0.50 | met |
+| Code error at 2.4 V (LSB) | +-3 | +0.44 | +0.46 | +1.27 | met |
+| Largest code error of the run (LSB) | 3 | 0.52 | 0.54 | 1.27 | met |
+| Model's code less the transistors' at the same input (codes) | 1 | 0 | 0 | 1 | met |
+| Calibration, cycles from reset release | 64 | 48 | 48 | 48 | met |
+| AVDD current while converting (mA, row at tt) | 1.0 | 0.411 | | | met |
+| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | 13.1 | 14.6 | 15.6 | met |
+| Buffer UGF spread, stretch (%) | 10 | 13.1 | 14.6 | 15.6 | missed |
+| Buffer phase margin, least over CM (deg) | 55 | 68.3 | 72.7 | 61.4 | met |
+| Small-step overshoot (%) | 20 | 12.6 | 10.3 | 15.3 | met |
+| Start-up settling after the ramp (us) | 10 | 4.78 | 5.88 | 3.84 | met |
+| Sequencer testbench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | met |
+| Sequencer setup / hold slack, worst of slow and fast, 5 % derate (ns) | 0 / 0 | 13.56 / 0.127 | | | met |
+| Sequencer router violations | 0 | 0 | | | met |
+
+Mismatch rows, with fixed seeds at each corner:
+
+| Row | Samples | Limit | tt | slow | fast | State |
+|---|---|---|---|---|---|---|
+| Trim coverage, sigma of offset over the smaller trim excursion | 20 | 0.25 | 0.125 | 0.109 | 0.159 | met |
+| Largest trim step (mV) | 20 | 2.44 | 1.49 | 1.51 | 1.42 | met |
+| Offset before trim, sigma (mV) | 20 | printed | 2.81 | 2.47 | 3.40 | printed |
+| SNDR at -1 dBFS near Nyquist, model (dB) | 10 | 56 | 59.01..60.29 | 59.19..60.29 | 58.87..60.08 | met |
+| SNDR, stretch (dB) | 10 | 59 | 59.01..60.29 | 59.19..60.29 | 58.87..60.08 | one sample at fast below |
 
 What is open, with reasons and best figures, is listed in signoff/pending. The design's failures and their fixes
 are in doc/design-notes.md, the review table in doc/design_review.rst, and the bench times in doc/bench-times.md.

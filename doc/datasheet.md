@@ -73,7 +73,7 @@ ends of the range, where only one pair conducts.
 
 ## Electrical characteristics
 
-Every figure in this section is from the CI run of commit 81d3e05 (`.ci/run` on a clean clone, `signoff run` on
+Every figure in this section is from the CI run of commit 7e8fdb4 (`.ci/run` on a clean clone, `signoff run` on
 signoff/sar10.toml and signoff/rrbuf.toml). Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives)
 and fast (ff, 3.6 V, 125 C, bcs passives), with DVDD 1.2, 1.08 and 1.32 V and VREF 2.5 V. Figures marked
 transistors come from ngspice with rrbuf's extracted core (capacitance only) and every other analog block from its
@@ -97,12 +97,12 @@ samples, the range over its samples is given.
 | AVDD current in reset (uA) | 200..740 | 404 | 349 | 431 | transistors |
 | Start-up settling after the supply ramp (us) | 10 | 4.78 | 5.88 | 3.84 | transistors |
 | Model code against the transistors' at the same input (codes) | 1 | 0 | 0 | 1 | model and transistors |
-| SNDR at -1 dBFS, 124.45 kHz, 10 samples (dB) | 56 | 59.02..60.30 | 59.19..60.29 | 58.87..60.08 | model |
-| SNDR without mismatch (dB) | 56 at tt | 60.35 | | | model |
-| SFDR, 10 samples (dB) | | 66.4..81.5 | 67.4..75.5 | 65.9..79.6 | model |
+| SNDR at -1 dBFS, 124.45 kHz, 10 samples (dB) | 56 | 59.01..60.29 | 59.19..60.29 | 58.87..60.08 | model |
+| SNDR without mismatch (dB) | 56 at tt | 60.40 | | | model |
+| SFDR, 10 samples (dB) | | 66.4..81.5 | 67.4..75.3 | 65.9..79.4 | model |
 | ENOB, 10 samples (bits) | | 9.51..9.72 | 9.54..9.72 | 9.49..9.69 | model |
 | INL, largest over codes, 10 samples (LSB) | | 0.12..0.48 | 0.10..0.50 | 0.11..0.56 | model |
-| DNL, largest over codes, 10 samples (LSB) | | 0.08..0.27 | 0.08..0.27 | 0.08..0.27 | model |
+| DNL, largest over codes, 10 samples (LSB) | | 0.08..0.27 | 0.08..0.27 | 0.08..0.25 | model |
 | Code error at 0.1 V, 10 samples (LSB) | +-3 | -0.46..+0.54 | -0.46..+0.54 | -0.46..+0.54 | model |
 | Code error at 2.4 V, 10 samples (LSB) | +-3 | -0.54..+0.46 | -0.54..+0.46 | -0.54..+0.46 | model |
 
@@ -115,10 +115,10 @@ transistors at 2.4 V.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Trim coverage, sigma of offset before trim over the smaller trim excursion | 0.25 | 0.126 | 0.109 | 0.158 | transistors, 20 samples |
+| Trim coverage, sigma of offset before trim over the smaller trim excursion | 0.25 | 0.125 | 0.109 | 0.159 | transistors, 20 samples |
 | Largest trim step (mV) | 2.44 | 1.44..1.49 | 1.46..1.51 | 1.38..1.42 | transistors, 20 samples |
-| Offset before trim, sigma (mV) | | 2.82 | 2.47 | 3.39 | transistors, 20 samples |
-| Offset before trim without mismatch (mV) | +-3 | 1.52 | 0.65 | 2.28 | transistors |
+| Offset before trim, sigma (mV) | | 2.81 | 2.47 | 3.40 | transistors, 20 samples |
+| Offset before trim without mismatch (mV) | +-3 | 1.58 | 0.65 | 2.28 | transistors |
 | Offset left at 0.1 V after calibration, sigma (mV) | 1.2 | 0.71 | 0.68 | 0.73 | transistors, 20 samples |
 | Offset left at 2.4 V after calibration, sigma (mV) | 1.2 | 0.11 | 0.82 | 0.10 | transistors, 20 samples |
 | Comparator noise, input-referred (uV rms, estimate from .noise) | | 227 | 197 | 260 | block simulation |
@@ -203,7 +203,7 @@ degrees of phase margin in a first drawing. Every port is labelled on Metal5 in 
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 24926 um2 (136.3 x 182.8 um) | `signoff run signoff/rrbuf.toml` in the CI run of 81d3e05 |
+| Area | 24926 um2 (136.3 x 182.8 um) | `signoff run signoff/rrbuf.toml` in the CI run of 7e8fdb4 |
 | DRC errors (the kit's KLayout deck) | 0 | same |
 | LVS | match, 46 devices and 6 ports | same |
 | UGF spread over CM, extracted (row 20 %) | 13.1 / 14.6 / 15.6 % at tt / slow / fast | same |
@@ -241,7 +241,7 @@ from the schematic netlists' device sizes, labelled as such in the table.
 
 | Part | Area (um2) | Basis |
 |---|---|---|
-| rrbuf core | 24926 | drawn, 136.3 x 182.8 um (signoff run signoff/rrbuf.toml in the CI run of 81d3e05) |
+| rrbuf core | 24926 | drawn, 136.3 x 182.8 um (signoff run signoff/rrbuf.toml in the CI run of 7e8fdb4) |
 | cdac, 1025 units of 2 x 2 um | 22500 | estimate: a 32 x 32 array about 150 um square with its top-plate mesh |
 | vref, vmid and vcm decoupling | 36600 | estimate: the cap_cmim areas, 2 x 81.6^2, 3 x 81.6^2 and 57.7^2 um2 |
 | vmid divider | 7200 | estimate: 32 rppd segments of 3 x 37.5 um, twice their area for spacing |

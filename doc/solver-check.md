@@ -76,6 +76,23 @@ to 0.25 mV (0.1 LSB), because that read falls 1 ns after the sampling edge. Conv
 `itl4=30` left the iteration count unchanged: the rejected time points are rejected for their truncation error,
 not for Newton failures.
 
+## Check of the recalibration after the conversions
+
+The adc_recal bench powered up, calibrated, converted 2.4 V, cut that conversion with a one-cycle reset and
+calibrated again, in a run of its own at each corner. The adc bench's first run now goes on to the same reset and
+recalibration after its two conversions, and the second run is unchanged. The CI run of 7e8fdb4 gives, against the
+CI run of 81d3e05 (adc and adc_recal):
+
+| Figure | tt | slow | fast | Against 81d3e05 |
+|---|---|---|---|---|
+| codes at 0.1, 1.25, 2.4 V and the bin centre | 41, 512, 983, 512 | 41, 512, 983, 512 | 40, 511, 983, 512 | the same |
+| code errors at 0.1, 1.25, 2.4 V (LSB) | +0.519, +0.500, +0.439 | +0.540, +0.502, +0.462 | +0.226, -0.498, +1.268 | equal to two decimals |
+| trim code at power-up, after the short reset | 17, 17 | 16, 16 | 17, 17 | the same as adc_recal's |
+| cycles of the recalibration | 48 | 48 | 48 | the same |
+| AVDD current while converting (mA) | 0.4113 | 0.3547 | 0.4377 | the same |
+
+The figures read before the reset are unchanged, since the reset and the step to 2.4 V come after the last valid.
+
 ## Where the time goes
 
 A bit cycle costs about 900 time points with trtol 1 (trap and KLU), against about 70 for a cycle of tracking. About
