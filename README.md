@@ -90,8 +90,9 @@ $FLOW_HOME, and signoff.
 
 - The main job, the whole converter with its sequencer on transistors at the typical corner, prints each input,
   its code and its code error (`conv*_vin_v`, `conv*_code`, `conv*_err_lsb`), the model's code error for the same
-  conversion (`model_conv*_err_lsb`) and the adc figures. It takes about 16 minutes, and its exit status is zero
-  when every row it reads is met.
+  conversion (`model_conv*_err_lsb`) and the adc figures. Its exit status is zero when every row it reads is met.
+  From a fresh clone of 7e8fdb4 with an empty HOME, it built the layout, simulated and ended with exit status 0
+  after 31.9 minutes (56 minutes of CPU), on the 8-core machine beside one other simulation.
 
       make adc
 

@@ -37,5 +37,19 @@ The model's code differs from the transistors' by one code in three of sixteen c
 which is model_agree's limit. Each of these inputs lies within 0.05 LSB (0.1 mV) of a code edge: 0.1 V is 40.96 LSB,
 1.25 V is the edge of code 512 itself, and 2.4 V is 983.04 LSB. A code apart there can mean a difference of 0.1 mV at the
 comparator's input, and says little of how far apart the two are in volts. At the bin centre of code 512, half an LSB from either edge, the model and the transistors
-agree in every run. `make adc-centres` converts the bin centres of codes 41, 512 and 983 after one calibration and
-prints each code beside the model's.
+agree in every run.
+
+## Bin centres
+
+`make adc-centres CORNER=tt` converts the bin centres of codes 41, 512 and 983 after one calibration, on the nominal
+circuit, and prints each code beside the model's. Since the run prints none of the adc bench's other figures,
+signoff lists those rows as not measured and the target exits with an error status. At commit 7e8fdb4 (trim code 17,
+48 cycles):
+
+| Bin centre of code | Pin at the sample (V) | Code | Model's code | Code error (LSB) |
+|---|---|---|---|---|
+| 41 | 0.101369 | 41 | 41 | -0.021 |
+| 512 | 1.25122 | 512 | 512 | +0.000 |
+| 983 | 2.40117 | 983 | 983 | -0.021 |
+
+The centres were not run on the mismatch samples.
