@@ -20,6 +20,7 @@ adc-mismatch: layout
 	signoff sim signoff/sar10.toml adc --corner slow --samples 3
 
 # bin centres of codes 41, 512 and 983 after one calibration, each code beside the model's; not run by CI
+# The run prints none of the adc rows' figures, so signoff lists them as not measured and the target ends in error.
 adc-centres: layout
 	ADC_CENTRES=1 signoff sim signoff/sar10.toml adc --corner $(CORNER) --samples 0 --out build/adc_centres_$(CORNER)
 
