@@ -108,6 +108,11 @@ def centres_plan():
     return schedule(CENTRES)
 
 
+def conversion_code(values, k):
+    """The code of conversion k of a run, from its printed bits."""
+    return am.code_from_bits([am.need(values, f"c{k}b{b}") for b in range(9, -1, -1)], 1.0)
+
+
 # a -1 dBFS sine near Nyquist, fs x 2039/4096, sampled at its peaks in one run and at its steepest points in the other
 SINE_FREQUENCY = 250e3 * 2039 / 4096
 SINE_AMPLITUDE = 10 ** (-1 / 20) * REFERENCE / 2
@@ -162,7 +167,7 @@ def sine_figures(runs, vref, converter):
                 raise am.MeasureError(f"the sine's conversion {k} sampled {instant:.6g} s, not just after its edge")
             v, slope = sine_at(plan["sine_phase"], instant)
             out[f"{name}{k}_delay_ns"] = 1e9 * (instant - sampling_instant(j))
-            code = am.code_from_bits([am.need(values, f"c{k}b{b}") for b in range(9, -1, -1)], 1.0)
+            code = conversion_code(values, k)
             error = am.code_error_lsb(code, v, vref)
             model = float(converter.code_error_moving(v, slope, previous)[0])
             out[f"{name}{k}_vin_v"] = v
@@ -305,7 +310,7 @@ def figures(runs, vref):
         for j, vin in enumerate(plan["inputs"], start=1):
             if vin not in INPUTS or vin in conversions:
                 raise am.MeasureError(f"a conversion of {vin} V is not in the bench's inputs or comes twice")
-            code = am.code_from_bits([am.need(values, f"c{j}b{b}") for b in range(9, -1, -1)], 1.0)
+            code = conversion_code(values, j)
             vpin = am.need(values, f"vi{j}")
             conversions[vin] = (vpin, code, am.code_error_lsb(code, vpin, vref))
     if len(conversions) != len(INPUTS):
@@ -389,7 +394,7 @@ def centre_figures(values, plan, vref, converter):
     differences = []
     previous = [AFTER_CALIBRATION] + CENTRES[:-1]
     for k, vin in enumerate(CENTRES, start=1):
-        code = am.code_from_bits([am.need(values, f"c{k}b{b}") for b in range(9, -1, -1)], 1.0)
+        code = conversion_code(values, k)
         vpin = am.need(values, f"vi{k}")
         model = int(converter.code(vpin, previous[k - 1])[0])
         out[f"centre{k}_vin_v"] = vpin
@@ -426,7 +431,7 @@ def read_model(folder, seed):
 
 def main():
     sine = "--sine" in sys.argv
-    centres = "--centres" in sys.argv or os.environ.get("ADC_CENTRES") == "1"
+    centres = os.environ.get("ADC_CENTRES") == "1"
     name = "adc_sine" if sine else "adc"
     directory = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")

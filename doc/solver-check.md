@@ -81,7 +81,7 @@ not for Newton failures.
 The adc_recal bench powered up, calibrated, converted 2.4 V, cut that conversion with a one-cycle reset and
 calibrated again, in a run of its own at each corner. The adc bench's first run now goes on to the same reset and
 recalibration after its two conversions, and the second run is unchanged. The CI run of 7e8fdb4 gives, against the
-CI run of 81d3e05 (adc and adc_recal):
+CI run of 81d3e05 (adc and adc_recal), both on the schematic with rrbuf's extracted core:
 
 | Figure | tt | slow | fast | Against 81d3e05 |
 |---|---|---|---|---|

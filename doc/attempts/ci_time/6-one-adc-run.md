@@ -7,7 +7,7 @@ one core at tt.
 
 | Run | Result |
 |---|---|
-| `signoff sim signoff/sar10.toml adc --corner tt` on the changed bench, with three other simulations on the 8-core machine | stopped by signoff's time-out of 45 minutes, the run's ngspice at 44 minutes of CPU; no figure |
+| `signoff sim signoff/sar10.toml adc --corner tt` on the changed bench (schematic, rrbuf's extracted core), with three other simulations on the 8-core machine | stopped by signoff's time-out of 45 minutes, the run's ngspice at 44 minutes of CPU; no figure |
 
 The one run holds the bench's four conversions, the recalibration's partial conversion and two calibrations, so it
 lasts as long as both former runs together less one ramp and calibration. Its wall time is the whole bench's, where

@@ -6,7 +6,7 @@ small' at avdd, at a control edge (trk rising at 0.43, 11.76 and 16.88 us, smp f
 three settings and ran a fourth time with 5 ns steps. Each stopped run costs up to a whole run, so these retries
 are a large part of the model bench's time in CI.
 
-Each setting below ran the track deck of sample 4 at tt as that CI run wrote it, with the first setting's
+Each setting below ran the track deck of sample 4 at tt as that CI run wrote it (schematic, rrbuf's extracted core), with the first setting's
 operating point and 50 ns steps, one ngspice process each, six side by side on the 8-core machine.
 
 | Setting | Result | CPU | Time points (accepted + rejected) |
