@@ -18,53 +18,77 @@ def number(word, line):
     return value
 
 
+def unity_gain(ugf, line):
+    if ugf <= 0:
+        raise MeasureError(f"no unity-gain frequency in {line!r}")
+    return ugf
+
+
 def parse_points(text):
-    """The mid-range CM and one record per buf_ac_point line."""
+    """The mid-range CM, one record per buf_ac_point line (the base points) and one per buf_ac_fine line (the
+    10 mV points between them, UGF and phase margin only)."""
     mids = re.findall(r"^buf_ac_mid_v (\S+)\s*$", text, re.M)
     if len(mids) != 1:
         raise MeasureError(f"{len(mids)} buf_ac_mid_v lines, one expected")
     mid = number(mids[0], "buf_ac_mid_v")
-    points = []
+
+    base = []
     for line in re.findall(r"^buf_ac_point\b.*$", text, re.M):
         words = line.split()
         if len(words) != 9:
             raise MeasureError(f"garbled point line {line!r}")
         cm, ugf, pm, dcg, a2, iqp, iqn = (number(w, line) for w in words[1:8])
-        if ugf <= 0:
-            raise MeasureError(f"no unity-gain frequency in {line!r}")
-        points.append(dict(cm=cm, ugf=ugf, pm=pm, dc_gain=dcg, a2=a2, iqp=iqp, iqn=iqn, plot=words[8]))
-    if len(points) < 3:
-        raise MeasureError(f"{len(points)} points, at least 3 expected")
-    plots = [p["plot"] for p in points]
+        base.append(dict(cm=cm, ugf=unity_gain(ugf, line), pm=pm, dc_gain=dcg, a2=a2, iqp=iqp, iqn=iqn,
+                         plot=words[8]))
+    if len(base) < 3:
+        raise MeasureError(f"{len(base)} points, at least 3 expected")
+
+    fine = []
+    for line in re.findall(r"^buf_ac_fine\b.*$", text, re.M):
+        words = line.split()
+        if len(words) != 5:
+            raise MeasureError(f"garbled fine point line {line!r}")
+        cm, ugf, pm = (number(w, line) for w in words[1:4])
+        fine.append(dict(cm=cm, ugf=unity_gain(ugf, line), pm=pm, plot=words[4]))
+
+    every = base + fine
+    plots = [p["plot"] for p in every]
     if len(set(plots)) != len(plots):
         raise MeasureError("an AC analysis did not run: a plot name repeats, so a point holds the last one's data")
-    cms = [round(p["cm"], 6) for p in points]
+    cms = [round(p["cm"], 6) for p in every]
     if len(set(cms)) != len(cms):
         raise MeasureError("a CM point repeats")
-    if cms.count(round(mid, 6)) != 1:
-        raise MeasureError(f"the mid-range point {mid} V is not among the points")
-    return mid, points
+    if [round(p["cm"], 6) for p in base].count(round(mid, 6)) != 1:
+        raise MeasureError(f"the mid-range point {mid} V is not among the base points")
+    low = min(p["cm"] for p in base)
+    high = max(p["cm"] for p in base)
+    for p in fine:
+        if not low < p["cm"] < high:
+            raise MeasureError(f"fine point {p['cm']} V outside the base points' {low}..{high} V")
+    return mid, base, fine
 
 
-def figures(mid, points):
-    """The bench's figures: the UGF spread about the mid-range point, the worst phase margin and DC gain, and more."""
-    ref = next(p for p in points if abs(p["cm"] - mid) < 1e-6)["ugf"]
-    dev = max(points, key=lambda p: abs(p["ugf"] / ref - 1))
-    pm = min(points, key=lambda p: p["pm"])
-    inside = [p for p in points if p["cm"] <= DC_GAIN_TOP_V + 1e-6]
+def figures(mid, base, fine):
+    """The bench's figures: the UGF spread about the mid-range point and the least phase margin over every point,
+    the DC gain and the rest over the base points."""
+    ref = next(p for p in base if abs(p["cm"] - mid) < 1e-6)["ugf"]
+    every = base + fine
+    dev = max(every, key=lambda p: abs(p["ugf"] / ref - 1))
+    pm = min(every, key=lambda p: p["pm"])
+    inside = [p for p in base if p["cm"] <= DC_GAIN_TOP_V + 1e-6]
     if not inside:
         raise MeasureError(f"no point at or below {DC_GAIN_TOP_V} V for the DC gain")
     dcg = min(inside, key=lambda p: p["dc_gain"])
-    low = min(points, key=lambda p: p["cm"])
-    high = max(points, key=lambda p: p["cm"])
-    iq = [p["iqp"] for p in points]
-    tau = [1e9 / (2 * math.pi * p["ugf"]) for p in points]
+    low = min(base, key=lambda p: p["cm"])
+    high = max(base, key=lambda p: p["cm"])
+    iq = [p["iqp"] for p in base]
+    tau = [1e9 / (2 * math.pi * p["ugf"]) for p in base]
     return {
         "ugf_mid_mhz": ref / 1e6,
         "ugf_dev_pct": abs(dev["ugf"] / ref - 1) * 100,
         "ugf_dev_cm_v": dev["cm"],
-        "ugf_min_mhz": min(p["ugf"] for p in points) / 1e6,
-        "ugf_max_mhz": max(p["ugf"] for p in points) / 1e6,
+        "ugf_min_mhz": min(p["ugf"] for p in base) / 1e6,
+        "ugf_max_mhz": max(p["ugf"] for p in base) / 1e6,
         "pm_deg": pm["pm"],
         "pm_cm_v": pm["cm"],
         "dc_gain_db_min": dcg["dc_gain"],
@@ -75,6 +99,7 @@ def figures(mid, points):
         "tau_max_ns": max(tau),
         "iq_min_ua": min(iq),
         "iq_max_ua": max(iq),
+        "fine_points": len(fine),
     }
 
 
@@ -84,13 +109,17 @@ def tag(cm):
 
 
 def report(text):
-    mid, points = parse_points(text)
+    mid, base, fine = parse_points(text)
     lines = []
-    for p in sorted(points, key=lambda p: p["cm"]):
+    tags = set()
+    for p in sorted(base, key=lambda p: p["cm"]):
         t = tag(p["cm"])
+        if t in tags:
+            raise MeasureError(f"base point {p['cm']} V has the name {t} of another")
+        tags.add(t)
         lines += [f"ugf_mhz_{t} = {p['ugf'] / 1e6:.4g}", f"pm_deg_{t} = {p['pm']:.4g}",
                   f"dc_gain_db_{t} = {p['dc_gain']:.4g}", f"iq_ua_{t} = {p['iqp']:.4g}"]
-    lines += [f"{name} = {value:.6g}" for name, value in figures(mid, points).items()]
+    lines += [f"{name} = {value:.6g}" for name, value in figures(mid, base, fine).items()]
     return lines
 
 

@@ -21,8 +21,8 @@ def main(argv):
         if not path:
             parser.error(f"{item}: CORNER=PATH expected")
         with open(path) as f:
-            _, points = bufac.parse_points(f.read())
-        points.sort(key=lambda p: p["cm"])
+            _, base, fine = bufac.parse_points(f.read())
+        points = sorted(base + fine, key=lambda p: p["cm"])
         cm = [p["cm"] for p in points]
         top.plot(cm, [p["ugf"] / 1e6 for p in points], marker=".", linewidth=0.8, label=corner)
         bottom.plot(cm, [p["pm"] for p in points], marker=".", linewidth=0.8, label=corner)

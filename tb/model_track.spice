@@ -32,5 +32,6 @@ Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
 Xload bufout vmid vref ibias trk smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 ib_buf top vcm dvdd avdd 0 trackload
 
 * the track state's levels and the start's operating point, as nodesets
+.param track_b9=1
 .include track_nodesets.spice
 .end

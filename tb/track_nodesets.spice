@@ -1,4 +1,5 @@
-* The track state's logic levels with b9 high (the mid-code), as nodesets for the track load under Xload.
+* The track state's logic levels, as nodesets for the track load under Xload. The including deck sets track_b9:
+* 1 for b9 high (the mid-code, as the trim and model decks hold it), 0 for every bit low (buf_ac).
 * Newton, gmin and source stepping all failed from zero on the drivers' break-before-make gates and the shifters'
 * latches, and the transient operating point that followed cost about 40 s. From these levels and the analog nodes
 * of tb/trim_start.spice Newton converges in about 35 iterations. Nodes between two off devices are left free.
@@ -10,9 +11,14 @@
 + v(xload.xtg.tb)=0 v(xload.xtg.t1)=0 v(xload.xtg.gn)={vdd} v(xload.xtg.t2)={vdd} v(xload.xtg.gp)=0
 .nodeset v(xload.xtop.xlv.inb)=0 v(xload.xtop.xlv.xb)=0 v(xload.xtop.xlv.x)={vdd} v(xload.xtop.s)={vdd}
 + v(xload.xtop.sb)=0 v(xload.xtop.s1)=0 v(xload.xtop.sn)={vdd} v(xload.xtop.sd)=0
-* drivers: b9 high, the rest and the dummy low
+* drivers: b9 as track_b9 sets it, the rest and the dummy low
+.if (track_b9 == 1)
 .nodeset v(xload.xd9.xlb.inb)=0 v(xload.xd9.xlb.xb)=0 v(xload.xd9.xlb.x)={vdd} v(xload.xd9.b)={vdd}
 + v(xload.xd9.bitb)=0 v(xload.xd9.r1)=0
+.else
+.nodeset v(xload.xd9.xlb.inb)={dvdd} v(xload.xd9.xlb.xb)={vdd} v(xload.xd9.xlb.x)=0 v(xload.xd9.b)=0
++ v(xload.xd9.bitb)={vdd} v(xload.xd9.g1)=0
+.endif
 .nodeset v(xload.xd9.rqb)={vdd} v(xload.xd9.gqb)={vdd} v(xload.xd9.xb1)={vdd} v(xload.xd9.xb2)={vdd}
 + v(xload.xd9.ron)=0 v(xload.xd9.xb)={vdd} v(xload.xd9.ggn)=0 v(xload.xd9.gbp)=0 v(xload.xd9.gbn)={vdd}
 + v(xload.xd9.xr)=0 v(xload.xd9.grp)={vdd} v(xload.xd9.xg)=0 v(xload.xd9.xgb)={vdd}

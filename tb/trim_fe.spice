@@ -24,5 +24,6 @@ Xmux  vin vmid cal bufin dvdd avdd 0 inmux
 Xbuf  bufin bufout bufout ib_buf avdd 0 rrbuf
 Xload bufout vmid vref ibias trk smp b9 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload
 
+.param track_b9=1
 .include track_nodesets.spice
 .end
