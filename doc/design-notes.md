@@ -265,5 +265,12 @@
     threshold', CI run of d4f4235), and two model samples with them. The first code's bracket had been narrowed
     to 3 mV a side with seven decisions, on the prediction's misses at tt, and at fast the latch's mismatch puts
     the threshold further from the preamplifier's zero crossing. Fix: 6 mV a side with eight decisions again.
+64. **buf_ac stepped over the input pairs' hand-over peaks.** Its 15 CM points lay 0.1 to 0.2 V apart, and the
+    UGF peaks where the pairs hand over are a few tens of millivolts wide: at tt on the extracted core the points
+    read a spread of 13.1 % where 10 mV steps show 20.5 % at 0.55 V, and at slow 14.6 % against 23.1 % at 0.66 V.
+    Fix: base points every 0.1 V and 10 mV steps through the intervals that they pick. Each AC point starts from a
+    DC sweep's solution at its CM, read in as nodesets with the track state's logic levels, and its operating
+    point converges in 11 to 16 Newton iterations against about 1300 from zero; 32 base and 72 fine points took
+    157 s at tt against the 15 points' 81 s, with the same UGF and phase margin at those 15 points.
 
 Figures in this file are from the schematic unless marked extracted; each names its bench, or the trim or adc bench where none is named.
