@@ -30,8 +30,8 @@ Eqb   qb  0 xbuf.b 0 1
 Eqo   qo  0 out    0 1
 Vqp   qo  qdp 0
 Vqn   qdn qo  0
-Xqp   qdp qa avdd avdd sg13_hv_pmos w=320u l=0.4u ng=32
-Xqn   qdn qb 0    0    sg13_hv_nmos w=120u l=0.45u ng=12
+Xqp   qdp qa avdd avdd sg13_hv_pmos w=480u l=0.4u ng=48
+Xqn   qdn qb 0    0    sg13_hv_nmos w=240u l=0.6u ng=24
 
 * the track state's logic levels with every bit low
 .param track_b9=0
