@@ -11,10 +11,10 @@ XMNC  vbn2 vbn2 avss avss sg13_hv_nmos w=3u l=2u ng=1     ; g1/g2 at 0.20..0.25 
 * class-AB bias stacks: vabn = Vgs(MND1) + Vgs(MND2), vabp = avdd - Vsg(MPD1) - Vsg(MPD2), 10 uA each
 XMP11 vabn ib   avdd avdd sg13_hv_pmos w=32u l=1u ng=4    ; 10 uA into the nmos stack
 XMND2 vabn vabn xn   avss sg13_hv_nmos w=4u l=0.5u ng=1   ; replica of MABN
-XMND1 xn   xn   avss avss sg13_hv_nmos w=30u l=0.6u ng=3  ; 1/8 of MNO at its length: 80 uA quiescent by design
+XMND1 xn   xn   avss avss sg13_hv_nmos w=36u l=0.6u ng=3  ; 1/6.7 of MNO at its length: 67 uA at rest by the ratios
 XMN12 vabp nb   avss avss sg13_hv_nmos w=8u l=1u ng=1     ; 10 uA out of the pmos stack
 XMPD2 vabp vabp xp   avdd sg13_hv_pmos w=8u l=0.5u ng=1   ; replica of MABP
-XMPD1 xp   xp   avdd avdd sg13_hv_pmos w=60u l=0.4u ng=6  ; 1/8 of MPO
+XMPD1 xp   xp   avdd avdd sg13_hv_pmos w=72u l=0.4u ng=6  ; 1/6.7 of MPO
 * input pairs
 XMPT  ps   ib   avdd avdd sg13_hv_pmos w=352u l=2u ng=32  ; P tail 50 uA; 2 um long so that it holds over supply and CM
 XMNT  ns   nb   avss avss sg13_hv_nmos w=60u l=2u ng=6    ; N tail 50 uA; at 1 um it gave 61 uA at the top of the range
@@ -28,12 +28,13 @@ XM4   g1   inn  ps   ps   sg13_hv_pmos w=120u l=0.8u ng=12 ; pair half; own well
 * The pairs work in moderate inversion, where a stiff zener lets the pair that turns on reach a fifth of its gm
 * while the other still has its whole tail: a UGF peak of 20 % at each hand-over. The shunt current therefore
 * flows through RS and RS2, which raise the zener voltage by about 40 mV from the hand-over edges, where the shunt
-* is off, to mid-range.
+* is off, to mid-range. The pairs' gm/Id at mid-range falls further with temperature than at their single-pair
+* currents, so the reference that sets the zener current rises with temperature through MR's source resistor.
 XMZP  z    z    ps   ps   sg13_hv_pmos w=30u l=0.8u ng=3  ; 1/4 of a P-pair device
 XMZN  z    z    nz   avss sg13_hv_nmos w=25u l=2u ng=3    ; 1/4 of an N-pair device, same body as the pair
 XMS   r    z    nz   avss sg13_hv_nmos w=25u l=2u ng=3    ; senses the zener current (1:1 with MZN)
-XMR   r    ib   xr   avdd sg13_hv_pmos w=8.8u l=2u ng=1   ; 1.1 uA reference at tt; 2 um long so that it holds over supply
-XRR   avdd xr   avss rhigh w=1u l=7.8u                    ; ~11 kOhm: the reference rises 20 % from -40 to 125 C
+XMR   r    ib   xr   avdd sg13_hv_pmos w=8.8u l=2u ng=1   ; 1.0 uA reference at tt; 2 um long so that it holds over supply
+XRR   avdd xr   avss rhigh w=1u l=7.8u                    ; ~11 kOhm of degeneration: 0.87 / 1.0 / 1.15 uA at slow / tt / fast
 XMSH  nz   r    ps   ps   sg13_hv_pmos w=8u l=0.4u ng=1   ; shunt, up to 35 uA; wide so that MS keeps 0.09 V above Vdsat at fast
 XRS   nz   nzr  avss rsil w=0.5u l=53.5u                  ; ~0.75 kOhm, +3100 ppm/K: the zener voltage's rise grows when hot
 XRS2  nzr  ns   avss rppd w=2u l=5.75u                    ; ~0.75 kOhm: the rest of the 1.5 kOhm
