@@ -8,35 +8,39 @@ SCHEMATIC = os.path.join(ROOT, "analog", "rrbuf.spice")
 OUT = globals().get("out") or os.path.join(ROOT, "build", "rrbuf.gds")
 PORTS = ["inp", "inn", "out", "ib", "avdd", "avss"]
 # supplies and bias lines: they carry no signal, so tracks and spines of signal nets are kept apart by them
-QUIET = {"avdd", "avss", "ib", "nb", "vbp2", "vbn2", "vabn", "vabp", "xn", "xp"}
+QUIET = {"avdd", "avss", "ib", "nb", "vbp2", "vbn2", "vabn", "vabp", "xn", "xp", "nz", "nzr", "xr"}
 
 # placement: rows from the bottom, each a list of groups in one guard ring
 # A unit is DEVICE:FINGERS; D:DEVICE is a one-finger dummy of that device's finger, tied to the group's body.
+# Passive rows take whole devices; in a lying row the resistors are turned to lie along the row.
 ROWS = [
     ("nmos", [
         ("avss", "D:XMN5 XMN5:2 XMN6:2 XMN6:2 XMN5:2 XMN5:2 XMN6:2 XMN6:2 XMN5:2 D:XMN5"),
         ("avss", "D:XMN7 XMN7:2 XMN8:2 XMN8:2 XMN7:2 D:XMN7"),
-        ("avss", "XMNO:12"),
-        ("avss", "XMFN:1 XMABN:1 XMND2:1 XMND1:2 XMN12:1 XMNB:1 XMN9:1 XMNC:1"),
+        ("avss", "XMNO:12 XMNO:12"),
+        ("avss", "XMFN:1 XMABN:1 XMND2:1 XMND1:3 XMN12:1 XMNB:1 XMN9:1 XMNC:1"),
     ]),
     ("nmos", [
+        ("avss", "D:XMZN XMZN:1 XMS:1 XMNRA:1 XMNRB:1 XMS:1 XMZN:1 XMNRB:1 XMNRA:1 XMS:1 XMZN:1 D:XMZN"),
+        ("avss", "XMNT:6"),
         ("avss", "D:XM1 XM1:2 XM2:2 XM2:2 XM1:2 XM1:2 XM2:2 XM2:2 XM1:2 XM1:2 XM2:2 D:XM1"),
-        ("avss", "XMNT:4"),
-        ("avss", "D:XMZN XMZN:1 XMS:1 XMNR:1 XMNR:1 XMS:1 XMZN:1 XMZN:1 XMS:1 XMNR:1 D:XMZN"),
+    ]),
+    ("lying", [
+        (None, "XRS XRS2 XRR"),
     ]),
     ("pmos", [
-        ("ps", "D:XM3 XM3:2 XM4:2 XM4:2 XM3:2 XM3:2 XM4:2 XM4:2 XM3:2 XM3:2 XM4:2 XM4:2 XM3:2 D:XM3 "
-               "XMZP:3 XMSH:1"),
-        ("avdd", "XMPT:8 XMPT:8 XMR:1 XMP9:4 XMPB:4 XMP10:4 XMP11:4"),
+        ("ps", "XMSH:1 XMZP:3 "
+               "D:XM3 XM3:2 XM4:2 XM4:2 XM3:2 XM3:2 XM4:2 XM4:2 XM3:2 XM3:2 XM4:2 XM4:2 XM3:2 D:XM3"),
+        ("avdd", "XMR:1 XMPT:8 XMPT:8 XMPT:8 XMPT:8"),
     ]),
     ("pmos", [
         ("avdd", "D:XMP5 XMP5:4 XMP6:4 XMP6:4 XMP5:4 XMP5:4 XMP6:4 XMP6:4 XMP5:4 D:XMP5 "
-                 "XMPR1:2 XMPR2:2 XMPR:1 XMPR2:2 XMPR1:2 XMPC:2"),
+                 "XMPR1:2 XMPR2:2 XMPR1:2 XMPR2:2 XMPR:2 XMPR2:2 XMPR1:2 XMPR2:2 XMPR1:2"),
     ]),
     ("pmos", [
         ("f1", "XMP7:8"),
         ("f2", "XMP8:8"),
-        ("avdd", "XMPO:16 XMPO:16 XMABP:1 XMFP:1 XMPD2:1 XMPD1:4"),
+        ("avdd", "XMPO:16 XMPO:16 XMPO:16 XMABP:1 XMFP:1 XMPD2:1 XMPD1:6 XMPC:2 XMP9:4 XMPB:4 XMP10:4 XMP11:4"),
     ]),
     ("passive", [
         (None, "XCCA XRZA XRZB XCCB"),
@@ -48,7 +52,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
     "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
-    "M5pin": (67, 2),
+    "M4text": (50, 25), "M5pin": (67, 2),
 }
 METALS = ["M1", "M2", "M3", "M4", "M5"]
 
@@ -126,11 +130,11 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.top.shapes(self.index[layer]).insert(pya.Text(text, pya.Trans(pya.Point(um(x), um(y + self.dy)))))
 
-    def pcell(self, name, params, x, y):
+    def pcell(self, name, params, x, y, quarters=0):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise RuntimeError("no PCell " + name)
-        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(um(x), um(y + self.dy)))))
+        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(quarters, False, um(x), um(y + self.dy))))
         return cell
 
     def pad(self, layer, x, y):
@@ -185,17 +189,22 @@ def unit_list(text, devices):
     return units
 
 
-def check_fingers(devices):
-    drawn = {name: 0 for name, d in devices.items() if d["model"].startswith("sg13_hv")}
+def check_drawn(devices):
+    """Every transistor's fingers and every other device once, as the schematic has them."""
+    drawn = {name: 0 for name in devices}
     for kind, groups in ROWS:
         for _, text in groups:
             for word in text.split():
-                if ":" in word and not word.startswith("D:"):
-                    name, fingers = word.split(":")
-                    drawn[name] += int(fingers)
-    wrong = {n: (drawn[n], devices[n]["ng"]) for n in drawn if drawn[n] != devices[n]["ng"]}
+                if word.startswith("D:"):
+                    continue
+                name, _, fingers = word.partition(":")
+                if name not in drawn:
+                    raise SystemExit("%s is not in the schematic" % name)
+                drawn[name] += int(fingers or 1)
+    wanted = {name: d["ng"] if d["model"].startswith("sg13_hv") else 1 for name, d in devices.items()}
+    wrong = {n: (drawn[n], wanted[n]) for n in drawn if drawn[n] != wanted[n]}
     if wrong:
-        raise SystemExit("fingers drawn against the schematic: %s" % wrong)
+        raise SystemExit("drawn against the schematic (drawn, wanted): %s" % wrong)
 
 
 def draw_transistor(drawing, device, fingers, dummy, body, x, terminals):
@@ -277,12 +286,32 @@ def draw_cap(drawing, device, x, terminals):
     return x - 0.6, x + side + 0.6, -3.0, side + 0.6
 
 
-def draw_resistor(drawing, device, x, terminals):
-    drawing.pcell("rppd", {"w": "%.3fu" % device["w"], "l": "%.3fu" % device["l"]}, x, 0.0)
+def draw_resistor(drawing, device, left, terminals, lying=False):
+    """A resistor from the kit's PCell with its outline's left edge at left, standing on 0 or lying above it.
+
+    A standing resistor has its first net at the foot; the head's stub runs down beside the foot's, 0.6 um to its
+    right. A lying one has its first net at the left end."""
+    params = {"w": "%.3fu" % device["w"], "l": "%.3fu" % device["l"]}
+    quarters = 3 if lying else 0
+    cell = drawing.layout.create_cell(device["model"], "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("no PCell " + device["model"])
+    outline = cell.dbbox().transformed(pya.DTrans(quarters, False, 0, 0))
+    x, y = left - outline.left, -outline.bottom if lying else 0.0
+    drawing.pcell(device["model"], params, x, y, quarters)
+    place = pya.DTrans(quarters, False, x, y)
+    heads = [b.transformed(place) for b in drawing.shapes_of(cell, "M1")]
     first, second = device["nets"][:2]
-    terminals.append(Terminal(first, "M1", x + 0.165, x + 0.165, -0.28))
-    terminals.append(Terminal(second, "M1", x + 0.765, x + 0.765, device["l"] + 0.28))
-    return x - 0.2, x + device["w"] + 0.2, -0.61, device["l"] + 0.61
+    if lying:
+        low, high = sorted(heads, key=lambda b: b.left)
+        terminals.append(Terminal(first, "M1", low.center().x, low.center().x, low.center().y))
+        terminals.append(Terminal(second, "M1", high.center().x, high.center().x, high.center().y))
+    else:
+        low, high = sorted(heads, key=lambda b: b.bottom)
+        terminals.append(Terminal(first, "M1", low.left + 0.145, low.left + 0.145, low.center().y))
+        terminals.append(Terminal(second, "M1", low.left + 0.745, low.left + 0.745, high.center().y))
+    outline = outline.moved(pya.DVector(x, y))
+    return outline.left, outline.right, outline.bottom, outline.top
 
 
 def draw_row(drawing, kind, groups, devices):
@@ -292,12 +321,12 @@ def draw_row(drawing, kind, groups, devices):
     previous_body = None
     bottom, top = 0.0, 0.0
     for body, text in groups:
-        if kind == "passive":
+        if kind in ("passive", "lying"):
             for device, _, _ in unit_list(text, devices):
                 if device["model"] == "cap_cmim":
                     extent = draw_cap(drawing, device, x + 0.6, terminals)
                 else:
-                    extent = draw_resistor(drawing, device, x + 2.0, terminals)
+                    extent = draw_resistor(drawing, device, x + 1.8, terminals, kind == "lying")
                 x = extent[1] + 2.0
                 bottom, top = min(bottom, extent[2]), max(top, extent[3])
             continue
@@ -393,7 +422,7 @@ def place_spines(nets, stubs):
 
 def main():
     devices = read_schematic(SCHEMATIC)
-    check_fingers(devices)
+    check_drawn(devices)
 
     # a first pass in a scratch layout gives each row's nets and height
     plans = []
@@ -439,11 +468,15 @@ def main():
             stubs.setdefault(t.net, []).append(t.x)
     spine_x = place_spines(spine_nets, stubs)
 
-    # tracks
+    # tracks, and a label on the first track of each net inside the core
     spine_ends = {}
+    labelled = set(PORTS)
     for track_y, terminals in channels:
         for net, ty in track_y.items():
             xs = [t.x for t in terminals if t.net == net]
+            if net not in labelled:
+                drawing.label("M4text", net, min(xs), ty)
+                labelled.add(net)
             if net in spine_x:
                 xs.append(spine_x[net])
                 drawing.square("V4", spine_x[net], ty, VIA)
@@ -460,6 +493,10 @@ def main():
         if net in PORTS:
             drawing.rect("M5pin", x - WIRE / 2, high - 1.0, x + WIRE / 2, high + WIRE / 2)
             drawing.label("M5pin", net, x, high - 0.5)
+
+    unlabelled = {net for device in devices.values() for net in device["nets"]} - labelled
+    if unlabelled:
+        raise SystemExit("nets without a label: %s" % sorted(unlabelled))
 
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     drawing.layout.write(OUT)
