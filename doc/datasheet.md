@@ -68,8 +68,8 @@ the offset and leaves at most half a step of either sign. cal_done rises 48 cycl
 conversion begins at once. A reset during a conversion ends it and starts a fresh calibration.
 
 Calibration removes the offset of the buffer, the sampling switches and the comparator at mid-scale, and the
-difference between vmid and the DAC's mid-code. It does not remove what each input pair's own offset adds at the
-ends of the range, where only one pair conducts.
+difference between vmid and the DAC's mid-code. It does not remove what each input pair's own offset adds at the ends
+of the range, where only one pair conducts, and that offset comes on top of the half step that the search leaves.
 
 ## Electrical characteristics
 
@@ -119,8 +119,8 @@ transistors at 2.4 V.
 | Largest trim step (mV) | 2.44 | 1.44..1.49 | 1.46..1.51 | 1.38..1.42 | transistors, 20 samples |
 | Offset before trim, sigma (mV) | | 2.81 | 2.47 | 3.40 | transistors, 20 samples |
 | Offset before trim without mismatch (mV) | +-3 | 1.58 | 0.65 | 2.28 | transistors |
-| Offset left at 0.1 V after calibration, sigma (mV) | 1.2 | 0.71 | 0.68 | 0.73 | transistors, 20 samples |
-| Offset left at 2.4 V after calibration, sigma (mV) | 1.2 | 0.11 | 0.82 | 0.10 | transistors, 20 samples |
+| Offset at 0.1 V less the offset at mid-scale, sigma (mV) | 1.2 | 0.71 | 0.68 | 0.73 | transistors, 20 samples |
+| Offset at 2.4 V less the offset at mid-scale, sigma (mV) | 1.2 | 0.11 | 0.82 | 0.10 | transistors, 20 samples |
 | Comparator noise, input-referred (uV rms, estimate from .noise) | | 227 | 197 | 260 | block simulation |
 | Tracking time constant over 0.15..2.35 V (ns) | | 18.0..18.9 | 20.8..22.1 | 17.0..18.4 | block simulation |
 
