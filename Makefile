@@ -41,7 +41,7 @@ trim-full-all:
 	@set -e; for c in tt slow fast; do $(MAKE) --no-print-directory trim-full CORNER=$$c; done
 
 # The error model at one corner, its INL, DNL and spectrum plots, and the buffer's UGF and phase margin over CM
-# from the last buf_ac runs of `make signoff`, for the datasheet
+# from the last buf_ac runs of signoff/rrbuf.toml in `make signoff`, for the datasheet
 model: layout
 	signoff sim signoff/sar10.toml model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
 
@@ -49,8 +49,8 @@ plots: model
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) -m model.plots build/model_$(CORNER)/spec/model/$(CORNER)/params.json \
 		--title "model, $(CORNER), from block simulations with the extracted buffer core"
-	$(PYTHON) -m bench.bufplot $(foreach c,tt slow fast,$(c)=build/signoff/sar10/spec/buf_ac/$(c)/run.log) \
-		--title "buf_ac, extracted buffer core"
+	$(PYTHON) -m bench.bufplot $(sort $(dir $(wildcard build/signoff/rrbuf/spec/buf_ac/*/run.log))) \
+		--title "buf_ac, extracted buffer core, the corners and their supply and temperature crossings"
 
 # a -1 dBFS sine near Nyquist on transistors at its peaks and steepest points, against the model
 sine: layout
