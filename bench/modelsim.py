@@ -178,11 +178,14 @@ TRACK_COLUMNS = ("time", "vins", "bot9", "top", "vcm")
 # Sparse, not KLU: KLU took a third less time but stopped both of two mismatch samples at tt ('timestep too
 # small' at avdd, at a track start and in the operating point), which Sparse solved
 MAX_STEP = 50e-9
-# bench/trim.py's solver settings in turn, then the first with 5 ns steps: a mismatch sample at fast stopped at a
-# start of track with 'timestep too small' at avdd under the other three, and solved with the shorter step. From
-# the track state's nodesets Newton solves the operating point at once.
+# The first of bench/trim.py's solver settings, then vntol 1e-6 and chgtol 1e-16, then the others, then the first
+# with 5 ns steps. Three tt samples stopped at control edges with 'timestep too small' at avdd under every other
+# setting and ran to the end with the tight tolerances, which take about twice the time points. From the track
+# state's nodesets Newton solves the operating point at once.
 SOLVERS = trim.SOLVERS
-TRACK_SOLVERS = [(solver, MAX_STEP) for solver in SOLVERS] + [(SOLVERS[0], 5e-9)]
+TIGHT = "option vntol=1e-6 chgtol=1e-16\n" + SOLVERS[0]
+TRACK_SOLVERS = ([(SOLVERS[0], MAX_STEP), (TIGHT, MAX_STEP)] + [(solver, MAX_STEP) for solver in SOLVERS[1:3]]
+                 + [(SOLVERS[0], 5e-9)])
 
 
 def includes(header, netlist, stdinc, *decks):

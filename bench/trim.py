@@ -63,10 +63,12 @@ def stdcell_include(header_text):
 # gmin and source stepping fail (the drivers' floating NOR3 nodes), a transient operating point in 10 ns steps
 # over 10 us (13 vmid time constants) follows; it starts from what source stepping left, and fails from zero.
 # Then vntol 1e-5 and chgtol 1e-15, which solve other mismatch samples; then 1 ns steps, which solved a sample
-# whose 10 ns transient stopped at vref under both tolerance sets.
+# whose 10 ns transient stopped at vref under both tolerance sets. Last, the transient operating point alone: a
+# slow sample's gmin and source stepping ended on NaN at every node, from which no transient starts.
 SOLVERS = ["optran 1 1 1 10n 10u 0",
            "option vntol=1e-5 chgtol=1e-15\noptran 1 1 1 10n 10u 0",
-           "optran 1 1 1 1n 10u 0"]
+           "optran 1 1 1 1n 10u 0",
+           "optran 0 0 0 10n 10u 0"]
 
 FE_SAMPLE = 10e-9
 FE_TRACK_END = FE_SAMPLE + 125e-9

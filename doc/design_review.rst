@@ -348,3 +348,9 @@ Review of the completed specification
      - moderate
      - Not fixed yet: the out-of-range conversions and the transfer's ends are the next work
      - pending row out_of_range_inputs
+   * - N13
+     - The buffer's UGF left the 20 % band at hand-overs and near the top rail
+     - 20.5 % at tt, 23.1 % at slow, -55.7 % at ss, 3.6 V, -40 C
+     - serious
+     - Zener series resistance, temperature-rising reference, wider replica mirrors
+     - rrbuf's crossing rows

@@ -27,6 +27,18 @@ Vsrc  src 0 pwl(
 Rsrc  src inp 1k
 
 .nodeset v(out)=0.2 v(inp)=0.2 v(xload.bus)=0.2
+
+* nodesets: the buffer at CM 0.2 V, the load in track
+* The buffer's levels are its tt operating point, against avdd where they follow it. With only the three nodes
+* above, Newton, gmin and source stepping ended on NaN at every node at slow with the Miller fault planted.
+.nodeset v(xbuf.f1)={vdd-0.215} v(xbuf.f2)={vdd-0.215} v(xbuf.nr)={vdd-0.31} v(xbuf.n7)={vdd-0.58}
++ v(xbuf.a)={vdd-0.61} v(xbuf.ca)={vdd-0.61} v(xbuf.xp)={vdd-0.6} v(xbuf.vbp2)={vdd-0.975} v(xbuf.vabp)={vdd-1.66}
++ v(xbuf.r)={vdd-0.003} v(xbuf.xr)={vdd-0.001}
+.nodeset v(xbuf.ps)=0.902 v(xbuf.z)=0.441 v(xbuf.ns)=0 v(xbuf.nz)=0 v(xbuf.nzr)=0 v(xbuf.g1)=0.217
++ v(xbuf.g2)=0.217 v(xbuf.n7b)=0.72 v(xbuf.b)=0.683 v(xbuf.cb)=0.683 v(xbuf.nb)=0.769 v(xbuf.vbn2)=0.985
++ v(xbuf.vabn)=1.54 v(xbuf.xn)=0.648
+.param track_b9=0
+.include track_nodesets.spice
 Xbuf  inp out out ib_buf avdd 0 rrbuf
 Xload out vmid vref ibias trk smp 0 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload
 

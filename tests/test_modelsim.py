@@ -344,6 +344,7 @@ def test_schedule_times_rise_strictly():
 
 def test_track_run_takes_the_solver_and_step_in_turn():
     assert ms.TRACK_SOLVERS[0] == (ms.SOLVERS[0], ms.MAX_STEP)
+    assert ms.TRACK_SOLVERS[1] == (ms.TIGHT, ms.MAX_STEP) and "vntol=1e-6 chgtol=1e-16" in ms.TIGHT
     assert ms.TRACK_SOLVERS[-1][1] == pytest.approx(5e-9)
     text = ms.track_run("h.spice", "n.spice", "", 1.2, 2.5, "", *ms.TRACK_SOLVERS[-1])
     assert [line for line in text.splitlines() if line.startswith("tran ")][0].endswith(" 5e-09")

@@ -17,7 +17,7 @@ the block benches.
 
 ## Results
 
-The buf_ac rows are from rrbuf's extracted core, run by `signoff sim tb/crossings.toml buf_ac` at commit 9f927cb.
+The buf_ac rows are from rrbuf's extracted core, run by `signoff sim tb/crossings.toml buf_ac` at commit 3860739.
 The other rows are from the schematic, run by `signoff sim tb/crossings.toml` on the benches named at commit
 c4d7f00, before the core was drawn. Missed figures are in bold and stand in signoff/pending.
 
@@ -38,20 +38,19 @@ c4d7f00, before the core was drawn. Missed figures are in bold and stand in sign
 | startup, AVDD current in reset (uA) | 200..740 | 348 | 385 | 357 | 461 | 349 | 430 |
 | trim, offset without mismatch (mV) | +-3 | 0.62 | 0.92 | 0.68 | 2.47 | 0.70 | 1.91 |
 | trim, largest step (mV) | 2.44 | 1.46 | 1.36 | 1.34 | 1.51 | 1.49 | 1.36 |
-| buf_ac, UGF spread (%) | 20 | 14.6 | 15.1 | 16.7 | 19.0 | 14.2 | 17.8 |
-| buf_ac, least UGF (MHz) | | 21.5 | 16.7 | 12.4 | 27.8 | 24.2 | 15.0 |
-| buf_ac, least phase margin (deg) | 55 | 72.7 | 60.1 | 64.6 | 65.0 | 61.8 | 72.0 |
-| buf_ac, least DC loop gain over 0.1..2.4 V (dB) | 80 | 91.9 | **76.0** | 80.5 | 91.3 | 91.9 | 81.1 |
+| buf_ac, UGF spread (%) | 20 | 10.9 | 13.8 | 7.4 | 8.4 | 11.4 | 15.3 |
+| buf_ac, least UGF (MHz) | | 20.9 | 16.4 | 13.8 | 26.8 | 23.9 | 14.4 |
+| buf_ac, least phase margin (deg) | 55 | 72.4 | 56.0 | 66.3 | 64.2 | 60.9 | 69.7 |
+| buf_ac, least DC loop gain over 0.1..2.4 V (dB) | 80 | 94.8 | **76.8** | 82.1 | 95.2 | 94.8 | 82.5 |
 
 The topsw runs at the two passive corners did not finish before the results were taken and are not given.
 
 ## Misses
 
 The buffer's DC loop gain at ff, 125 C, 2.7 V is lowest at CM 0.1 V, where the output nmos is in triode and the
-first stage's output resistance is set by its mirror. At 76 dB the follower's gain error over the 1.15 V from
+first stage's output resistance is set by its mirror. At 76.8 dB the follower's gain error over the 1.15 V from
 mid-scale to the end of the range is 0.2 mV. A mend that met it cost the fast corner's phase margin and overshoot,
-and was not kept. The UGF spread at the fast corner with wcs passives, 20.7 % on the schematic with estimated wire
-loads, is 17.8 % on the extracted core.
+and was not kept.
 
 The dacdrv line is from before the driver's vref pmos grew from 0.0625 to 0.078 um a unit. Since then
 `signoff sim tb/crossings.toml blk_dacdrv --corner ss_hot_2v7` reads 0.911 ns to vref at that crossing, and

@@ -273,4 +273,30 @@
     point converges in 11 to 16 Newton iterations against about 1300 from zero; 32 base and 72 fine points took
     157 s at tt against the 15 points' 81 s, with the same UGF and phase margin at those 15 points.
 
+## Buffer over common mode, supply and temperature
+
+65. **rrbuf's UGF left the 20 % band at the input pairs' hand-overs and near the top of the range** (buf_ac with
+    10 mV steps, extracted, commit e48e12a): +20.5 % at tt (CM 0.55 V), +23.1 % at slow (0.66 V) and -55.7 % at
+    3.5 V at ss, 3.6 V, -40 C. The pairs work in moderate inversion, where the stiff zener let the pair that turns
+    on reach a fifth of its gm while the other still had its whole tail. Fix: the shunt current flows through
+    1.5 kOhm (RS, RS2), which raise the zener voltage by about 40 mV from the hand-over edges to mid-range. When
+    hot, the pairs' gm at mid-range fell further than a single pair's, so MR's reference now rises with
+    temperature through 11 kOhm of rhigh at its source (0.87 / 1.0 / 1.15 uA at slow / tt / fast), and half of the
+    series resistance is rsil at +3100 ppm/K. At the top of the range at ss, 3.6 V, -40 C the replica's return
+    mirrors at 32/2 um fell into triode from CM 2.9 V and the fold lost the N pair's current. Fix: 64/2 um, with
+    the replica on both inputs so that it carries no signal; the upper peak that had kept them at 32/2 um is now
+    held by the series resistance. The tails and MR at 1 um moved with supply and CM (the N tail 61 uA against
+    50 uA at the top of the range) and are 2 um long. The output devices are 480/0.4 um and 240/0.6 um with
+    replicas at 1:6.7, since the 0.45 um output nmos raised the quiescent current over CM through DIBL. In the CI
+    run of 211a371 the extracted core's spread is 8.1 / 10.9 / 13.9 % at tt / slow / fast and at most 13.9 % at
+    2.7 and 3.6 V crossed with -40 and 125 C, and the least phase margin is 56.0 deg, at ff, 2.7 V, 125 C.
+66. **The CI run of 211a371 on the new buffer lost five runs to the solver.** Three model samples at tt stopped
+    their track transient with 'timestep too small' at avdd at control edges under all four settings, a trim
+    sample at slow and the Miller fault's buf_step at slow ended gmin and source stepping on NaN at every node,
+    and the adc bench's longer run at tt passed its 45-minute time-out. Fix: the track transient tries vntol
+    1e-6 and chgtol 1e-16 second, which ran all three samples to the end; the start's last setting is the
+    transient operating point alone, which solved the trim sample; buf_step starts from the buffer's tt levels
+    and the load's track levels, after which the faulted run reads 42.8 % at slow; and the adc bench has 60
+    minutes, since its run at tt takes about 37 minutes of a core (38.5 minutes beside four other simulations).
+
 Figures in this file are from the schematic unless marked extracted; each names its bench, or the trim or adc bench where none is named.
