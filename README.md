@@ -28,27 +28,30 @@ signoff/pending with its reason and best figure, and while it holds rows the ver
 
 ## Results
 
-Every figure below is from the CI run of commit 7e8fdb4: `.ci/run` on a clean clone with an empty HOME, 8 cores,
+Every figure below is from the CI run of commit 52bcd3d: `.ci/run` on a clean clone with an empty HOME, 8 cores,
 whose verdicts were SIGNOFF PASS for signoff/sar10.toml and for signoff/rrbuf.toml. The buffer's core is simulated
 from its extracted layout (capacitance only) and every other block from its schematic on sg13_hv transistors with
 estimated wire loads, the sequencer in Icarus through ngspice's d_cosim. Model figures come from the error model
-fed by block simulations at the same corner and sample. The table holds the specification's rows. The project's
-own rows, the printed figures and the source of each are in doc/datasheet.md.
+fed by block simulations at the same corner and sample. The table holds the specification's rows. The buffer's
+crossing rows, from signoff/rrbuf.toml, take each column's process and passives at 2.7 and 3.6 V crossed with -40
+and 125 C. The project's own rows, the printed figures and the source of each are in doc/datasheet.md.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
-| Code error at 0.1 V (LSB) | +-3 | +0.52 | +0.54 | +0.23 | met |
+| Code error at 0.1 V (LSB) | +-3 | +0.52 | +0.54 | +1.17 | met |
 | Code error at 1.25 V (LSB) | +-3 | +0.50 | +0.50 | -0.50 | met |
-| Code error at 2.4 V (LSB) | +-3 | +0.44 | +0.46 | +1.27 | met |
-| Largest code error of the run (LSB) | 3 | 0.52 | 0.54 | 1.27 | met |
+| Code error at 2.4 V (LSB) | +-3 | +0.44 | +0.46 | +1.25 | met |
+| Largest code error of the run (LSB) | 3 | 0.52 | 0.54 | 1.25 | met |
 | Model's code less the transistors' at the same input (codes) | 1 | 0 | 0 | 1 | met |
 | Calibration, cycles from reset release | 64 | 48 | 48 | 48 | met |
-| AVDD current while converting (mA, row at tt) | 1.0 | 0.411 | | | met |
-| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | 13.1 | 14.6 | 15.6 | met |
-| Buffer UGF spread, stretch (%) | 10 | 13.1 | 14.6 | 15.6 | missed |
-| Buffer phase margin, least over CM (deg) | 55 | 68.3 | 72.7 | 61.4 | met |
-| Small-step overshoot (%) | 20 | 12.6 | 10.3 | 15.3 | met |
-| Start-up settling after the ramp (us) | 10 | 4.78 | 5.88 | 3.84 | met |
+| AVDD current while converting (mA, row at tt) | 1.0 | 0.389 | | | met |
+| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | 8.1 | 10.9 | 13.9 | met |
+| Buffer UGF spread, stretch (%) | 10 | 8.1 | 10.9 | 13.9 | missed at slow and fast |
+| Buffer UGF spread at 2.7 and 3.6 V with -40 and 125 C, worst of the four (%) | 20 | 11.8 | 13.5 | 13.9 | met |
+| Buffer phase margin, least over CM (deg) | 55 | 67.2 | 72.4 | 58.5 | met |
+| Buffer phase margin at 2.7 and 3.6 V with -40 and 125 C, least of the four (deg) | 55 | 61.7 | 66.3 | 56.0 | met |
+| Small-step overshoot (%) | 20 | 9.65 | 5.00 | 15.75 | met |
+| Start-up settling after the ramp (us) | 10 | 4.77 | 5.88 | 3.83 | met |
 | Sequencer testbench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | met |
 | Sequencer setup / hold slack, worst of slow and fast, 5 % derate (ns) | 0 / 0 | 13.56 / 0.127 | | | met |
 | Sequencer router violations | 0 | 0 | | | met |
@@ -57,11 +60,11 @@ Mismatch rows, with fixed seeds at each corner:
 
 | Row | Samples | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|---|
-| Trim coverage, sigma of offset over the smaller trim excursion | 20 | 0.25 | 0.125 | 0.109 | 0.159 | met |
+| Trim coverage, sigma of offset over the smaller trim excursion | 20 | 0.25 | 0.144 | 0.127 | 0.177 | met |
 | Largest trim step (mV) | 20 | 2.44 | 1.49 | 1.51 | 1.42 | met |
-| Offset before trim, sigma (mV) | 20 | printed | 2.81 | 2.47 | 3.40 | printed |
-| SNDR at -1 dBFS near Nyquist, model (dB) | 10 | 56 | 59.01..60.29 | 59.19..60.29 | 58.87..60.08 | met |
-| SNDR, stretch (dB) | 10 | 59 | 59.01..60.29 | 59.19..60.29 | 58.87..60.08 | one sample at fast below |
+| Offset before trim, sigma (mV) | 20 | printed | 3.22 | 2.88 | 3.79 | printed |
+| SNDR at -1 dBFS near Nyquist, model (dB) | 10 | 56 | 59.56..60.34 | 59.55..60.29 | 59.34..60.23 | met |
+| SNDR, stretch (dB) | 10 | 59 | 59.56..60.34 | 59.55..60.29 | 59.34..60.23 | met |
 
 What is open, with reasons and best figures, is listed in signoff/pending. The design's failures and their fixes
 are in doc/design-notes.md, the review table in doc/design_review.rst, and the bench times in doc/bench-times.md.
@@ -69,7 +72,7 @@ are in doc/design-notes.md, the review table in doc/design_review.rst, and the b
 ## Blocks
 | Block | File | Circuit |
 |---|---|---|
-| rrbuf | analog/rrbuf.spice | complementary N and P pairs with an electronic zener between their tails (two diode-connected devices whose current a 3-transistor regulator holds constant), folded-cascode summing, Monticelli class-AB output, Miller compensation; a unity-gain follower |
+| rrbuf | analog/rrbuf.spice | complementary N and P pairs with an electronic zener between their tails (two diode-connected devices whose current a 3-transistor regulator holds constant, the shunt current through 1.5 kOhm), folded-cascode summing, Monticelli class-AB output, Miller compensation; a unity-gain follower |
 | inmux | analog/inmux.spice | two transmission gates, vin or vmid to the buffer, break-before-make |
 | tgsw | analog/tgsw.spice | transmission-gate sampling switch, buffer to bus |
 | dacdrv | analog/dacdrv.spice | one bit: bus switch, vref pmos, avss nmos, break-before-make, sized by its unit count; trk comes from one level shifter in sar_analog that serves all eleven |
@@ -102,8 +105,9 @@ $FLOW_HOME, and signoff.
       make flow
 
 - The error model at one corner, with its INL, DNL and spectrum plots and the buffer's UGF and phase margin
-  against CM from the last `make test`'s buf_ac runs, written to doc/img/ (matplotlib is installed where it is
-  missing), and the sine on transistors against the model (about 30 minutes).
+  against CM from the last `make test`'s buf_ac runs of signoff/rrbuf.toml at the corners and their supply and
+  temperature crossings, written to doc/img/ (matplotlib is installed where it is missing), and the sine on
+  transistors against the model (about 30 minutes).
 
       make model CORNER=tt
       make plots CORNER=tt

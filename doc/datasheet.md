@@ -73,13 +73,14 @@ of the range, where only one pair conducts, and that offset comes on top of the 
 
 ## Electrical characteristics
 
-Every figure in this section is from the CI run of commit 7e8fdb4 (`.ci/run` on a clean clone, `signoff run` on
+Every figure in this section is from the CI run of commit 52bcd3d (`.ci/run` on a clean clone, `signoff run` on
 signoff/sar10.toml and signoff/rrbuf.toml). Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives)
 and fast (ff, 3.6 V, 125 C, bcs passives), with DVDD 1.2, 1.08 and 1.32 V and VREF 2.5 V. Figures marked
 transistors come from ngspice with rrbuf's extracted core (capacitance only) and every other analog block from its
 schematic, the sequencer in Icarus through d_cosim where the bench converts. Figures marked model come from the
 error model fed by block simulations at the same corner, with rrbuf's extracted core. Where a row has mismatch
-samples, the range over its samples is given.
+samples, the range over its samples is given. A crossing row takes its column's process and passives at 2.7 and
+3.6 V crossed with -40 and 125 C.
 
 ### Converter
 
@@ -87,52 +88,54 @@ samples, the range over its samples is given.
 |---|---|---|---|---|---|
 | Resolution | | 10 bits | | | |
 | Sample rate | | 250 kS/s | | | |
-| Code error at 0.1 V after calibration (LSB) | +-3 | +0.52 | +0.54 | +0.23 | transistors |
+| Code error at 0.1 V after calibration (LSB) | +-3 | +0.52 | +0.54 | +1.17 | transistors |
 | Code error at 1.25 V after calibration (LSB) | +-3 | +0.50 | +0.50 | -0.50 | transistors |
-| Code error at 2.4 V after calibration (LSB) | +-3 | +0.44 | +0.46 | +1.27 | transistors |
-| Largest code error of the run (LSB) | 3 | 0.52 | 0.54 | 1.27 | transistors |
+| Code error at 2.4 V after calibration (LSB) | +-3 | +0.44 | +0.46 | +1.25 | transistors |
+| Largest code error of the run (LSB) | 3 | 0.52 | 0.54 | 1.25 | transistors |
 | Calibration, cycles from reset release to cal_done | 64 | 48 | 48 | 48 | transistors |
 | Trim code after a one-cycle reset less the first (codes) | +-1 | 0 | 0 | 0 | transistors |
-| AVDD current while converting (mA) | 1.0 at tt | 0.411 | | | transistors |
-| AVDD current in reset (uA) | 200..740 | 404 | 349 | 431 | transistors |
-| Start-up settling after the supply ramp (us) | 10 | 4.78 | 5.88 | 3.84 | transistors |
+| AVDD current while converting (mA) | 1.0 at tt | 0.389 | | | transistors |
+| AVDD current in reset (uA) | 200..740 | 382 | 329 | 408 | transistors |
+| Start-up settling after the supply ramp (us) | 10 | 4.77 | 5.88 | 3.83 | transistors |
 | Model code against the transistors' at the same input (codes) | 1 | 0 | 0 | 1 | model and transistors |
-| SNDR at -1 dBFS, 124.45 kHz, 10 samples (dB) | 56 | 59.01..60.29 | 59.19..60.29 | 58.87..60.08 | model |
-| SNDR without mismatch (dB) | 56 at tt | 60.40 | | | model |
-| SFDR, 10 samples (dB) | | 66.4..81.5 | 67.4..75.3 | 65.9..79.4 | model |
-| ENOB, 10 samples (bits) | | 9.51..9.72 | 9.54..9.72 | 9.49..9.69 | model |
-| INL, largest over codes, 10 samples (LSB) | | 0.12..0.48 | 0.10..0.50 | 0.11..0.56 | model |
-| DNL, largest over codes, 10 samples (LSB) | | 0.08..0.27 | 0.08..0.27 | 0.08..0.25 | model |
+| SNDR at -1 dBFS, 124.45 kHz, 10 samples (dB) | 56 | 59.56..60.34 | 59.55..60.29 | 59.34..60.23 | model |
+| SNDR without mismatch (dB) | 56 at tt | 60.43 | | | model |
+| SFDR, 10 samples (dB) | | 70.7..81.2 | 69.8..76.9 | 69.7..81.6 | model |
+| ENOB, 10 samples (bits) | | 9.60..9.73 | 9.60..9.72 | 9.56..9.71 | model |
+| INL, largest over codes, 10 samples (LSB) | | 0.08..0.43 | 0.09..0.34 | 0.09..0.46 | model |
+| DNL, largest over codes, 10 samples (LSB) | | 0.08..0.27 | 0.06..0.27 | 0.08..0.25 | model |
 | Code error at 0.1 V, 10 samples (LSB) | +-3 | -0.46..+0.54 | -0.46..+0.54 | -0.46..+0.54 | model |
 | Code error at 2.4 V, 10 samples (LSB) | +-3 | -0.54..+0.46 | -0.54..+0.46 | -0.54..+0.46 | model |
 
-The SNDR stretch row of 59 dB is met by every sample at tt and slow and missed by one sample at fast (58.87 dB).
-At fast the pin reads about 2 mV below the source at the sampling instant of the first conversion after
-calibration, which sets the code errors of +0.23 and +1.27 LSB there and the one code between the model and the
-transistors at 2.4 V.
+The SNDR stretch row of 59 dB is met by every sample at every corner, the least being 59.34 dB at fast. At fast
+the pin reads 1.5 to 1.9 mV below the source at the sampling instants of the first conversions after calibration,
+which sets the code errors of +1.17 and +1.25 LSB there and the one code between the model and the transistors at
+0.1 and 2.4 V.
 
 ### Offset trim
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Trim coverage, sigma of offset before trim over the smaller trim excursion | 0.25 | 0.125 | 0.109 | 0.159 | transistors, 20 samples |
+| Trim coverage, sigma of offset before trim over the smaller trim excursion | 0.25 | 0.144 | 0.127 | 0.177 | transistors, 20 samples |
 | Largest trim step (mV) | 2.44 | 1.44..1.49 | 1.46..1.51 | 1.38..1.42 | transistors, 20 samples |
-| Offset before trim, sigma (mV) | | 2.81 | 2.47 | 3.40 | transistors, 20 samples |
-| Offset before trim without mismatch (mV) | +-3 | 1.58 | 0.65 | 2.28 | transistors |
-| Offset at 0.1 V less the offset at mid-scale, sigma (mV) | 1.2 | 0.71 | 0.68 | 0.73 | transistors, 20 samples |
-| Offset at 2.4 V less the offset at mid-scale, sigma (mV) | 1.2 | 0.11 | 0.82 | 0.10 | transistors, 20 samples |
+| Offset before trim, sigma (mV) | | 3.22 | 2.88 | 3.79 | transistors, 20 samples |
+| Offset before trim without mismatch (mV) | +-3 | 1.57 | 0.65 | 2.26 | transistors |
+| Offset at 0.1 V less the offset at mid-scale, sigma (mV) | 1.2 | 0.60 | 0.55 | 0.62 | transistors, 20 samples |
+| Offset at 2.4 V less the offset at mid-scale, sigma (mV) | 1.2 | 0.05 | 0.67 | 0.04 | transistors, 20 samples |
 | Comparator noise, input-referred (uV rms, estimate from .noise) | | 227 | 197 | 260 | block simulation |
-| Tracking time constant over 0.15..2.35 V (ns) | | 18.0..18.9 | 20.8..22.1 | 17.0..18.4 | block simulation |
+| Tracking time constant over 0.15..2.35 V (ns) | | 18.8..19.5 | 21.5..22.6 | 18.1..18.9 | block simulation |
 
 ### Buffer
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| UGF spread over CM 0.1 V to VDD-0.1 V (%) | 20 | 13.1 | 14.6 | 15.6 | extracted core |
-| UGF spread, stretch (%) | 10 | 13.1 | 14.6 | 15.6 | extracted core, missed |
-| Phase margin, least over CM (deg) | 55 | 68.3 | 72.7 | 61.4 | extracted core |
-| DC loop gain, least over CM 0.1..2.4 V (dB) | 80 | 86.2 | 91.9 | 81.1 | extracted core |
-| Small-step overshoot (%) | 20 | 12.6 | 10.3 | 15.3 | extracted core |
+| UGF spread over CM 0.1 V to VDD-0.1 V (%) | 20 | 8.1 | 10.9 | 13.9 | extracted core |
+| UGF spread, stretch (%) | 10 | 8.1 | 10.9 | 13.9 | extracted core, missed at slow and fast |
+| UGF spread at 2.7 and 3.6 V with -40 and 125 C, worst of the four (%) | 20 | 11.8 | 13.5 | 13.9 | extracted core |
+| Phase margin, least over CM (deg) | 55 | 67.2 | 72.4 | 58.5 | extracted core |
+| Phase margin at 2.7 and 3.6 V with -40 and 125 C, least of the four (deg) | 55 | 61.7 | 66.3 | 56.0 | extracted core |
+| DC loop gain, least over CM 0.1..2.4 V (dB) | 80 | 89.2 | 94.8 | 82.5 | extracted core |
+| Small-step overshoot (%) | 20 | 9.65 | 5.00 | 15.75 | extracted core |
 | Zener regulator overshoot after a 10 % bias step (%) | 20 | 0 | 0 | 0 | extracted core |
 
 ### Sequencer
@@ -183,31 +186,36 @@ no periodic noise analysis. The adc bench runs the same block simulations beside
 model's code for each conversion and the largest difference from the transistors' code (model_diff_lsb).
 
 ## Buffer
-The buffer is a unity-gain follower whose loop gain was simulated with the real track load over input common mode
-from 0.1 V to VDD-0.1 V.
+The buffer is a unity-gain follower. Its loop gain is simulated with the real track load over input common mode
+from 0.1 V to VDD-0.1 V, at points 0.1 V apart and in 10 mV steps through the input pairs' hand-overs. Beside the
+three corners, signoff/rrbuf.toml runs it at 2.7 and 3.6 V crossed with -40 and 125 C at each process, the passives
+going with their process. The plot shows the UGF's deviation from its mid-range value and the phase margin at
+each of these runs, from the CI run named above.
 
-![Buffer UGF and phase margin against input common mode, extracted core](img/buf_ugf_pm.png)
+![Buffer UGF and phase margin against input common mode at the corners and their crossings, extracted core](img/buf_ugf_pm.png)
 
 ## Buffer layout
-The buffer core is drawn by `layout/rrbuf.py`, a klayout.db script on the kit's PCells that reads every device's
-size and nets from analog/rrbuf.spice and writes build/rrbuf.gds (`make layout`). The devices stand in five rows,
-nmos below and pmos above, with the Miller capacitors and nulling resistors in a sixth row at the top. Each group of
-devices sits in its own guard ring: P+ substrate ties around the nmos, N+ well ties around the pmos, with the
-input pmos pair and the zener's pmos in a well at ps and each cascode in a well at its own source. The input pairs,
-the summing sources and the mirrors are split into units of two or four fingers, interleaved in ABBA order
-(ABBAABBAAB for the five units a side of the input nmos pair) with a dummy at each end, and the zener device, its current sense and the N-pair replica are interleaved finger by finger. Inside a
-device the gate, source and drain are joined on Metal1 and Metal2. A Metal3 stub takes each terminal down to a
-Metal4 track under its row, and Metal5 spines join a net's tracks in different rows. Signal tracks alternate with
-supply and bias tracks and no two signal spines are neighbours, since coupling between the fold nodes cost 13
-degrees of phase margin in a first drawing. Every port is labelled on Metal5 in the top cell.
+The buffer core is drawn by `layout/rrbuf.py`, a klayout.db script on the kit's PCells that reads every device's size
+and nets from analog/rrbuf.spice and writes build/rrbuf.gds (`make layout`). The devices stand in five rows, nmos
+below and pmos above. The zener's series resistors and the reference's source resistor lie in a row between the two,
+and the Miller capacitors and nulling resistors stand in a row at the top. Each group of devices sits in its own
+guard ring: P+ substrate ties around the nmos, N+ well ties around the pmos, with the input pmos pair and the zener's
+pmos in a well at ps and each cascode in a well at its own source. The input pairs, the summing sources and the
+mirrors are split into units of two or four fingers, interleaved in ABBA order (ABBAABBAAB for the five units a side
+of the input nmos pair) with a dummy at each end, and the zener device, its current sense and the two halves of the
+N-pair replica are interleaved finger by finger. Inside a device the gate, source and drain are joined on Metal1 and
+Metal2. A Metal3 stub takes each terminal down to a Metal4 track under its row, and Metal5 spines join a net's tracks
+in different rows. Signal tracks alternate with supply and bias tracks and no two signal spines are neighbours, since
+coupling between the fold nodes cost 13 degrees of phase margin in a first drawing. Every port is labelled on Metal5
+in the top cell.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 24926 um2 (136.3 x 182.8 um) | `signoff run signoff/rrbuf.toml` in the CI run of 7e8fdb4 |
+| Area | 30983 um2 (157.5 x 196.7 um) | `signoff run signoff/rrbuf.toml` in the CI run named above |
 | DRC errors (the kit's KLayout deck) | 0 | same |
-| LVS | match, 46 devices and 6 ports | same |
-| UGF spread over CM, extracted (row 20 %) | 13.1 / 14.6 / 15.6 % at tt / slow / fast | same |
-| Largest distance from N+ to a substrate tie (LU.b, 20 um) | 6.35 um | `make rulecheck` in the same run |
+| LVS | match, 50 devices and 6 ports | same |
+| UGF spread over CM, extracted (row 20 %) | 8.1 / 10.9 / 13.9 % at tt / slow / fast, at most 13.9 % at the crossings | same |
+| Largest distance from N+ to a substrate tie (LU.b, 20 um) | 7.35 um | `make rulecheck` in the same run |
 
 The kit's LU.b check flags only an N+ area that lies wholly beyond 20 um of a tie, so `make rulecheck` measures
 every point of N+ as well, together with the space beside wide lines. A planted slip in the script, the input
@@ -241,13 +249,13 @@ from the schematic netlists' device sizes, labelled as such in the table.
 
 | Part | Area (um2) | Basis |
 |---|---|---|
-| rrbuf core | 24926 | drawn, 136.3 x 182.8 um (signoff run signoff/rrbuf.toml in the CI run of 7e8fdb4) |
+| rrbuf core | 30983 | drawn, 157.5 x 196.7 um (signoff run signoff/rrbuf.toml in the CI run named above) |
 | cdac, 1025 units of 2 x 2 um | 22500 | estimate: a 32 x 32 array about 150 um square with its top-plate mesh |
 | vref, vmid and vcm decoupling | 36600 | estimate: the cap_cmim areas, 2 x 81.6^2, 3 x 81.6^2 and 57.7^2 um2 |
 | vmid divider | 7200 | estimate: 32 rppd segments of 3 x 37.5 um, twice their area for spacing |
-| other analog blocks | 10000 | estimate: ten times their gate area, the ratio of rrbuf's drawn core to its gate area |
+| other analog blocks | 10000 | estimate: ten times their gate area, about the ratio of rrbuf's drawn core to its gate area (9.1) |
 | sar_seq | 26160 | die area of the routed sequencer (seq_flow) |
-| macro | about 127000 | estimate |
+| macro | about 133000 | estimate |
 
 The decoupling capacitors lie between Metal5 and TopMetal1 and could stand over other blocks in a drawn macro,
 which would save up to a third of the estimate.

@@ -288,7 +288,7 @@
     held by the series resistance. The tails and MR at 1 um moved with supply and CM (the N tail 61 uA against
     50 uA at the top of the range) and are 2 um long. The output devices are 480/0.4 um and 240/0.6 um with
     replicas at 1:6.7, since the 0.45 um output nmos raised the quiescent current over CM through DIBL. In the CI
-    run of 211a371 the extracted core's spread is 8.1 / 10.9 / 13.9 % at tt / slow / fast and at most 13.9 % at
+    run of 52bcd3d the extracted core's spread is 8.1 / 10.9 / 13.9 % at tt / slow / fast and at most 13.9 % at
     2.7 and 3.6 V crossed with -40 and 125 C, and the least phase margin is 56.0 deg, at ff, 2.7 V, 125 C.
 66. **The CI run of 211a371 on the new buffer lost five runs to the solver.** Three model samples at tt stopped
     their track transient with 'timestep too small' at avdd at control edges under all four settings, a trim
