@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 import sys
@@ -18,46 +19,123 @@ def number(word, line):
     return value
 
 
-def unity_gain(ugf, line):
-    if ugf <= 0:
-        raise MeasureError(f"no unity-gain frequency in {line!r}")
-    return ugf
+# the loop gain's rows: the fine points start here, and the base points add one row at their lowest frequency
+BAND_HZ = 1e6
+DC_ROW_HZ = 10
+
+# how far the figures from the rows may stand from the deck's own, which picked the fine points' windows
+DECK_UGF_REL = 0.02
+DECK_PM_DEG = 1.0
+
+
+def loop_gain(vout, vinn, iinj):
+    """Middlebrook's double injection at the break from out to inn: v(out) and v(inn) under a unit voltage in
+    series (v(inn) - v(out) = 1), and the current i(vinj) from inn to out through that source under a unit
+    current into out."""
+    tv = -vout / vinn
+    ti = -(1 + iinj) / iinj
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def crossing(rows, line):
+    """UGF and phase margin from (frequency, loop gain) rows from BAND_HZ up: the first fall through 0 dB,
+    magnitude in dB and phase interpolated over log frequency, the phase unwrapped from its first row."""
+    band = [(f, t) for f, t in rows if f >= BAND_HZ * (1 - 1e-9)]
+    if len(band) < 2:
+        raise MeasureError(f"fewer than two loop-gain rows from {BAND_HZ:g} Hz at {line}")
+    phases = [math.degrees(cmath.phase(band[0][1]))]
+    for _, t in band[1:]:
+        step = math.degrees(cmath.phase(t)) - phases[-1]
+        phases.append(phases[-1] + (step + 180) % 360 - 180)
+    gains = [20 * math.log10(abs(t)) for _, t in band]
+    if gains[0] <= 0:
+        raise MeasureError(f"loop gain at or below 0 dB at {band[0][0]:g} Hz at {line}")
+    for k in range(len(band) - 1):
+        if gains[k + 1] < 0:
+            x = gains[k] / (gains[k] - gains[k + 1])
+            low, high = math.log10(band[k][0]), math.log10(band[k + 1][0])
+            ugf = 10 ** (low + x * (high - low))
+            return ugf, 180 + phases[k] + x * (phases[k + 1] - phases[k])
+    raise MeasureError(f"no unity-gain frequency at {line}")
+
+
+def gain_rows(text):
+    """The loop gain's rows of each CM point, keyed by CM rounded to a microvolt."""
+    rows = {}
+    for line in re.findall(r"^buf_ac_gain\b.*$", text, re.M):
+        words = line.split()
+        if len(words) != 9:
+            raise MeasureError(f"garbled loop-gain line {line!r}")
+        cm, f, *parts = (number(w, line) for w in words[1:])
+        vout, vinn, iinj = (complex(parts[i], parts[i + 1]) for i in (0, 2, 4))
+        if vinn == 0 or iinj == 0:
+            raise MeasureError(f"a zero response in {line!r}")
+        t = loop_gain(vout, vinn, iinj)
+        if t == 0 or not cmath.isfinite(t):
+            raise MeasureError(f"no finite loop gain from {line!r}")
+        point = rows.setdefault(round(cm, 6), [])
+        if point and f <= point[-1][0]:
+            raise MeasureError(f"frequencies out of order at {line!r}")
+        point.append((f, t))
+    return rows
+
+
+def point_figures(rows, cm, deck_ugf, deck_pm, line):
+    ugf, pm = crossing(rows, line)
+    if abs(ugf / deck_ugf - 1) > DECK_UGF_REL or abs(pm - deck_pm) > DECK_PM_DEG:
+        raise MeasureError(f"UGF {ugf:.5g} Hz and phase margin {pm:.4g} deg against the deck's "
+                           f"{deck_ugf:.5g} Hz and {deck_pm:.4g} deg at {line!r}")
+    return ugf, pm
 
 
 def parse_points(text):
     """The mid-range CM, one record per buf_ac_point line (the base points) and one per buf_ac_fine line (the
-    10 mV points between them, UGF and phase margin only)."""
+    10 mV points between them, UGF and phase margin only), each from its buf_ac_gain rows."""
     mids = re.findall(r"^buf_ac_mid_v (\S+)\s*$", text, re.M)
     if len(mids) != 1:
         raise MeasureError(f"{len(mids)} buf_ac_mid_v lines, one expected")
     mid = number(mids[0], "buf_ac_mid_v")
+    rows = gain_rows(text)
+    used = set()
+
+    def rows_of(cm, line):
+        key = round(cm, 6)
+        if key not in rows:
+            raise MeasureError(f"no loop-gain rows for {line!r}")
+        if key in used:
+            raise MeasureError("a CM point repeats")
+        used.add(key)
+        return rows[key]
 
     base = []
     for line in re.findall(r"^buf_ac_point\b.*$", text, re.M):
         words = line.split()
         if len(words) != 9:
             raise MeasureError(f"garbled point line {line!r}")
-        cm, ugf, pm, dcg, a2, iqp, iqn = (number(w, line) for w in words[1:8])
-        base.append(dict(cm=cm, ugf=unity_gain(ugf, line), pm=pm, dc_gain=dcg, a2=a2, iqp=iqp, iqn=iqn,
-                         plot=words[8]))
+        cm, deck_ugf, deck_pm, a2, iqp, iqn = (number(w, line) for w in words[1:7])
+        own = rows_of(cm, line)
+        if own[0][0] > DC_ROW_HZ:
+            raise MeasureError(f"no loop-gain row at or below {DC_ROW_HZ} Hz for {line!r}")
+        ugf, pm = point_figures(own, cm, deck_ugf, deck_pm, line)
+        base.append(dict(cm=cm, ugf=ugf, pm=pm, dc_gain=20 * math.log10(abs(own[0][1])), a2=a2, iqp=iqp,
+                         iqn=iqn, plots=words[7:9]))
     if len(base) < 3:
         raise MeasureError(f"{len(base)} points, at least 3 expected")
 
     fine = []
     for line in re.findall(r"^buf_ac_fine\b.*$", text, re.M):
         words = line.split()
-        if len(words) != 5:
+        if len(words) != 6:
             raise MeasureError(f"garbled fine point line {line!r}")
-        cm, ugf, pm = (number(w, line) for w in words[1:4])
-        fine.append(dict(cm=cm, ugf=unity_gain(ugf, line), pm=pm, plot=words[4]))
+        cm, deck_ugf, deck_pm = (number(w, line) for w in words[1:4])
+        ugf, pm = point_figures(rows_of(cm, line), cm, deck_ugf, deck_pm, line)
+        fine.append(dict(cm=cm, ugf=ugf, pm=pm, plots=words[4:6]))
 
-    every = base + fine
-    plots = [p["plot"] for p in every]
+    if set(rows) != used:
+        raise MeasureError("loop-gain rows without their point line")
+    plots = [name for p in base + fine for name in p["plots"]]
     if len(set(plots)) != len(plots):
         raise MeasureError("an AC analysis did not run: a plot name repeats, so a point holds the last one's data")
-    cms = [round(p["cm"], 6) for p in every]
-    if len(set(cms)) != len(cms):
-        raise MeasureError("a CM point repeats")
     if [round(p["cm"], 6) for p in base].count(round(mid, 6)) != 1:
         raise MeasureError(f"the mid-range point {mid} V is not among the base points")
     low = min(p["cm"] for p in base)

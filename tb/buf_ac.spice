@@ -15,12 +15,21 @@ Xvmid vref vmid 0 vmid
 Vtrk  trk 0 {dvdd}
 Vsmp  smp 0 {dvdd}
 
-Vin   inp 0 dc 1.6
+* the pin's source, 1 kOhm, through the input multiplexer as in sar_analog
+Vin   pin 0 dc 1.6
+Rsrc  pin ain 1k
+Xmux  ain vmid 0 inp dvdd avdd 0 inmux
+* the multiplexer's logic with cal low: without these levels each operating point took twice the iterations
+.nodeset v(xmux.xlv.inb)={dvdd} v(xmux.xlv.x)=0 v(xmux.xlv.xb)={vdd} v(xmux.c)=0 v(xmux.cb)={vdd}
++ v(xmux.mreq)=0 v(xmux.mp)={vdd} v(xmux.mn)=0 v(xmux.vreq)={vdd} v(xmux.v1)={vdd} v(xmux.vp)=0 v(xmux.vn)={vdd}
 Xbuf  inp inn out ib_buf avdd 0 rrbuf
 Xload out vmid vref ibias trk smp 0 0 0 0 0 0 0 0 0 0 ib_buf top vcm dvdd avdd 0 trackload
-* The loop is opened for AC by a series injection from out to inn, 0 V at DC, so it stays closed at the operating
-* point and T = -v(out)/v(inn) is the loop gain with the real load at the real bias.
+
+* loop gain by double injection at the break between out and inn
+* Vinj and Iinj are 0 at DC, so the loop stays closed at the operating point. One AC analysis injects the voltage,
+* a second the current, and the two return ratios give the loop gain whatever the impedances on either side.
 Vinj  inn out dc 0 ac 1
+Iinj  0 out dc 0 ac 0
 
 * quiescent current: copies of the output devices at their bias
 * The copies' gates and drains follow a, b and out through unity-gain controlled sources, so that they load none of
@@ -85,7 +94,7 @@ set nodes = ( $nodes xload.bot5 xload.bot6 xload.bot7 xload.bot8 xload.bot9 xloa
 
 * one DC sweep in 10 mV steps, each point from the last
 * Only its first point solves from zero by gmin stepping, about 1300 Newton iterations. From the sweep's solution
-* and the logic levels an AC point's operating point converges in 11 to 16.
+* and the logic levels an AC point's operating point converges in about 32.
 save $nodes
 dc vin 0.1 $&ctop 0.01
 set dcplot = $curplot
@@ -134,46 +143,81 @@ while j < npts
     * KLU halves each AC analysis against Sparse. The sweep's start from zero keeps Sparse: there KLU's gmin
     * stepping took another path, which at slow fell through to the transient operating point.
     option klu
-    save out inn xbuf.b vqp#branch vqn#branch
+    save out inn xbuf.b vqp#branch vqn#branch vinj#branch
   end
   alter vin dc = $cmv
   setplot const
 
+  * voltage injection, then current injection
+  * The base points run from 1 Hz for the DC gain, the fine points from 1 MHz for the UGF and phase margin.
   if j < nbase
-    ac dec 20 1 1g
-    set acplot = $curplot
+    set fstart = 1
+  else
+    set fstart = 1meg
+  end
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 20 $fstart 1g
+  set vplot = $curplot
+  if j < nbase
     setplot previous
     let iq_p = 1e6*abs(i(vqp))
     let iq_n = 1e6*abs(i(vqn))
     set iqp = $&iq_p
     set iqn = $&iq_n
-    setplot $acplot
-    let t = -v(out)/v(inn)
-    let tdb = db(t)
-    let tph = 180/pi*cph(t)
+    setplot $vplot
     let a2 = db(v(out)/v(xbuf.b))
-    meas ac ugf when tdb=0
-    meas ac ph find tph at=ugf
-    let pm = 180 + ph
     let a2dc = a2[0]
-    let dcg = tdb[0]
-    echo "buf_ac_point $cmv $&ugf $&pm $&dcg $&a2dc $iqp $iqn $curplot"
-    set ugfv = $&ugf
-    set pmv = $&pm
-    setplot const
+    set a2v = $&a2dc
+  end
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 $fstart 1g
+  set iplot = $curplot
+
+  * The raw responses go to the log, where bench/bufac.py takes the figures from them. The loop gain here only
+  * picks the fine points' windows: T = (Tv Ti - 1)/(Tv + Ti + 2) with Tv = -v(out)/v(inn) under the voltage and
+  * Ti = -(1 + i(vinj))/i(vinj) under the unit current into out.
+  let tv = -{$vplot}.v(out)/{$vplot}.v(inn)
+  let ti = -(1 + i(vinj))/i(vinj)
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf when tdb=0
+  meas ac ph find tph at=ugf
+  let pm = 180 + ph
+  set ugfv = $&ugf
+  set pmv = $&pm
+
+  * rows: the first frequency, then 1 MHz up
+  let vo = {$vplot}.v(out)
+  let vi = {$vplot}.v(inn)
+  let ii = i(vinj)
+  let nf = length(frequency)
+  let k = 0
+  while k < nf
+    let f = frequency[k]
+    let r1 = real(vo[k])
+    let r2 = imag(vo[k])
+    let r3 = real(vi[k])
+    let r4 = imag(vi[k])
+    let r5 = real(ii[k])
+    let r6 = imag(ii[k])
+    echo "buf_ac_gain $cmv $&f $&r1 $&r2 $&r3 $&r4 $&r5 $&r6"
+    let k = k + 1
+    if (k eq 1) & (j < nbase)
+      let k = nf - 61
+    end
+  end
+  if j < nbase
+    echo "buf_ac_point $cmv $&ugf $&pm $a2v $iqp $iqn $vplot $iplot"
+  else
+    echo "buf_ac_fine $cmv $&ugf $&pm $vplot $iplot"
+  end
+  setplot const
+  if j < nbase
     let bu[j] = $ugfv
     let bp[j] = $pmv
-  else
-    * fine points: UGF and phase margin alone, on the base points' frequencies from 1 MHz up
-    ac dec 20 1meg 1g
-    let t = -v(out)/v(inn)
-    let tdb = db(t)
-    let tph = 180/pi*cph(t)
-    meas ac ugf when tdb=0
-    meas ac ph find tph at=ugf
-    let pm = 180 + ph
-    echo "buf_ac_fine $cmv $&ugf $&pm $curplot"
-    setplot const
   end
   let j = j + 1
 
