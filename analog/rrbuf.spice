@@ -62,8 +62,8 @@ XMN6  g2   n7b  avss avss sg13_hv_nmos w=64u l=1u ng=8
 * class-AB output and Miller compensation with nulling resistors
 XMPO  out  a    avdd avdd sg13_hv_pmos w=480u l=0.4u ng=48 ; near weak inversion at rest: swings to 0.1 V of avdd
 XMNO  out  b    avss avss sg13_hv_nmos w=240u l=0.6u ng=24 ; 0.6 um: with 0.45 um its DIBL doubled the current over CM
-XRZA  a    ca   avss rppd w=1u l=18u                       ; ~4.5 kOhm nulling resistor: LHP zero near 1.5x UGF
-XCCA  ca   out  cap_cmim w=28u l=28u                       ; 1.18 pF Miller to MPO's gate
-XRZB  b    cb   avss rppd w=1u l=18u                       ; ~4.5 kOhm
-XCCB  cb   out  cap_cmim w=28u l=28u                       ; 1.18 pF Miller to MNO's gate
+XRZA  a    ca   avss rppd w=1u l=14u                       ; ~3.5 kOhm nulling resistor: LHP zero near 2x UGF
+XCCA  ca   out  cap_cmim w=29u l=29u                       ; 1.27 pF Miller to MPO's gate
+XRZB  b    cb   avss rppd w=1u l=14u                       ; ~3.5 kOhm
+XCCB  cb   out  cap_cmim w=29u l=29u                       ; 1.27 pF Miller to MNO's gate
 .ends rrbuf
