@@ -50,7 +50,7 @@ plots: model
 	$(PYTHON) -m model.plots build/model_$(CORNER)/spec/model/$(CORNER)/params.json \
 		--title "model, $(CORNER), from block simulations with the extracted buffer core"
 	$(PYTHON) -m bench.bufplot $(sort $(dir $(wildcard build/signoff/rrbuf/spec/buf_ac/*/run.log))) \
-		--title "buf_ac, extracted buffer core, the corners and their supply and temperature crossings"
+		--title "buf_ac by double injection through inmux, extracted core, corners and their supply and temperature crossings"
 
 # a -1 dBFS sine near Nyquist on transistors at its peaks and steepest points, against the model
 sine: layout

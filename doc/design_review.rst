@@ -354,3 +354,9 @@ Review of the completed specification
      - serious
      - Zener series resistance, temperature-rising reference, wider replica mirrors
      - rrbuf's crossing rows
+   * - N14
+     - Buffer phase margin read high, missed 55 deg at ff, 2.7 V, 125 C
+     - 52.7 deg by double injection through inmux, 56.0 before
+     - serious
+     - Double injection through inmux, 4.5 kOhm nulling resistors, 1.18 pF Miller capacitors
+     - rrbuf's crossing rows

@@ -28,13 +28,15 @@ signoff/pending with its reason and best figure, and while it holds rows the ver
 
 ## Results
 
-Every figure below is from the CI run of commit 52bcd3d: `.ci/run` on a clean clone with an empty HOME, 8 cores,
+Every figure below is from the CI run of commit 763b676: `.ci/run` on a clean clone with an empty HOME, 8 cores,
 whose verdicts were SIGNOFF PASS for signoff/sar10.toml and for signoff/rrbuf.toml. The buffer's core is simulated
 from its extracted layout (capacitance only) and every other block from its schematic on sg13_hv transistors with
 estimated wire loads, the sequencer in Icarus through ngspice's d_cosim. Model figures come from the error model
 fed by block simulations at the same corner and sample. The table holds the specification's rows. The buffer's
-crossing rows, from signoff/rrbuf.toml, take each column's process and passives at 2.7 and 3.6 V crossed with -40
-and 125 C. The project's own rows, the printed figures and the source of each are in doc/datasheet.md.
+UGF and phase margin come from its loop gain, taken by double injection at the break between out and inn with the
+buffer driven through inmux from 1 kOhm and loaded by the track load. The buffer's crossing rows, from
+signoff/rrbuf.toml, take each column's process and passives at 2.7 and 3.6 V crossed with -40 and 125 C. The
+project's own rows, the printed figures and the source of each are in doc/datasheet.md.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
@@ -45,12 +47,12 @@ and 125 C. The project's own rows, the printed figures and the source of each ar
 | Model's code less the transistors' at the same input (codes) | 1 | 0 | 0 | 1 | met |
 | Calibration, cycles from reset release | 64 | 48 | 48 | 48 | met |
 | AVDD current while converting (mA, row at tt) | 1.0 | 0.389 | | | met |
-| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | 8.1 | 10.9 | 13.9 | met |
-| Buffer UGF spread, stretch (%) | 10 | 8.1 | 10.9 | 13.9 | missed at slow and fast |
-| Buffer UGF spread at 2.7 and 3.6 V with -40 and 125 C, worst of the four (%) | 20 | 11.8 | 13.5 | 13.9 | met |
-| Buffer phase margin, least over CM (deg) | 55 | 67.2 | 72.4 | 58.5 | met |
-| Buffer phase margin at 2.7 and 3.6 V with -40 and 125 C, least of the four (deg) | 55 | 61.7 | 66.3 | 56.0 | met |
-| Small-step overshoot (%) | 20 | 9.65 | 5.00 | 15.75 | met |
+| Buffer UGF spread over CM 0.1..VDD-0.1 V (%) | 20 | 9.4 | 11.2 | 15.3 | met |
+| Buffer UGF spread, stretch (%) | 10 | 9.4 | 11.2 | 15.3 | missed at slow and fast |
+| Buffer UGF spread at 2.7 and 3.6 V with -40 and 125 C, worst of the four (%) | 20 | 12.4 | 15.4 | 15.3 | met |
+| Buffer phase margin, least over CM (deg) | 55 | 72.5 | 77.2 | 63.9 | met |
+| Buffer phase margin at 2.7 and 3.6 V with -40 and 125 C, least of the four (deg) | 55 | 66.8 | 71.4 | 61.1 | met |
+| Small-step overshoot (%) | 20 | 1.35 | 0.75 | 7.05 | met |
 | Start-up settling after the ramp (us) | 10 | 4.77 | 5.88 | 3.83 | met |
 | Sequencer testbench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | met |
 | Sequencer setup / hold slack, worst of slow and fast, 5 % derate (ns) | 0 / 0 | 13.56 / 0.127 | | | met |
@@ -60,11 +62,11 @@ Mismatch rows, with fixed seeds at each corner:
 
 | Row | Samples | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|---|
-| Trim coverage, sigma of offset over the smaller trim excursion | 20 | 0.25 | 0.144 | 0.127 | 0.177 | met |
+| Trim coverage, sigma of offset over the smaller trim excursion | 20 | 0.25 | 0.154 | 0.149 | 0.179 | met |
 | Largest trim step (mV) | 20 | 2.44 | 1.49 | 1.51 | 1.42 | met |
-| Offset before trim, sigma (mV) | 20 | printed | 3.22 | 2.88 | 3.79 | printed |
-| SNDR at -1 dBFS near Nyquist, model (dB) | 10 | 56 | 59.56..60.34 | 59.55..60.29 | 59.34..60.23 | met |
-| SNDR, stretch (dB) | 10 | 59 | 59.56..60.34 | 59.55..60.29 | 59.34..60.23 | met |
+| Offset before trim, sigma (mV) | 20 | printed | 3.46 | 3.38 | 3.84 | printed |
+| SNDR at -1 dBFS near Nyquist, model (dB) | 10 | 56 | 59.72..60.34 | 59.67..60.44 | 59.67..60.23 | met |
+| SNDR, stretch (dB) | 10 | 59 | 59.72..60.34 | 59.67..60.44 | 59.67..60.23 | met |
 
 What is open, with reasons and best figures, is listed in signoff/pending. The design's failures and their fixes
 are in doc/design-notes.md, the review table in doc/design_review.rst, and the bench times in doc/bench-times.md.

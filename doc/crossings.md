@@ -17,9 +17,11 @@ the block benches.
 
 ## Results
 
-The buf_ac rows are from rrbuf's extracted core, run by `signoff sim tb/crossings.toml buf_ac` at commit 3860739.
-The other rows are from the schematic, run by `signoff sim tb/crossings.toml` on the benches named at commit
-c4d7f00, before the core was drawn. Missed figures are in bold and stand in signoff/pending.
+The buf_ac rows are from rrbuf's extracted core, with the loop gain by double injection through inmux. The first
+four columns are signoff/rrbuf.toml's runs at the same process, supply and temperature in the CI run of 763b676, and
+the two passive columns are from `signoff sim tb/crossings.toml buf_ac` on the same commit. The other rows are from
+the schematic, run by `signoff sim tb/crossings.toml` on the benches named at commit c4d7f00, before the core was
+drawn. Missed figures are in bold and stand in signoff/pending.
 
 | Figure | Target | ss_cold_2v7 | ff_hot_2v7 | ss_hot_2v7 | ff_cold_3v6 | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
@@ -38,9 +40,9 @@ c4d7f00, before the core was drawn. Missed figures are in bold and stand in sign
 | startup, AVDD current in reset (uA) | 200..740 | 348 | 385 | 357 | 461 | 349 | 430 |
 | trim, offset without mismatch (mV) | +-3 | 0.62 | 0.92 | 0.68 | 2.47 | 0.70 | 1.91 |
 | trim, largest step (mV) | 2.44 | 1.46 | 1.36 | 1.34 | 1.51 | 1.49 | 1.36 |
-| buf_ac, UGF spread (%) | 20 | 10.9 | 13.8 | 7.4 | 8.4 | 11.4 | 15.3 |
-| buf_ac, least UGF (MHz) | | 20.9 | 16.4 | 13.8 | 26.8 | 23.9 | 14.4 |
-| buf_ac, least phase margin (deg) | 55 | 72.4 | 56.0 | 66.3 | 64.2 | 60.9 | 69.7 |
+| buf_ac, UGF spread (%) | 20 | 11.2 | 15.3 | 8.5 | 8.8 | 13.7 | 16.0 |
+| buf_ac, least UGF (MHz) | | 19.9 | 15.0 | 12.7 | 25.1 | 22.3 | 13.2 |
+| buf_ac, least phase margin (deg) | 55 | 77.2 | 61.1 | 71.4 | 69.2 | 65.4 | 75.4 |
 | buf_ac, least DC loop gain over 0.1..2.4 V (dB) | 80 | 94.8 | **76.8** | 82.1 | 95.2 | 94.8 | 82.5 |
 
 The topsw runs at the two passive corners did not finish before the results were taken and are not given.

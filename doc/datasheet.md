@@ -73,7 +73,7 @@ of the range, where only one pair conducts, and that offset comes on top of the 
 
 ## Electrical characteristics
 
-Every figure in this section is from the CI run of commit 52bcd3d (`.ci/run` on a clean clone, `signoff run` on
+Every figure in this section is from the CI run of commit 763b676 (`.ci/run` on a clean clone, `signoff run` on
 signoff/sar10.toml and signoff/rrbuf.toml). Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives)
 and fast (ff, 3.6 V, 125 C, bcs passives), with DVDD 1.2, 1.08 and 1.32 V and VREF 2.5 V. Figures marked
 transistors come from ngspice with rrbuf's extracted core (capacitance only) and every other analog block from its
@@ -98,44 +98,44 @@ samples, the range over its samples is given. A crossing row takes its column's 
 | AVDD current in reset (uA) | 200..740 | 382 | 329 | 408 | transistors |
 | Start-up settling after the supply ramp (us) | 10 | 4.77 | 5.88 | 3.83 | transistors |
 | Model code against the transistors' at the same input (codes) | 1 | 0 | 0 | 1 | model and transistors |
-| SNDR at -1 dBFS, 124.45 kHz, 10 samples (dB) | 56 | 59.56..60.34 | 59.55..60.29 | 59.34..60.23 | model |
-| SNDR without mismatch (dB) | 56 at tt | 60.43 | | | model |
-| SFDR, 10 samples (dB) | | 70.7..81.2 | 69.8..76.9 | 69.7..81.6 | model |
-| ENOB, 10 samples (bits) | | 9.60..9.73 | 9.60..9.72 | 9.56..9.71 | model |
-| INL, largest over codes, 10 samples (LSB) | | 0.08..0.43 | 0.09..0.34 | 0.09..0.46 | model |
-| DNL, largest over codes, 10 samples (LSB) | | 0.08..0.27 | 0.06..0.27 | 0.08..0.25 | model |
+| SNDR at -1 dBFS, 124.45 kHz, 10 samples (dB) | 56 | 59.72..60.34 | 59.67..60.44 | 59.67..60.23 | model |
+| SNDR without mismatch (dB) | 56 at tt | 60.44 | | | model |
+| SFDR, 10 samples (dB) | | 69.6..81.1 | 69.5..77.0 | 69.1..81.4 | model |
+| ENOB, 10 samples (bits) | | 9.63..9.73 | 9.62..9.75 | 9.62..9.71 | model |
+| INL, largest over codes, 10 samples (LSB) | | 0.09..0.33 | 0.08..0.36 | 0.09..0.34 | model |
+| DNL, largest over codes, 10 samples (LSB) | | 0.06..0.25 | 0.06..0.25 | 0.06..0.27 | model |
 | Code error at 0.1 V, 10 samples (LSB) | +-3 | -0.46..+0.54 | -0.46..+0.54 | -0.46..+0.54 | model |
 | Code error at 2.4 V, 10 samples (LSB) | +-3 | -0.54..+0.46 | -0.54..+0.46 | -0.54..+0.46 | model |
 
-The SNDR stretch row of 59 dB is met by every sample at every corner, the least being 59.34 dB at fast. At fast
-the pin reads 1.5 to 1.9 mV below the source at the sampling instants of the first conversions after calibration,
-which sets the code errors of +1.17 and +1.25 LSB there and the one code between the model and the transistors at
-0.1 and 2.4 V.
+The SNDR stretch row of 59 dB is met by every sample at every corner, the least being 59.67 dB at fast. At fast
+the code errors of +1.17 and +1.25 LSB and the one code between the model and the transistors at 0.1 and 2.4 V are
+the same codes as in the CI run of 52bcd3d, where the pin read 1.5 to 1.9 mV below the source at the sampling
+instants of the first conversions after calibration.
 
 ### Offset trim
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Trim coverage, sigma of offset before trim over the smaller trim excursion | 0.25 | 0.144 | 0.127 | 0.177 | transistors, 20 samples |
+| Trim coverage, sigma of offset before trim over the smaller trim excursion | 0.25 | 0.154 | 0.149 | 0.179 | transistors, 20 samples |
 | Largest trim step (mV) | 2.44 | 1.44..1.49 | 1.46..1.51 | 1.38..1.42 | transistors, 20 samples |
-| Offset before trim, sigma (mV) | | 3.22 | 2.88 | 3.79 | transistors, 20 samples |
+| Offset before trim, sigma (mV) | | 3.46 | 3.38 | 3.84 | transistors, 20 samples |
 | Offset before trim without mismatch (mV) | +-3 | 1.57 | 0.65 | 2.26 | transistors |
-| Offset at 0.1 V less the offset at mid-scale, sigma (mV) | 1.2 | 0.60 | 0.55 | 0.62 | transistors, 20 samples |
-| Offset at 2.4 V less the offset at mid-scale, sigma (mV) | 1.2 | 0.05 | 0.67 | 0.04 | transistors, 20 samples |
+| Offset at 0.1 V less the offset at mid-scale, sigma (mV) | 1.2 | 0.49 | 0.45 | 0.51 | transistors, 20 samples |
+| Offset at 2.4 V less the offset at mid-scale, sigma (mV) | 1.2 | 0.04 | 0.52 | 0.03 | transistors, 20 samples |
 | Comparator noise, input-referred (uV rms, estimate from .noise) | | 227 | 197 | 260 | block simulation |
-| Tracking time constant over 0.15..2.35 V (ns) | | 18.8..19.5 | 21.5..22.6 | 18.1..18.9 | block simulation |
+| Tracking time constant over 0.15..2.35 V (ns) | | 19.8..20.6 | 22.5..23.7 | 19.3..20.1 | block simulation |
 
 ### Buffer
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| UGF spread over CM 0.1 V to VDD-0.1 V (%) | 20 | 8.1 | 10.9 | 13.9 | extracted core |
-| UGF spread, stretch (%) | 10 | 8.1 | 10.9 | 13.9 | extracted core, missed at slow and fast |
-| UGF spread at 2.7 and 3.6 V with -40 and 125 C, worst of the four (%) | 20 | 11.8 | 13.5 | 13.9 | extracted core |
-| Phase margin, least over CM (deg) | 55 | 67.2 | 72.4 | 58.5 | extracted core |
-| Phase margin at 2.7 and 3.6 V with -40 and 125 C, least of the four (deg) | 55 | 61.7 | 66.3 | 56.0 | extracted core |
-| DC loop gain, least over CM 0.1..2.4 V (dB) | 80 | 89.2 | 94.8 | 82.5 | extracted core |
-| Small-step overshoot (%) | 20 | 9.65 | 5.00 | 15.75 | extracted core |
+| UGF spread over CM 0.1 V to VDD-0.1 V (%) | 20 | 9.4 | 11.2 | 15.3 | extracted core, double injection |
+| UGF spread, stretch (%) | 10 | 9.4 | 11.2 | 15.3 | extracted core, double injection, missed at slow and fast |
+| UGF spread at 2.7 and 3.6 V with -40 and 125 C, worst of the four (%) | 20 | 12.4 | 15.4 | 15.3 | extracted core, double injection |
+| Phase margin, least over CM (deg) | 55 | 72.5 | 77.2 | 63.9 | extracted core, double injection |
+| Phase margin at 2.7 and 3.6 V with -40 and 125 C, least of the four (deg) | 55 | 66.8 | 71.4 | 61.1 | extracted core, double injection |
+| DC loop gain, least over CM 0.1..2.4 V (dB) | 80 | 89.2 | 94.8 | 82.5 | extracted core, double injection |
+| Small-step overshoot (%) | 20 | 1.35 | 0.75 | 7.05 | extracted core |
 | Zener regulator overshoot after a 10 % bias step (%) | 20 | 0 | 0 | 0 | extracted core |
 
 ### Sequencer
@@ -186,8 +186,11 @@ no periodic noise analysis. The adc bench runs the same block simulations beside
 model's code for each conversion and the largest difference from the transistors' code (model_diff_lsb).
 
 ## Buffer
-The buffer is a unity-gain follower. Its loop gain is simulated with the real track load over input common mode
-from 0.1 V to VDD-0.1 V, at points 0.1 V apart and in 10 mV steps through the input pairs' hand-overs. Beside the
+The buffer is a unity-gain follower, driven in buf_ac as in the macro through inmux from a 1 kOhm source with the
+real track load on its output. Its loop gain is taken at the break between out and inn by double injection. One AC
+analysis injects a voltage in series at the break and a second a current into out, and the two return ratios give
+the loop gain whatever the impedances on either side. The input common mode runs from 0.1 V to VDD-0.1 V at points
+0.1 V apart, and in 10 mV steps through the input pairs' hand-overs and beside the least phase margin. Beside the
 three corners, signoff/rrbuf.toml runs it at 2.7 and 3.6 V crossed with -40 and 125 C at each process, the passives
 going with their process. The plot shows the UGF's deviation from its mid-range value and the phase margin at
 each of these runs, from the CI run named above.
@@ -211,10 +214,10 @@ in the top cell.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 30983 um2 (157.5 x 196.7 um) | `signoff run signoff/rrbuf.toml` in the CI run named above |
+| Area | 31298 um2 (157.5 x 198.7 um) | `signoff run signoff/rrbuf.toml` in the CI run named above |
 | DRC errors (the kit's KLayout deck) | 0 | same |
 | LVS | match, 50 devices and 6 ports | same |
-| UGF spread over CM, extracted (row 20 %) | 8.1 / 10.9 / 13.9 % at tt / slow / fast, at most 13.9 % at the crossings | same |
+| UGF spread over CM, extracted (row 20 %) | 9.4 / 11.2 / 15.3 % at tt / slow / fast, at most 15.4 % at the crossings | same |
 | Largest distance from N+ to a substrate tie (LU.b, 20 um) | 7.35 um | `make rulecheck` in the same run |
 
 The kit's LU.b check flags only an N+ area that lies wholly beyond 20 um of a tie, so `make rulecheck` measures
@@ -249,11 +252,11 @@ from the schematic netlists' device sizes, labelled as such in the table.
 
 | Part | Area (um2) | Basis |
 |---|---|---|
-| rrbuf core | 30983 | drawn, 157.5 x 196.7 um (signoff run signoff/rrbuf.toml in the CI run named above) |
+| rrbuf core | 31298 | drawn, 157.5 x 198.7 um (signoff run signoff/rrbuf.toml in the CI run named above) |
 | cdac, 1025 units of 2 x 2 um | 22500 | estimate: a 32 x 32 array about 150 um square with its top-plate mesh |
 | vref, vmid and vcm decoupling | 36600 | estimate: the cap_cmim areas, 2 x 81.6^2, 3 x 81.6^2 and 57.7^2 um2 |
 | vmid divider | 7200 | estimate: 32 rppd segments of 3 x 37.5 um, twice their area for spacing |
-| other analog blocks | 10000 | estimate: ten times their gate area, about the ratio of rrbuf's drawn core to its gate area (9.1) |
+| other analog blocks | 10000 | estimate: ten times their gate area, about the ratio of rrbuf's drawn core to its gate area (9.2) |
 | sar_seq | 26160 | die area of the routed sequencer (seq_flow) |
 | macro | about 133000 | estimate |
 

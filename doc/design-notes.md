@@ -298,5 +298,20 @@
     transient operating point alone, which solved the trim sample; buf_step starts from the buffer's tt levels
     and the load's track levels, after which the faulted run reads 42.8 % at slow; and the adc bench has 60
     minutes, since its run at tt takes about 37 minutes of a core (38.5 minutes beside four other simulations).
+67. **buf_ac read rrbuf's phase margin high, and the margin missed 55 deg near the top of the range at ff, 2.7 V,
+    125 C** (extracted). buf_ac read T = -v(out)/v(inn) under a series voltage alone, which is the loop gain only
+    while the impedance into inn is large against the output's, and it drove inp from an ideal source where the
+    macro drives the buffer through inmux from the pin's source. Both read high, and the crossing row read 56.0 deg
+    and passed. Fix of the bench: buf_ac drives the buffer through inmux from 1 kOhm and takes the loop gain at the
+    same break by double injection, a series voltage in one AC analysis and a current into out in a second. On the
+    core of 3c3f696 it read 52.6 deg at CM 2.39 V at ff, 2.7 V, 125 C, where the voltage injection alone read
+    1.5 deg more at 2.4 V, and 55.2 deg at CM 3.3 V at the fast corner. The margin falls as the output nears avdd,
+    and most steeply where the P pair turns off and the UGF rises 13 % above its mid-range value. A first fix,
+    nulling resistors of 4.5 kOhm and Miller capacitors of 1.18 pF, put the LHP zero near 1.5 times the UGF and met
+    the margin at every corner and crossing, but where the cold rppd puts the zero lower still it raised the UGF
+    at CM 0.59 V at slow 20.7 % above mid-range (CI run of af12f4c, stopped after its buf_ac runs). Fix: 3.5 kOhm
+    and 1.27 pF, with the zero near twice the UGF. In the CI run of 763b676 the least phase margin is 61.1 deg at
+    ff, 2.7 V, 125 C and the largest UGF spread 15.4 % at ss, 3.6 V, -40 C, with the UGF at mid-range 20.3 /
+    21.8 / 17.1 MHz at tt / slow / fast.
 
 Figures in this file are from the schematic unless marked extracted; each names its bench, or the trim or adc bench where none is named.
